@@ -1,0 +1,24 @@
+* RIBMIX mixer bench
+* ------------------------------------------------------------------------
+* mixer.sp  Whole-circuit conversion gain, current and margins
+* ------------------------------------------------------------------------
+
+.include fixture.spice
+
+.control
+set num_threads=1
+tran 0.1n 2.4u 0 0.1n
+
+* Named probes
+let emf    = v(rfa) - v(rfb)
+let ifdiff = v(ifp) - v(ifn)
+let ifcm   = (v(ifp) + v(ifn)) / 2
+let idd    = -i(vdd)
+let tail   = v(xdut.xcore.xrf.tail)
+let drainp = v(xdut.xcore.drainp)
+let drainn = v(xdut.xcore.drainn)
+let loadp  = v(xdut.loadp)
+let loadn  = v(xdut.loadn)
+let vcm    = v(xdut.vcm)
+write mixer.raw emf ifdiff ifcm idd tail drainp drainn loadp loadn vcm
+.endc

@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------
+* bias.spice  Mirror tree, cascode bias and RF common-mode replica
+* ------------------------------------------------------------------------
+* The kit's MOS subcircuits compute junction areas from w and ng, so none
+* are given here.
+
+.subckt bias iref vbn vbc vcm vbu vdd vss
+
+* Reference diode
+Xrin    iref vbn  vss       rppd         w=1u   l=193u  b=0   $ 50 kohm, lifts the IREF pin 1 V above VBN for Xsinkc
+Xref    vbn  vbn  vss  vss  sg13_hv_nmos w=20u  l=1u   ng=2   $ IREF 20 uA, 10 uA per 10 um finger sets VBN
+
+* PMOS mirror feeding the local legs
+Xsink   sinkd vbn vss  vss  sg13_hv_nmos w=20u  l=1u   ng=2   $ 20 uA copy of IREF
+Xsinkc  pgate iref sinkd vss sg13_hv_nmos w=20u  l=1u   ng=2   $ holds Xsink near the diode's Vds, so CLM does not lift the copies
+Xpdiode pgate pgate vdd vdd sg13_hv_pmos w=40u  l=2u   ng=4   $ 20 uA, long L for matching
+Xpcas   vbc  pgate vdd  vdd sg13_hv_pmos w=20u  l=2u   ng=2   $ 10 uA into the cascode-bias diode
+Xprep   vcm  pgate vdd  vdd sg13_hv_pmos w=60u  l=2u   ng=6   $ 30 uA into the common-mode replica
+Xpdac   vbu  pgate vdd  vdd sg13_hv_pmos w=22u  l=2u   ng=2   $ 11 uA into the DAC unit reference
+
+* Cascode bias
+Xcdiode vbc  vbc  vss  vss  sg13_hv_nmos w=1.5u l=1u   ng=1   $ seven times the unit density, holds the tail bottom near 0.25 V
+
+* RF common-mode replica
+Xrep    vcm  vcm  rtop vss  sg13_hv_nmos w=7u   l=0.45u ng=1  $ one twentieth of a pair device at one twentieth of its current
+Xrrep   rtop vss  vss       rppd         w=1u   l=58u   b=0   $ 15 kohm at 30 uA stands in for the 0.45 V tail top
+
+* DAC unit reference
+Xudiode vbu  vbu  vss  vss  sg13_hv_nmos w=20u  l=2u   ng=2   $ ten DAC units of w 2u l 2u at 1.1 uA each
+
+.ends bias

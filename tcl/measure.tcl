@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------------
+# measure.tcl  Tone, gain, IIP3, noise and offset measurements
+# ------------------------------------------------------------------------
+
+namespace eval measure {
+    variable boltzmann   1.380649e-23
+    variable t0_kelvin   290.0
+    variable pi          3.14159265358979324
+}
+
+# Window
+proc measure::Window {kind position} {
+    variable pi
+    switch -- $kind {
+        hann { return [expr {0.5 - 0.5 * cos(2.0 * $pi * $position)}] }
+        rect { return 1.0 }
+        default { error "unknown window '$kind'" }
+    }
+}
+
+# Samples inside a span
+proc measure::Span {times values start stop} {
+    if {[llength $times] != [llength $values]} {
+        error "time and value vectors differ in length"
+    }
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    if {[lindex $times 0] > $start * (1 + 1e-9) || [lindex $times end] < $stop * (1 - 1e-9)} {
+        error "window $start to $stop s lies outside the record [lindex $times 0] to [lindex $times end] s"
+    }
+    set inside {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && $time <= $previous_time} {
+            error "time does not increase at $time s"
+        }
+        set previous_time $time
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $time $value
+        }
+    }
+    if {[llength $inside] < 8} {
+        error "fewer than 4 samples in the window $start to $stop s"
+    }
+    return $inside
+}
+
+# Tone amplitude
+# The window is integrated by trapezoids, so a record with ngspice's
+# uneven time steps needs no resampling.
+proc measure::tone {times values frequency start stop {window hann}} {
+    variable pi
+    set pairs [Span $times $values $start $stop]
+    set length [expr {$stop - $start}]
+    set real 0.0
+    set imaginary 0.0
+    set weight 0.0
+    set last {}
+    foreach {time value} $pairs {
+        set w [Window $window [expr {($time - $start) / $length}]]
+        set phase [expr {2.0 * $pi * $frequency * ($time - $start)}]
+        set this [list $time [expr {$w * $value * cos($phase)}] [expr {-$w * $value * sin($phase)}] $w]
+        if {$last ne {}} {
+            lassign $last t1 r1 i1 w1
+            lassign $this t2 r2 i2 w2
+            set step [expr {$t2 - $t1}]
+            set real      [expr {$real + 0.5 * $step * ($r1 + $r2)}]
+            set imaginary [expr {$imaginary + 0.5 * $step * ($i1 + $i2)}]
+            set weight    [expr {$weight + 0.5 * $step * ($w1 + $w2)}]
+        }
+        set last $this
+    }
+    return [expr {2.0 * hypot($real, $imaginary) / $weight}]
+}
+
+# Mean over whole periods
+proc measure::mean {times values start periods period} {
+    if {$periods < 1 || $period <= 0} {
+        error "mean needs at least one whole period"
+    }
+    set stop [expr {$start + $periods * $period}]
+    set pairs [Span $times $values $start $stop]
+    set area 0.0
+    set last {}
+    foreach {time value} $pairs {
+        if {$last ne {}} {
+            lassign $last t1 v1
+            set area [expr {$area + 0.5 * ($time - $t1) * ($value + $v1)}]
+        }
+        set last [list $time $value]
+    }
+    set covered [expr {[lindex $pairs end-1] - [lindex $pairs 0]}]
+    if {$covered < 0.99 * ($stop - $start)} {
+        error "samples cover $covered s of the $periods-period window"
+    }
+    return [expr {$area / $covered}]
+}
+
+proc measure::minimum {times values start stop} {
+    set pairs [Span $times $values $start $stop]
+    set least Inf
+    foreach {time value} $pairs {
+        set least [expr {min($least, $value)}]
+    }
+    return $least
+}
+
+# Worst of a list
+proc measure::worst {kind numbers} {
+    if {![llength $numbers]} {
+        error "worst of an empty list"
+    }
+    switch -- $kind {
+        largest  { return [tcl::mathfunc::max {*}$numbers] }
+        smallest { return [tcl::mathfunc::min {*}$numbers] }
+        default  { error "worst is largest or smallest, not '$kind'" }
+    }
+}
+
+# Gain and IIP3
+proc measure::gain_db {output input} {
+    if {$input <= 0 || $output <= 0} {
+        error "gain needs positive amplitudes, got $output over $input"
+    }
+    return [expr {20.0 * log10(double($output) / $input)}]
+}
+
+# Input IIP3 from two tones of equal input amplitude. Each side pairs the
+# IM3 product with its nearer fundamental; the worse side is returned.
+proc measure::iip3 {input fundamental_low fundamental_high im3_low im3_high} {
+    foreach amplitude [list $input $fundamental_low $fundamental_high $im3_low $im3_high] {
+        if {$amplitude <= 0} {
+            error "IIP3 needs positive amplitudes"
+        }
+    }
+    set low  [expr {$input * sqrt(double($fundamental_low) / $im3_low)}]
+    set high [expr {$input * sqrt(double($fundamental_high) / $im3_high)}]
+    return [worst smallest [list $low $high]]
+}
+
+# Noise factor
+# DSB noise factor of a switching mixer. output_psd holds the output noise
+# density (V^2/Hz) of each LO phase; the source is referred to 290 K.
+proc measure::noise_factor {output_psd gain source_ohms} {
+    variable boltzmann
+    variable t0_kelvin
+    if {![llength $output_psd] || $gain <= 0 || $source_ohms <= 0} {
+        error "noise factor needs phases, a positive gain and a source"
+    }
+    set total 0.0
+    foreach density $output_psd {
+        if {$density <= 0} {
+            error "output noise density $density is not positive"
+        }
+        set total [expr {$total + $density}]
+    }
+    set mean [expr {$total / [llength $output_psd]}]
+    return [expr {$mean / (4.0 * $boltzmann * $t0_kelvin * $source_ohms * 2.0 * $gain * $gain)}]
+}
+
+proc measure::db {ratio} {
+    if {$ratio <= 0} {
+        error "dB of a ratio that is not positive: $ratio"
+    }
+    return [expr {10.0 * log10($ratio)}]
+}

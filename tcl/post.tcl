@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------
+# post.tcl  Figures of the RIBMIX benches from their raw files
+# ------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here rawfile.tcl]
+source [file join $here measure.tcl]
+
+namespace eval post {
+    variable if_hz       10.7e6
+    variable lo_hz       29.7e6
+    variable settle      0.5e-6
+    variable if_periods  20
+    variable trim_start  0.2e-6
+    variable lo_periods  10
+}
+
+proc post::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc post::folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+proc post::load {name} {
+    return [rawfile::read [file join [folder] $name]]
+}
+
+# Peak amplitude of a pure sine source
+proc post::sine_peak {times values start stop} {
+    set pairs [measure::Span $times $values $start $stop]
+    set values_only {}
+    foreach {time value} $pairs {
+        lappend values_only $value
+    }
+    return [expr {([tcl::mathfunc::max {*}$values_only] - [tcl::mathfunc::min {*}$values_only]) / 2.0}]
+}
+
+# Conversion gain from one raw file
+proc post::conversion_gain {raw} {
+    variable if_hz
+    variable settle
+    variable if_periods
+    set times [rawfile::vector $raw time]
+    set stop [expr {$settle + $if_periods / $if_hz}]
+    set emf [sine_peak $times [rawfile::vector $raw emf] $settle $stop]
+    set output [measure::tone $times [rawfile::vector $raw ifdiff] $if_hz $settle $stop hann]
+    return [measure::gain_db $output $emf]
+}
+
+# Benches
+proc post::mixer {} {
+    variable if_hz
+    variable settle
+    variable if_periods
+    set raw [load mixer.raw]
+    set times [rawfile::vector $raw time]
+    set stop [expr {$settle + $if_periods / $if_hz}]
+    set span [expr {$stop - $settle}]
+    figure cg_db [conversion_gain $raw]
+    figure idd_ma [expr {1e3 * [measure::mean $times [rawfile::vector $raw idd] $settle 1 $span]}]
+
+    foreach name {tail drainp drainn loadp loadn vcm} {
+        set wave($name) [rawfile::vector $raw $name]
+    }
+    set pair_p {}
+    set pair_n {}
+    set quad {}
+    foreach tail $wave(tail) drainp $wave(drainp) drainn $wave(drainn) loadp $wave(loadp) loadn $wave(loadn) {
+        lappend pair_p [expr {$drainp - $tail}]
+        lappend pair_n [expr {$drainn - $tail}]
+        lappend quad [expr {min($loadp, $loadn) - max($drainp, $drainn)}]
+    }
+    figure pair_vds_min_v [expr {min([measure::minimum $times $pair_p $settle $stop], [measure::minimum $times $pair_n $settle $stop])}]
+    figure quad_vds_min_v [measure::minimum $times $quad $settle $stop]
+    figure tail_v [measure::mean $times $wave(tail) $settle 1 $span]
+    figure vcm_v [measure::mean $times $wave(vcm) $settle 1 $span]
+    figure ifcm_v [measure::mean $times [rawfile::vector $raw ifcm] $settle 1 $span]
+}
+
+proc post::iip3 {} {
+    set raw [load iip3.raw]
+    set times [rawfile::vector $raw time]
+    set start 0.5e-6
+    set stop [expr {$start + 10e-6}]
+    set emf [rawfile::vector $raw emf]
+    set output [rawfile::vector $raw ifdiff]
+    set input [measure::tone $times $emf 18.9e6 $start $stop rect]
+    foreach {name hz} {low 10.6e6 high 10.8e6 im3_low 10.4e6 im3_high 11.0e6} {
+        set tone($name) [measure::tone $times $output $hz $start $stop rect]
+    }
+    figure iip3_mv [expr {1e3 * [measure::iip3 $input $tone(low) $tone(high) $tone(im3_low) $tone(im3_high)]}]
+    figure tone_in_mv [expr {1e3 * $input}]
+    figure im3_dbc [measure::gain_db [measure::worst largest [list $tone(im3_low) $tone(im3_high)]] [measure::worst smallest [list $tone(low) $tone(high)]]]
+}
+
+proc post::noise {} {
+    set gain_db [conversion_gain [load noise.raw]]
+    set gain [expr {pow(10.0, $gain_db / 20.0)}]
+    set log [file join [folder] run.log]
+    if {![file readable $log]} {
+        error "$log missing"
+    }
+    set channel [open $log]
+    set densities {}
+    set gains {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^noise_(density|gain)\s+(\S+)\s+(\S+)\s*$} $line -> kind phase value]} {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "unreadable noise line '$line'"
+            }
+            if {$kind eq "density"} {
+                lappend densities [expr {$value * $value}]
+            } else {
+                lappend gains [expr {$value * $value}]
+            }
+        }
+    }
+    close $channel
+    if {[llength $densities] != 32 || [llength $gains] != 32} {
+        error "expected 32 noise phases, read [llength $densities] densities and [llength $gains] gains"
+    }
+    set factor [measure::noise_factor $densities $gain 200.0]
+    figure nf_db [measure::db $factor]
+    figure cg_db $gain_db
+    set share [expr {[tcl::mathop::+ {*}$gains] / [llength $gains] / (2.0 * $gain * $gain)}]
+    figure source_share $share
+}
+
+# Offset over whole LO periods
+proc post::offset {raw} {
+    variable lo_hz
+    variable trim_start
+    variable lo_periods
+    return [measure::mean [rawfile::vector $raw time] [rawfile::vector $raw ifdiff] $trim_start $lo_periods [expr {1.0 / $lo_hz}]]
+}
+
+proc post::dac {} {
+    foreach code {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31} {
+        set offset($code) [offset [load dac_$code.raw]]
+    }
+    set result [dac_figures [array get offset]]
+    dict for {name value} $result {
+        figure $name $value
+    }
+}
+
+# DAC figures from offsets (volts) keyed by signed code
+proc post::dac_figures {offsets} {
+    set lsb [dict create]
+    foreach sign {1 -1} {
+        set full [expr {$sign * ([dict get $offsets [expr {31 * $sign}]] - [dict get $offsets 0]) / 31.0}]
+        if {$full <= 0} {
+            error [format "the %s sign has an LSB of %.4f mV, which is not positive" [expr {$sign > 0 ? "positive" : "negative"}] [expr {1e3 * $full}]]
+        }
+        dict set lsb $sign $full
+        set turn [expr {$sign * ([dict get $offsets [expr {16 * $sign}]] - [dict get $offsets [expr {15 * $sign}]])}]
+        if {$turn <= 0} {
+            error [format "the step from %+d to %+d is %.4f mV, not positive" [expr {15 * $sign}] [expr {16 * $sign}] [expr {1e3 * $turn}]]
+        }
+        set errors [list [expr {abs($turn / $full - 1.0)}]]
+        foreach weight {1 2 4 8 16} {
+            set step [expr {$sign * ([dict get $offsets [expr {$weight * $sign}]] - [dict get $offsets 0])}]
+            lappend errors [expr {abs($step / $full - $weight)}]
+            if {$weight == 1} {
+                lappend unit_steps $step
+            }
+        }
+        lappend worst_errors [measure::worst largest $errors]
+    }
+    return [dict create \
+        lsb_mv           [expr {1e3 * [measure::worst largest $unit_steps]}] \
+        lsb_full_mv      [expr {1e3 * [measure::worst largest [dict values $lsb]]}] \
+        weight_error_lsb [measure::worst largest $worst_errors] \
+        zero_offset_mv   [expr {1e3 * abs([dict get $offsets 0])}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set bench [lindex $argv 0]
+    if {$bench ni {mixer iip3 noise dac}} {
+        puts stderr "usage: post.tcl mixer|iip3|noise|dac"
+        exit 2
+    }
+    if {[catch {post::$bench} message]} {
+        puts stderr "post $bench: $message"
+        exit 1
+    }
+}
