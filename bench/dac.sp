@@ -23,7 +23,7 @@ foreach code 0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31
   let level2 = supply * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
   let level3 = supply * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
   let level4 = supply * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
-  let level5 = supply * ($code < 0)
+  let level5 = supply * ($code lt 0)
   alter vtrim0 dc = $&level0
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
@@ -32,6 +32,6 @@ foreach code 0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31
   alter vtrim5 dc = $&level5
   tran 0.1n 0.54u 0 0.1n
   let ifdiff = v(ifp) - v(ifn)
-  write dac_$code.raw ifdiff
+  write dac_{$code}.raw ifdiff
 end
 .endc

@@ -19,6 +19,8 @@ proc measure::Window {kind position} {
 }
 
 # Samples inside a span
+# The record is cut at exactly start and stop by linear interpolation, so
+# a window of whole periods stays whole on any time step.
 proc measure::Span {times values start stop} {
     if {[llength $times] != [llength $values]} {
         error "time and value vectors differ in length"
@@ -31,14 +33,22 @@ proc measure::Span {times values start stop} {
     }
     set inside {}
     set previous_time {}
+    set previous_value {}
     foreach time $times value $values {
         if {$previous_time ne {} && $time <= $previous_time} {
             error "time does not increase at $time s"
         }
-        set previous_time $time
+        foreach edge [list $start $stop] {
+            if {$previous_time ne {} && $previous_time < $edge && $time > $edge} {
+                set share [expr {($edge - $previous_time) / ($time - $previous_time)}]
+                lappend inside $edge [expr {$previous_value + $share * ($value - $previous_value)}]
+            }
+        }
         if {$time >= $start && $time <= $stop} {
             lappend inside $time $value
         }
+        set previous_time $time
+        set previous_value $value
     }
     if {[llength $inside] < 8} {
         error "fewer than 4 samples in the window $start to $stop s"

@@ -2,9 +2,8 @@
 # post.tcl  Figures of the RIBMIX benches from their raw files
 # ------------------------------------------------------------------------
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here rawfile.tcl]
-source [file join $here measure.tcl]
+source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable if_hz       10.7e6

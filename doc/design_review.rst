@@ -1,0 +1,142 @@
+RIBMIX design review
+====================
+
+1 Result
+--------
+
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. Each finding below is a case that fails the plan as first written, worked by hand calculation. The fix is part of the design, and the last column names the bench, row or test that covers it in this project. Where no bench covers a case yet, the entry says so and the part is listed in signoff/pending.
+
+2 Serious findings
+------------------
+
+The following table lists the findings that would have stopped the mixer from working at a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold, 3.0 V and rppd wcs, an LO high level of VDD - 1.0 V puts the quad sources at each LO crossing below the 0.60 to 0.65 V that the RF pair needs, so the pair enters triode twice per LO period.
+     - serious
+     - LO high level set at VDD - 0.7 V by a level-shift rppd in each LO buffer stage, and the headroom worked with body effect at the crossing.
+     - mixer bench prints pair_vds_min_v and quad_vds_min_v at every corner; rows function and conversion_gain at ss_cold.
+   * - R2
+     - A mirrored current into a diode-connected pair copy on a cascoded tail copy is two current sources in series, so 1 percent of mismatch drives the RF common mode to a rail.
+     - serious
+     - Open-loop replica in the bias block: a mirrored 30 uA through a diode-connected one-twentieth pair copy standing on a 15 kohm rppd to VSS.
+     - mixer bench prints vcm_v and tail_v at every corner. The crossing runs are not yet made.
+   * - R3
+     - Mismatch drawn by agauss is drawn again on every parse, so a trim made of separate runs measures several dies.
+     - serious
+     - One ngspice session per sample, code stepped by alter on the TRIM sources and temperature by option, code 0 measured again at the end and the sample failed if the two differ by more than 10 uV.
+     - trim bench; Tcl test "trim whose code 0 changes on repeat fails".
+   * - R4
+     - A separable model (tanh LO times a cubic, then a linear buffer) gives the same IIP3 at every LO level and is 2.8 to 3.2 dB optimistic.
+     - serious
+     - Bounded pair law matched to a1 and a3 and clipped at the tail current, buffer a3 fitted from its own simulation.
+     - Not built yet: the model and its bench are listed in signoff/pending.
+   * - R5
+     - Fitting R_D and C from the load alone leaves out about 0.95 pF of node parasitics, so the model's pole and gain are wrong.
+     - serious
+     - The model bench fits R_D, C and the switching width from the core with its parasitics.
+     - Not built yet: row model_agreement is listed in signoff/pending.
+
+3 Minor findings
+----------------
+
+The following table lists the findings that cost margin or let a fault pass unseen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The quad gate load is 0.6 to 0.7 pF a side, so a 0.3 mA LO stage gives a 2.8 ns edge and 0.9 V pp at rppd bcs.
+     - minor
+     - LO buffer of 1.17 mA in two 0.58 mA stages with 1 kohm loads. A cross-coupled pair in each stage (gm R_L near 0.86 at ff) brings the ss edge to 2.48 ns.
+     - Block runs of the LO buffer at four corners (section 4 of the datasheet). No LO buffer bench is in the sign-off configuration yet.
+   * - M2
+     - The IF output common mode spans 0.6 to 1.7 V over corners.
+     - minor
+     - Port range stated as 0.6 to 1.7 V.
+     - mixer bench prints ifcm_v at every corner.
+   * - M3
+     - The ss gain margin is 0.7 dB.
+     - minor
+     - R_D 1.88 kohm, centred on the mean of ss and ff in dB.
+     - conversion_gain at every corner.
+   * - M4
+     - Block budgets sum to 6.3 mA at tt.
+     - minor
+     - Budget restated.
+     - supply_current row.
+   * - M5
+     - .noise evaluates the source at the circuit temperature, and dividing by the source's own share drops the harmonic folding.
+     - minor
+     - F is the phase average of total output noise over 4kT0 (290 K) 200 ohm 2 CG^2; the source share is printed beside it.
+     - noise bench prints nf_db and source_share; Tcl test "noise factor of a known output noise and gain".
+   * - M6
+     - Gain at the pins differs from the EMF by 0.17 dB across the 10 kohm input.
+     - minor
+     - Every gain is taken from the EMF, read from the source's own terminals.
+     - mixer, gain, iip3 and noise benches.
+   * - M7
+     - CI time rested on an unstated time step, and extracted runs were not counted.
+     - minor
+     - 0.1 ns maximum step in every transient; .ci/run prints the time of each configuration.
+     - .ci/run output. Extracted runs come with the layout.
+   * - M8
+     - DAC units at the load node against a 1 V reference raise the LSB by 7 percent through channel-length modulation.
+     - minor
+     - Cascoded units; the bias mirror that feeds the DAC reference is cascoded from the IREF pin as well.
+     - trim_lsb row at every corner.
+   * - M9
+     - Codes +31 and -31 alone bound only the mean LSB, so a dead or inverted sign passes.
+     - minor
+     - The dac bench measures both signs and fails when either sign's LSB or its 15 to 16 step is not positive.
+     - dac bench; Tcl test "dac with one dead sign fails".
+   * - M10
+     - A wrong-way check against the previous trial aborts every sample under 16 LSB, and magnitude 31 plus one wraps to minus zero.
+     - minor
+     - Each trial is compared with the kept code, magnitude 31 has no neighbour, and an offset beyond full scale fails as out of range.
+     - Tcl tests "trim with a step of the wrong sign fails", "trim of a 5 mV offset ends inside half an LSB" and "trim beyond full scale fails as out of range".
+   * - M11
+     - The headroom table mixed two signal levels.
+     - minor
+     - One signal level in the table; compression at ss_cold to be recorded on transistors.
+     - Not built yet: the compression make target is listed in signoff/pending.
+   * - M12
+     - With one row in the analog configuration, 20 of the 24 gain cases would see only the schematic core.
+     - minor
+     - The core's layout key goes in the main configuration once the core is drawn.
+     - Not built yet: the layout is listed in signoff/pending.
+
+4 Second review
+---------------
+
+A second reading of the plan found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With TRIM0 and TRIM1 swapped inside the DAC, codes 0, 15, 16 and 31 are unchanged, so a bench that reads only those codes passes an LSB of 3 mV and a code that steps backwards, and the trim still converges.
+     - serious
+     - The dac bench also measures codes +-1, +-2, +-4 and +-8, reports the larger one-code step as lsb_mv, and reports the worst deviation of any bit's step from its binary weight as weight_error_lsb.
+     - Row trim_bit_weight (at most 0.5 LSB) in the project's configuration; Tcl test "dac with swapped low bits shows a weight error".

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------
+# test_measure.tcl  Tone, IIP3, noise, offset and worst-of measurements
+# ------------------------------------------------------------------------
+
+# Synthetic record
+# Time steps alternate between 0.1 and 0.05 ns so the trapezoid weights
+# are exercised as on ngspice's uneven steps.
+proc synthetic {stop expression} {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time <= $stop} {
+        lappend times $time
+        lappend values [apply [list t $expression] $time]
+        set time [expr {$time + ($index % 2 ? 0.05e-9 : 0.1e-9)}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+set tau [expr {2 * 3.14159265358979324}]
+
+harness::case "tone of two sines returns each amplitude" {
+    lassign [synthetic 2.4e-6 "expr {0.3 * cos($tau * 10.7e6 * \$t) + 0.1 * sin($tau * 29.7e6 * \$t) + 0.2}"] times values
+    harness::near [measure::tone $times $values 10.7e6 0.5e-6 [expr {0.5e-6 + 20 / 10.7e6}]] 0.3 0.3e-3 "10.7 MHz"
+    harness::near [measure::tone $times $values 29.7e6 0.5e-6 [expr {0.5e-6 + 20 / 10.7e6}]] 0.1 0.2e-3 "29.7 MHz"
+}
+
+harness::case "tone window outside the record fails" {
+    lassign [synthetic 1e-6 {expr {sin($t)}}] times values
+    harness::fails {measure::tone $times $values 10.7e6 0.5e-6 2e-6} *outside*
+}
+
+proc two_tone_cubic {a1 a3 amplitude t} {
+    set tau [expr {2 * 3.14159265358979324}]
+    set x [expr {$amplitude * (cos($tau * 10.6e6 * $t) + cos($tau * 10.8e6 * $t))}]
+    return [expr {$a1 * $x - $a3 * $x * $x * $x}]
+}
+
+harness::case "iip3 of a known cubic" {
+    set a1 1.0
+    set a3 0.1
+    set amplitude 0.05
+    lassign [synthetic 10.6e-6 "two_tone_cubic $a1 $a3 $amplitude \$t"] times values
+    foreach name {low high im3_low im3_high} hz {10.6e6 10.8e6 10.4e6 11.0e6} {
+        set tone($name) [measure::tone $times $values $hz 0.5e-6 10.5e-6 rect]
+    }
+    set expected [expr {sqrt(4.0 * $a1 / (3.0 * $a3))}]
+    harness::near [measure::iip3 $amplitude $tone(low) $tone(high) $tone(im3_low) $tone(im3_high)] $expected [expr {0.01 * $expected}] IIP3
+}
+
+harness::case "iip3 takes the worse side in both orders" {
+    harness::near [measure::iip3 0.1 1.0 1.0 0.01 0.04] 0.5 1e-12 "high side worse"
+    harness::near [measure::iip3 0.1 1.0 1.0 0.04 0.01] 0.5 1e-12 "low side worse"
+}
+
+harness::case "worst picks in both orders" {
+    harness::near [measure::worst largest {1.5 3.5}] 3.5 0 largest
+    harness::near [measure::worst largest {3.5 1.5}] 3.5 0 "largest reversed"
+    harness::near [measure::worst smallest {1.5 3.5}] 1.5 0 smallest
+    harness::near [measure::worst smallest {3.5 1.5}] 1.5 0 "smallest reversed"
+    harness::fails {measure::worst largest {}} *empty*
+}
+
+harness::case "noise factor of a known output noise and gain" {
+    set gain 2.0
+    set reference [expr {4 * 1.380649e-23 * 290.0 * 200.0 * 2 * $gain * $gain}]
+    set densities [list [expr {3.0 * $reference}] [expr {5.0 * $reference}]]
+    harness::near [measure::db [measure::noise_factor $densities $gain 200.0]] [expr {10 * log10(4.0)}] 1e-9 "NF dB"
+    harness::fails {measure::noise_factor {} $gain 200.0} *phases*
+    harness::fails {measure::noise_factor {-1e-18} $gain 200.0} *not\ positive*
+}
+
+harness::case "mean over whole LO periods removes the ripple" {
+    lassign [synthetic 0.6e-6 "expr {3e-3 + 0.05 * sin($tau * 29.7e6 * \$t) + 0.02 * sin($tau * 59.4e6 * \$t)}"] times values
+    harness::near [measure::mean $times $values 0.2e-6 10 [expr {1 / 29.7e6}]] 3e-3 2e-6 offset
+}
+
+harness::case "conversion gain in dB" {
+    harness::near [measure::gain_db 0.05 0.01] [expr {20 * log10(5)}] 1e-12 gain
+    harness::fails {measure::gain_db 0.05 0} *positive*
+}
