@@ -20,5 +20,6 @@ let drainn = v(xdut.xcore.drainn)
 let loadp  = v(xdut.loadp)
 let loadn  = v(xdut.loadn)
 let vcm    = v(xdut.vcm)
-write mixer.raw emf ifdiff ifcm idd tail drainp drainn loadp loadn vcm
+let lodiff = v(xdut.logp) - v(xdut.logn)
+write mixer.raw emf ifdiff ifcm idd tail drainp drainn loadp loadn vcm lodiff
 .endc

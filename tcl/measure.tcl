@@ -175,3 +175,54 @@ proc measure::db {ratio} {
     }
     return [expr {10.0 * log10($ratio)}]
 }
+
+# Edges of a square wave
+# Returns the slowest 10 to 90 percent rise and fall, in seconds, between
+# levels taken from the extremes in the window.
+proc measure::edges {times values start stop} {
+    set pairs [Span $times $values $start $stop]
+    set samples {}
+    foreach {time value} $pairs {
+        lappend samples $value
+    }
+    set low [tcl::mathfunc::min {*}$samples]
+    set high [tcl::mathfunc::max {*}$samples]
+    if {$high <= $low} {
+        error "no swing in the window"
+    }
+    set level10 [expr {$low + 0.1 * ($high - $low)}]
+    set level90 [expr {$low + 0.9 * ($high - $low)}]
+
+    set rises {}
+    set falls {}
+    set rise_start {}
+    set fall_start {}
+    set last {}
+    foreach {time value} $pairs {
+        if {$last ne {}} {
+            lassign $last t1 v1
+            foreach level [list $level10 $level90] {
+                if {($v1 - $level) * ($value - $level) < 0 || ($value == $level && $v1 != $level)} {
+                    set crossing [expr {$t1 + ($level - $v1) / ($value - $v1) * ($time - $t1)}]
+                    set rising [expr {$value > $v1}]
+                    if {$rising && $level == $level10} {
+                        set rise_start $crossing
+                    } elseif {$rising && $rise_start ne {}} {
+                        lappend rises [expr {$crossing - $rise_start}]
+                        set rise_start {}
+                    } elseif {!$rising && $level == $level90} {
+                        set fall_start $crossing
+                    } elseif {!$rising && $fall_start ne {}} {
+                        lappend falls [expr {$crossing - $fall_start}]
+                        set fall_start {}
+                    }
+                }
+            }
+        }
+        set last [list $time $value]
+    }
+    if {![llength $rises] || ![llength $falls]} {
+        error "no whole rising and falling edge in the window"
+    }
+    return [dict create rise [worst largest $rises] fall [worst largest $falls] swing [expr {$high - $low}]]
+}

@@ -79,6 +79,10 @@ proc post::mixer {} {
     figure tail_v [measure::mean $times $wave(tail) $settle 1 $span]
     figure vcm_v [measure::mean $times $wave(vcm) $settle 1 $span]
     figure ifcm_v [measure::mean $times [rawfile::vector $raw ifcm] $settle 1 $span]
+
+    set lo [measure::edges $times [rawfile::vector $raw lodiff] $settle $stop]
+    figure lo_swing_vpp [dict get $lo swing]
+    figure lo_edge_ns [expr {1e9 * [measure::worst largest [list [dict get $lo rise] [dict get $lo fall]]]}]
 }
 
 proc post::iip3 {} {

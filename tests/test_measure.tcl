@@ -81,3 +81,30 @@ harness::case "conversion gain in dB" {
     harness::near [measure::gain_db 0.05 0.01] [expr {20 * log10(5)}] 1e-12 gain
     harness::fails {measure::gain_db 0.05 0} *positive*
 }
+
+# A trapezoid at 40 MHz that rises in 2 ns and falls in 1 ns, 1.2 V pp
+proc trapezoid {t} {
+    set period 25e-9
+    set phase [expr {fmod($t, $period)}]
+    if {$phase < 2.5e-9} {
+        return [expr {-0.6 + 1.2 * $phase / 2.5e-9}]
+    } elseif {$phase < 12.5e-9} {
+        return 0.6
+    } elseif {$phase < 13.75e-9} {
+        return [expr {0.6 - 1.2 * ($phase - 12.5e-9) / 1.25e-9}]
+    }
+    return -0.6
+}
+
+harness::case "edges of a known trapezoid" {
+    lassign [synthetic 0.31e-6 {trapezoid $t}] times values
+    set edges [measure::edges $times $values 0.1e-6 0.3e-6]
+    harness::near [dict get $edges rise] 2e-9 0.02e-9 "rise time"
+    harness::near [dict get $edges fall] 1e-9 0.02e-9 "fall time"
+    harness::near [dict get $edges swing] 1.2 1e-3 swing
+}
+
+harness::case "edges of a flat record fail" {
+    lassign [synthetic 0.31e-6 {expr {0.5}}] times values
+    harness::fails {measure::edges $times $values 0.1e-6 0.3e-6} *no\ swing*
+}
