@@ -63,7 +63,7 @@ Input IIP3, peak differential per tone (mV)            at least 150   538     61
 DSB noise figure, estimate (dB)                        at most 16     6.40    7.65    5.57     5.30    noise
 Source share of the output noise over 2 CG^2           near 1.23      1.26    1.26    1.26     1.26    noise
 IF output common mode (V)                              0.6 to 1.7     1.21    0.97    0.83     1.45    mixer
-Trim LSB at the IF output (mV)                         at most 2      1.53                             dac
+Trim LSB at the IF output (mV)                         at most 2      1.53    1.32    1.65     1.75    dac
 =====================================================  =============  ======  ======  =======  ======  =======
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the LO is frozen at 32 DC phases, the output noise density at 10.7 MHz is averaged over them, and the average is referred to 4kT (290 K) 200 ohm 2 CG^2. The rppd resistors make thermal noise in .noise (a 1 kohm rppd gave 4.07 nV/sqrt(Hz) at 27 C).

@@ -64,7 +64,7 @@ The following table lists the findings that cost margin or let a fault pass unse
      - The quad gate load is 0.6 to 0.7 pF a side, so a 0.3 mA LO stage gives a 2.8 ns edge and 0.9 V pp at rppd bcs.
      - minor
      - LO buffer of 1.17 mA in two 0.58 mA stages with 1 kohm loads. A cross-coupled pair in each stage (gm R_L near 0.86 at ff) brings the ss edge to 2.48 ns.
-     - Block runs of the LO buffer at four corners (section 4 of the datasheet). No LO buffer bench is in the sign-off configuration yet.
+     - Rows lo_swing and lo_edge of the project's configuration, read at the quad gates of the whole circuit with the LO at 40.7 MHz and 120 mV peak, at every corner.
    * - M2
      - The IF output common mode spans 0.6 to 1.7 V over corners.
      - minor

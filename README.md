@@ -25,15 +25,18 @@ The figures below are from the schematic, with every block as transistors and es
 | Smallest pair drain-source voltage (V) | | 0.94 | 0.75 | 0.51 | 1.13 | same run |
 | Smallest quad drain-source voltage (V) | | 0.56 | 0.63 | 0.57 | 0.48 | same run |
 | IF output common mode (V) | 0.6 to 1.7 | 1.21 | 0.97 | 0.83 | 1.45 | same run |
-| Input IIP3, peak differential per tone (mV) | at least 150 | 538 | | | | `signoff sim signoff/ribmix.toml iip3 --corner tt` |
-| DSB noise figure, .noise estimate over 32 LO phases (dB) | at most 16 | 6.40 | | | | `signoff sim signoff/ribmix.toml noise --corner tt` |
-| Trim LSB at the IF output (mV) | at most 2 | 1.53 | | | | `signoff sim signoff/ribmix.toml dac --corner tt` |
-| Worst bit weight error (LSB) | at most 0.5 | 0.010 | | | | same run |
-| IF offset before trim, 2 samples (mV) | printed | 2.6 and 11.2 | | | | `signoff sim signoff/ribmix.toml trim --corner tt --samples 2` |
-| IF offset after trim, 2 samples (mV) | at most 3 | 0.58 and 0.63 | | | | same run |
-| Offset from -20 to 85 C with the 27 C code held (mV) | at most 8 | 0.94 | | | | same run |
+| Input IIP3, peak differential per tone (mV) | at least 150 | 538 | 616 | 507 | 478 | `signoff sim signoff/ribmix.toml iip3 --corner CORNER` |
+| DSB noise figure, .noise estimate over 32 LO phases (dB) | at most 16 | 6.40 | 7.65 | 5.57 | 5.30 | `signoff sim signoff/ribmix.toml noise --corner CORNER` |
+| Trim LSB at the IF output (mV) | at most 2 | 1.53 | 1.32 | 1.65 | 1.75 | `signoff sim signoff/ribmix.toml dac --corner CORNER` |
+| Worst bit weight error (LSB) | at most 0.5 | 0.010 | 0.011 | 0.013 | 0.010 | same run |
+| LO edge at the quad gates, 40.7 MHz, 120 mV LO (ns) | at most 2.5 | 1.99 | 2.37 | 1.87 | | `signoff sim signoff/ribmix.toml gain --corner CORNER` |
+| LO swing at the quad gates, 40.7 MHz, 120 mV LO (V pp) | at least 1.0 | 1.16 | 1.05 | 1.26 | | same run |
+| Conversion gain, 8 to 30 MHz, 120 and 400 mV LO (dB) | 10 to 18 | 14.26 to 14.37 | 11.94 to 12.10 | 15.18 to 15.27 | 16.19 to 16.29 | same run |
+| IF offset before trim, 8 samples at 27 C (mV) | printed | 0.12 to 11.2 | 0.02 to 8.4 | | 0.09 to 14.0 | `signoff sim signoff/ribmix.toml trim --corner CORNER` |
+| IF offset after trim, worst of 8 samples (mV) | at most 3 | 0.63 | 0.58 | | 0.86 | same run |
+| Offset from -20 to 85 C with the 27 C code held, worst of 8 (mV) | at most 8 | 0.94 | 0.61 | | 1.02 | same run |
 
-Blank cells were not run one at a time. `make check` runs every row at every corner, and its table is in build/signoff/ribmix/spec/table.md. The noise figure is an estimate, because ngspice has no periodic noise analysis. The LO is frozen at 32 DC phases, and the output noise of each phase is averaged.
+Blank cells were not run one at a time. The trim rows run at tt, ss and ff only, because the trim is made at 27 C. `make check` runs every row at every corner, and its table is in build/signoff/ribmix/spec/table.md. The noise figure is an estimate, because ngspice has no periodic noise analysis. The LO is frozen at 32 DC phases, and the output noise of each phase is averaged.
 
 ## 2 Use
 
