@@ -108,3 +108,10 @@ harness::case "edges of a flat record fail" {
     lassign [synthetic 0.31e-6 {expr {0.5}}] times values
     harness::fails {measure::edges $times $values 0.1e-6 0.3e-6} *no\ swing*
 }
+
+harness::case "conversion gain of a known record" {
+    lassign [synthetic 2.4e-6 "expr {0.01 * sin($tau * 19e6 * \$t)}"] times emf
+    lassign [synthetic 2.4e-6 "expr {0.05 * cos($tau * 10.7e6 * \$t) + 0.02 * cos($tau * 59.4e6 * \$t) + 1.2}"] times output
+    set raw [dict create vectors [dict create time $times emf $emf ifdiff $output]]
+    harness::near [post::conversion_gain $raw] [expr {20 * log10(5.0)}] 0.01 "gain dB"
+}
