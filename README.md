@@ -29,14 +29,14 @@ The figures below are from the schematic, with every block as transistors and es
 | DSB noise figure, .noise estimate over 32 LO phases (dB) | at most 16 | 6.40 | 7.65 | 5.57 | 5.30 | `signoff sim signoff/ribmix.toml noise --corner CORNER` |
 | Trim LSB at the IF output (mV) | at most 2 | 1.53 | 1.32 | 1.65 | 1.75 | `signoff sim signoff/ribmix.toml dac --corner CORNER` |
 | Worst bit weight error (LSB) | at most 0.5 | 0.010 | 0.011 | 0.013 | 0.010 | same run |
-| LO edge at the quad gates, 40.7 MHz, 120 mV LO (ns) | at most 2.5 | 1.99 | 2.37 | 1.87 | | `signoff sim signoff/ribmix.toml gain --corner CORNER` |
-| LO swing at the quad gates, 40.7 MHz, 120 mV LO (V pp) | at least 1.0 | 1.16 | 1.05 | 1.26 | | same run |
+| LO edge at the quad gates, 40.7 MHz, 120 mV LO (ns) | at most 2.5 | 1.99 | 2.37 | 1.87 | 1.84 (a) | `signoff sim signoff/ribmix.toml gain --corner CORNER` |
+| LO swing at the quad gates, 40.7 MHz, 120 mV LO (V pp) | at least 1.0 | 1.16 | 1.05 | 1.26 | 1.27 (a) | same run |
 | Conversion gain, 8 to 30 MHz, 120 and 400 mV LO (dB) | 10 to 18 | 14.26 to 14.37 | 11.94 to 12.10 | 15.18 to 15.27 | 16.19 to 16.29 | same run |
 | IF offset before trim, 8 samples at 27 C (mV) | printed | 0.12 to 11.2 | 0.02 to 8.4 | | 0.09 to 14.0 | `signoff sim signoff/ribmix.toml trim --corner CORNER` |
 | IF offset after trim, worst of 8 samples (mV) | at most 3 | 0.63 | 0.58 | | 0.86 | same run |
 | Offset from -20 to 85 C with the 27 C code held, worst of 8 (mV) | at most 8 | 0.94 | 0.61 | | 1.02 | same run |
 
-Blank cells were not run one at a time. The trim rows run at tt, ss and ff only, because the trim is made at 27 C. `make check` runs every row at every corner, and its table is in build/signoff/ribmix/spec/table.md. The noise figure is an estimate, because ngspice has no periodic noise analysis. The LO is frozen at 32 DC phases, and the output noise of each phase is averaged.
+Figures marked (a) are from the `make check` run of .ci/run on a clean clone, which ran every row at every corner in 705 s on 8 cores and ended SIGNOFF OPEN with only the model row open. Blank cells were not run one at a time. The trim rows run at tt, ss and ff only, because the trim is made at 27 C. `make check` runs every row at every corner, and its table is in build/signoff/ribmix/spec/table.md. The noise figure is an estimate, because ngspice has no periodic noise analysis. The LO is frozen at 32 DC phases, and the output noise of each phase is averaged.
 
 ## 2 Use
 
