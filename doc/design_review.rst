@@ -4,7 +4,7 @@ RIBMIX design review
 1 Result
 --------
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. Each finding below is a case that fails the plan as first written, worked by hand calculation. The fix is part of the design, and the last column names the bench, row or test that covers it in this project. Where no bench covers a case yet, the entry says so and the part is listed in signoff/pending.
+Each finding below is a case, found by reading the plan against the requirements with hand calculation and no simulation, that fails the plan as first written. The fix is part of the design, and the last column names the bench, row or test that covers it in this project. Where no bench covers a case yet, the entry says so and the part is listed in signoff/pending.
 
 2 Serious findings
 ------------------
