@@ -12,7 +12,7 @@ source [file join $root tcl ngspice.tcl]
 set smallest_lsb 1.0e-3
 set hold_temperatures {-20 85}
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "trim: $name is not set"
         exit 2

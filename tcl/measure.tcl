@@ -107,13 +107,17 @@ proc measure::mean {times values start periods period} {
     return [expr {$area / $covered}]
 }
 
-proc measure::minimum {times values start stop} {
-    set pairs [Span $times $values $start $stop]
-    set least Inf
-    foreach {time value} $pairs {
-        set least [expr {min($least, $value)}]
+# Lowest and highest value in a window
+proc measure::extremes {times values start stop} {
+    set samples {}
+    foreach {time value} [Span $times $values $start $stop] {
+        lappend samples $value
     }
-    return $least
+    return [list [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]]
+}
+
+proc measure::minimum {times values start stop} {
+    return [lindex [extremes $times $values $start $stop] 0]
 }
 
 # Worst of a list
@@ -181,12 +185,7 @@ proc measure::db {ratio} {
 # levels taken from the extremes in the window.
 proc measure::edges {times values start stop} {
     set pairs [Span $times $values $start $stop]
-    set samples {}
-    foreach {time value} $pairs {
-        lappend samples $value
-    }
-    set low [tcl::mathfunc::min {*}$samples]
-    set high [tcl::mathfunc::max {*}$samples]
+    lassign [extremes $times $values $start $stop] low high
     if {$high <= $low} {
         error "no swing in the window"
     }

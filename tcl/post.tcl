@@ -31,12 +31,8 @@ proc post::load {name} {
 
 # Peak amplitude of a pure sine source
 proc post::sine_peak {times values start stop} {
-    set pairs [measure::Span $times $values $start $stop]
-    set values_only {}
-    foreach {time value} $pairs {
-        lappend values_only $value
-    }
-    return [expr {([tcl::mathfunc::max {*}$values_only] - [tcl::mathfunc::min {*}$values_only]) / 2.0}]
+    lassign [measure::extremes $times $values $start $stop] low high
+    return [expr {($high - $low) / 2.0}]
 }
 
 # Conversion gain from one raw file
