@@ -14,7 +14,7 @@ let emf    = v(rfa) - v(rfb)
 let ifdiff = v(ifp) - v(ifn)
 let ifcm   = (v(ifp) + v(ifn)) / 2
 let idd    = -i(vdd)
-let tail   = v(xdut.xcore.xrf.tail)
+let tail   = v(xdut.xcore.tail)
 let drainp = v(xdut.xcore.drainp)
 let drainn = v(xdut.xcore.drainn)
 let loadp  = v(xdut.loadp)

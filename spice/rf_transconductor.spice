@@ -4,7 +4,7 @@
 * The kit's MOS subcircuits compute junction areas from w and ng, so none
 * are given here.
 
-.subckt rf_transconductor inp inn vcm outp outn vbn vbc vss
+.subckt rf_transconductor inp inn vcm outp outn tail vbn vbc vss
 
 * Input bias
 Xrbp    inp  vcm  vss       rppd         w=1u    l=19.2u b=0   $ 5 kohm, light load on the 200 ohm source
