@@ -18,6 +18,15 @@ write noise.raw emf ifdiff
 let lo_peak = vecmax(v(loa) - v(lob))
 set lo_peak = "$&lo_peak"
 
+* Source at 290 K
+* The noise factor refers the source to 290 K, so the two source resistors
+* are offset from the corner temperature by dtemp. An instance temp does
+* not set the temperature that ngspice uses for resistor noise.
+let ambient = @rrfa[temp]
+let offset  = 16.85 - ambient
+alter rrfa dtemp = $&offset
+alter rrfb dtemp = $&offset
+
 * Switching states
 * ngspice has no periodic noise analysis, so the LO is frozen at 32 DC
 * phases and the output noise of each is averaged.

@@ -5,8 +5,13 @@
 .subckt load outp outn vdd vss
 
 * Load resistors
-Xrp     vdd  outp vss       rppd     w=2u   l=14.3u b=0   $ R_D 1.88 kohm, gain centred between ss and ff
-Xrn     vdd  outn vss       rppd     w=2u   l=14.3u b=0   $ matches Xrp
+* Each side is two segments in series, so the pair can be interdigitated.
+* A segment is 0.13 um shorter than half of one 14.3 um body, because the
+* second pair of heads adds about 35 ohm.
+Xrp1    vdd  midp vss       rppd     w=2u   l=7.02u b=0   $ R_D 1.88 kohm, gain centred between ss and ff
+Xrp2    midp outp vss       rppd     w=2u   l=7.02u b=0
+Xrn1    vdd  midn vss       rppd     w=2u   l=7.02u b=0   $ matches the outp segments
+Xrn2    midn outn vss       rppd     w=2u   l=7.02u b=0
 
 * Roll-off capacitors
 * Each side is four 18.5 um units, because the layout generator draws at

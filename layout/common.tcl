@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------
+# common.tcl  Placement, strap and pin procedures for the core
+# ------------------------------------------------------------------------
+
+namespace eval layout {}
+
+# Start a fresh cell
+proc layout::begin {cell} {
+    drc off
+    snap internal
+    units microns
+    load $cell -silent
+    box 0 0 0 0
+}
+
+# Generated device centred on a point
+proc layout::device {generator name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    select clear
+}
+
+# Rectangle of one layer
+proc layout::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Straps from a typed list of {layer x1 y1 x2 y2}
+proc layout::straps {list} {
+    foreach strap $list {
+        rect {*}$strap
+    }
+}
+
+# Labelled port on metal
+proc layout::pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make
+}
