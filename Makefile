@@ -1,31 +1,72 @@
 # ------------------------------------------------------------------------
-# Makefile  RIBMIX simulation, trim and sign-off targets
+# Makefile  RIBMIX simulation, layout, trim and sign-off targets
 # ------------------------------------------------------------------------
 
-CORNER  ?= tt
-SEED    ?= 1
-CONFIG  := signoff/ribmix.toml
-BENCHES := mixer gain iip3 noise dac trim
+CORNER     ?= tt
+SEED       ?= 1
+CONFIG     := signoff/ribmix.toml
+CROSSINGS  := corners/crossings.toml
+BENCHES    := mixer gain iip3 noise dac trim
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS   := build/gds/gilbert_core.gds
 
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim mc trim test check clean
+.PHONY: sim post mc trim crossings layout rules png test check clean
 
+# ------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------
+
+# Every bench on the schematic, then on the extracted core
 sim:
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT) --schematic
+
+post: $(CORE_GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT)
 
-mc:
+mc: $(CORE_GDS)
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 8 --seed $(SEED)
 
-trim:
+trim: $(CORE_GDS)
 	signoff sim $(CONFIG) trim --seed $(SEED)
+
+# Shortest bench of each block at the crossings of the ranges
+crossings: $(CORE_GDS)
+	@for corner in ss_cold_3v6 ff_hot_3v0 ss_hot_res_wcs ff_cold_res_bcs; do \
+	    signoff sim $(CROSSINGS) mixer dac --corner $$corner || exit 1; \
+	done
+	signoff sim $(CROSSINGS) noise --corner ff_hot_3v0
+
+# ------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/*.tcl layout/extblock.py
+	mkdir -p build/mag build/gds
+	cd build/mag && $(MAGIC) ../../layout/write_gds.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+rules: $(CORE_GDS)
+	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
+
+png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/gilbert_core.png
+
+# ------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------
 
 test:
 	tclsh tests/run.tcl
 
-# Every configuration in signoff/, whole, after the Tcl tests
-check: test
+# Every configuration in signoff/, whole, after the Tcl tests and the own
+# rule script
+check: test rules
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    start=$$(date +%s); \
