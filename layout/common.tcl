@@ -36,9 +36,31 @@ proc layout::straps {list} {
     }
 }
 
-# Labelled port on metal
-proc layout::pin {name layer x1 y1 x2 y2} {
+# Via between two metals, cut 0.1 um inside both
+proc layout::via {via lower upper x1 y1 x2 y2} {
+    rect $lower $x1 $y1 $x2 $y2
+    rect $upper $x1 $y1 $x2 $y2
+    rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# Instance of a drawn cell with its bounding box's lower left at x y
+proc layout::place {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $name
+    lassign [box values] x1 y1
+    move [expr {$x - $x1}]um [expr {$y - $y1}]um
+    select clear
+}
+
+# Labelled net on metal
+proc layout::tag {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.5um 0 0 0 c $layer
+}
+
+# Labelled port on metal
+proc layout::pin {name layer x1 y1 x2 y2} {
+    tag $name $layer $x1 $y1 $x2 $y2
     port make
 }
