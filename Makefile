@@ -10,6 +10,7 @@ BENCHES    := mixer gain iip3 noise dac trim
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS   := build/gds/gilbert_core.gds
+CORE_NET   := build/extracted/gilbert_core_merged.spice
 
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
@@ -44,12 +45,21 @@ crossings: $(CORE_GDS)
 # Layout
 # ------------------------------------------------------------------------
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CORE_NET)
 
 $(CORE_GDS): layout/*.tcl layout/extblock.py
-	mkdir -p build/mag build/gds
+	rm -rf build/mag && mkdir -p build/mag build/gds
 	cd build/mag && $(MAGIC) ../../layout/write_gds.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic's netlist, then its fingers joined; signoff extract exits 0 on a
+# failed match, so its output is read for FAIL
+$(CORE_NET): $(CORE_GDS) layout/merge_fingers.tcl layout/extract.toml spice/*.spice
+	mkdir -p build/extracted
+	signoff extract layout/extract.toml gilbert_core > build/extracted/extract.log 2>&1; \
+	    status=$$?; cat build/extracted/extract.log; \
+	    test $$status -eq 0 && ! grep -q FAIL build/extracted/extract.log
+	tclsh layout/merge_fingers.tcl build/extracted/gilbert_core.spice $@
 
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)

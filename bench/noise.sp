@@ -41,4 +41,12 @@ while phase < 32
   echo noise_density $&phase $&density
   let phase = phase + 1
 end
+
+* IF pole
+* With the LO held at its peak, one side of the quad carries the whole
+* tail current, so the load node's roll-off shows in a plain AC sweep.
+alter vlo dc = $lo_peak
+ac dec 40 1meg 1g
+let loaddiff = v(xdut.loadp) - v(xdut.loadn)
+write noise_pole.raw loaddiff
 .endc

@@ -29,7 +29,7 @@ The following table lists the findings that would have stopped the mixer from wo
      - A mirrored current into a diode-connected pair copy on a cascoded tail copy is two current sources in series, so 1 percent of mismatch drives the RF common mode to a rail.
      - serious
      - Open-loop replica in the bias block: a mirrored 30 uA through a diode-connected one-twentieth pair copy standing on a 15 kohm rppd to VSS.
-     - mixer bench prints vcm_v and tail_v at every corner. The crossing runs are not yet made.
+     - mixer bench prints vcm_v and tail_v at every corner; make crossings runs it at the four crossings of the ranges.
    * - R3
      - Mismatch drawn by agauss is drawn again on every parse, so a trim made of separate runs measures several dies.
      - serious
@@ -119,7 +119,7 @@ The following table lists the findings that cost margin or let a fault pass unse
      - With one row in the analog configuration, 20 of the 24 gain cases would see only the schematic core.
      - minor
      - The core's layout key goes in the main configuration once the core is drawn.
-     - Not built yet: the layout is listed in signoff/pending.
+     - gilbert_core is listed with its layout in the main configuration, so the 24 conversion_gain runs and every other row simulate the extracted core.
 
 4 Second review
 ---------------
@@ -140,3 +140,48 @@ A second reading of the plan found the case below.
      - serious
      - The dac bench also measures codes +-1, +-2, +-4 and +-8, reports the larger one-code step as lsb_mv, and reports the worst deviation of any bit's step from its binary weight as weight_error_lsb.
      - Row trim_bit_weight (at most 0.5 LSB) in the project's configuration; Tcl test "dac with swapped low bits shows a weight error".
+
+5 Review of the first cut
+-------------------------
+
+The first cut, every block as transistors on the schematic, was read against the requirements once the core was to be drawn, with single-corner runs beside it. The following table lists the cases that fail once the core is drawn and extracted, or at corners that the four sign-off corners do not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The load capacitors were 37 um cap_cmim squares, but the kit's Magic generator draws at most 30 um a side without a warning, so the drawn core could never match its schematic. Cutting the schematic to 30 um would move the IF pole from about 32 to about 45 MHz.
+     - serious
+     - Each side is four 18.5 um units, listed the same way in spice/load.spice and drawn as eight units in one row (A B B A A B B A) on a shared Metal5 plate.
+     - LVS of the drawn core in signoff/gilbert_core.toml; the noise bench prints if_pole_mhz and cg_db at every corner on the extracted core.
+   * - D2
+     - The mixer deck probed v(xdut.xcore.xrf.tail), which does not exist in the flat extracted core, so the deck would abort and void function, conversion_gain, supply_current, lo_swing and lo_edge.
+     - serious
+     - tail is a port of rf_transconductor, so it is a net of gilbert_core in the schematic. tail, drainp and drainn are labelled in the core's top cell and the deck probes v(xdut.xcore.tail), v(xdut.xcore.drainp) and v(xdut.xcore.drainn) in both views.
+     - mixer bench on the extracted core at every corner; rows function, conversion_gain, supply_current, lo_swing and lo_edge in CI.
+   * - D3
+     - The 100 ohm RF source resistors of the noise deck made noise at the corner temperature while the noise factor divides by their noise at 290 K, so NF read about 0.23 dB high at 85 C and 0.19 dB low at -20 C.
+     - minor
+     - The noise deck offsets both source resistors to 290 K with dtemp, read from the corner temperature in the run. An instance temp was tried and does not set the temperature that ngspice's resistor noise uses.
+     - noise bench at every corner. At ss the estimate went from 7.65 to 7.42 dB on the schematic.
+   * - D4
+     - At ff, 3.0 V, 85 C with res and cap bcs, LO 29.7 MHz at 120 mV peak, the LO edge at the quad gates is 2.7 ns, above the 2.5 ns that lo_edge checks at 40.7 MHz.
+     - minor
+     - No change. What costs gain and noise is the share of the LO period in which both devices of a half conduct, and that share is largest at 40.7 MHz, where lo_edge holds. At the crossing the gain with a 120 mV LO is within 0.08 dB of the gain with a 400 mV LO at every LO frequency (datasheet section 6).
+     - make crossings, recorded in the datasheet; row lo_edge at 40.7 MHz at every corner.
+   * - D5
+     - The LO buffer's cross-coupled pairs run at gm R_L near 0.86 at ff and had no mismatch run, so a latched sample would go unseen.
+     - serious
+     - Mismatch rows on the whole circuit at ff and ss_cold.
+     - rows lo_buffer_mismatch_gain and lo_buffer_mismatch_swing (8 samples at ff and ss_cold) in CI.
+   * - D6
+     - Each quad device had 15 fingers, which do not split into a common centroid.
+     - minor
+     - 16 fingers of 9 um (w 144u), drawn as two 8-finger halves a device in one row, A B C D D C B A, with dummies at both ends. The gate load falls by 4 percent.
+     - LVS of the drawn core; lo_edge and conversion_gain at every corner.

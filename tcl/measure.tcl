@@ -225,3 +225,36 @@ proc measure::edges {times values start stop} {
     }
     return [dict create rise [worst largest $rises] fall [worst largest $falls] swing [expr {$high - $low}]]
 }
+
+# -3 dB corner of a low-pass response
+# Frequencies and complex samples {re im} from an AC sweep; the corner is
+# taken against the first sample and interpolated in log frequency.
+proc measure::pole {frequencies response} {
+    if {[llength $frequencies] != [llength $response] || [llength $frequencies] < 2} {
+        error "pole needs matching frequency and response lists of two or more points"
+    }
+    set magnitudes {}
+    foreach sample $response {
+        lassign $sample real imaginary
+        if {$imaginary eq ""} {
+            set imaginary 0.0
+        }
+        lappend magnitudes [expr {hypot($real, $imaginary)}]
+    }
+    set reference [lindex $magnitudes 0]
+    if {$reference <= 0} {
+        error "pole needs a response that is not zero at [lindex $frequencies 0] Hz"
+    }
+    set level [expr {$reference / sqrt(2.0)}]
+    set last_frequency {}
+    foreach sample $frequencies magnitude $magnitudes {
+        set frequency [lindex $sample 0]
+        if {$last_frequency ne {} && $magnitude <= $level} {
+            set share [expr {log($last_magnitude / $level) / log($last_magnitude / $magnitude)}]
+            return [expr {$last_frequency * pow($frequency / $last_frequency, $share)}]
+        }
+        set last_frequency $frequency
+        set last_magnitude $magnitude
+    }
+    error "response never falls 3 dB below its value at [lindex $frequencies 0 0] Hz"
+}

@@ -129,6 +129,9 @@ proc post::noise {} {
     figure cg_db $gain_db
     set share [expr {[tcl::mathop::+ {*}$gains] / [llength $gains] / (2.0 * $gain * $gain)}]
     figure source_share $share
+
+    set pole [load noise_pole.raw]
+    figure if_pole_mhz [expr {1e-6 * [measure::pole [rawfile::vector $pole frequency] [rawfile::vector $pole loaddiff]]}]
 }
 
 # Offset over whole LO periods

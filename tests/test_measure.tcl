@@ -115,3 +115,29 @@ harness::case "conversion gain of a known record" {
     set raw [dict create vectors [dict create time $times emf $emf ifdiff $output]]
     harness::near [post::conversion_gain $raw] [expr {20 * log10(5.0)}] 0.01 "gain dB"
 }
+
+# One pole at 31 MHz, 40 points a decade from 1 MHz to 1 GHz
+proc single_pole {pole} {
+    set frequencies {}
+    set response {}
+    for {set point 0} {$point <= 120} {incr point} {
+        set frequency [expr {1e6 * pow(10.0, $point / 40.0)}]
+        set ratio [expr {$frequency / $pole}]
+        set denominator [expr {1.0 + $ratio * $ratio}]
+        lappend frequencies [list $frequency 0.0]
+        lappend response [list [expr {2.0 / $denominator}] [expr {-2.0 * $ratio / $denominator}]]
+    }
+    return [list $frequencies $response]
+}
+
+harness::case "pole of a single-pole response" {
+    lassign [single_pole 31e6] frequencies response
+    harness::near [measure::pole $frequencies $response] 31e6 0.3e6 pole
+    lassign [single_pole 62e6] frequencies response
+    harness::near [measure::pole $frequencies $response] 62e6 0.6e6 "doubled pole"
+}
+
+harness::case "pole of a flat or short response fails" {
+    harness::fails {measure::pole {{1e6 0} {1e7 0}} {{1 0} {1 0}}} *never\ falls*
+    harness::fails {measure::pole {{1e6 0}} {{1 0}}} *two\ or\ more*
+}
