@@ -25,21 +25,23 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim:
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT) --schematic
 
-post: $(CORE_GDS)
+post: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT)
 
-mc: $(CORE_GDS)
+mc: layout
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 8 --seed $(SEED)
 
-trim: $(CORE_GDS)
+trim: layout
 	signoff sim $(CONFIG) trim --seed $(SEED)
 
-# Shortest bench of each block at the crossings of the ranges
-crossings: $(CORE_GDS)
+# Shortest bench of each block at the crossings of the ranges, then the
+# LO edge's cost in gain and noise where the edge is slowest
+crossings: layout
 	@for corner in ss_cold_3v6 ff_hot_3v0 ss_hot_res_wcs ff_cold_res_bcs; do \
 	    signoff sim $(CROSSINGS) mixer dac --corner $$corner || exit 1; \
 	done
-	signoff sim $(CROSSINGS) noise --corner ff_hot_3v0
+	signoff sim $(CROSSINGS) gain --corner ff_hot_3v0
+	signoff sim $(CROSSINGS) noise --corner ff_hot_3v0 --at lo_amp=0.12,0.4
 
 # ------------------------------------------------------------------------
 # Layout

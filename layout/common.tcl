@@ -2,7 +2,14 @@
 # common.tcl  Placement, strap and pin procedures for the core
 # ------------------------------------------------------------------------
 
-namespace eval layout {}
+namespace eval layout {
+    namespace export um rect
+}
+
+# Coordinate in um on the 5 nm grid
+proc layout::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
 
 # Start a fresh cell
 proc layout::begin {cell} {
@@ -23,9 +30,11 @@ proc layout::device {generator name x y args} {
     select clear
 }
 
-# Rectangle of one layer
+# Rectangle of one layer, corners in either order
 proc layout::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
@@ -59,8 +68,8 @@ proc layout::tag {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.5um 0 0 0 c $layer
 }
 
-# Labelled port on metal
-proc layout::pin {name layer x1 y1 x2 y2} {
+# Labelled port on metal, numbered in the order made unless an index is given
+proc layout::pin {name layer x1 y1 x2 y2 {index {}}} {
     tag $name $layer $x1 $y1 $x2 $y2
-    port make
+    port make {*}$index
 }

@@ -3,13 +3,13 @@
 # ------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 
 # The quad and DAC scripts set their geometry at namespace level, so they
 # are drawn first, before any global of the same name exists.
 foreach block {switching_quad trim_dac rf_transconductor load} {
     source [file join $here $block.tcl]
 }
-source [file join $here common.tcl]
 
 proc layout::draw_core {} {
     layout::begin gilbert_core

@@ -8,6 +8,8 @@
 # symmetric about x = 54 um. Neighbouring rings in a row share their
 # contact strip, and so do the two rows of each tail device.
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 load rf_transconductor
 drc off
 snap internal
@@ -18,34 +20,11 @@ namespace eval rf_transconductor {
     # Helpers
     # ====================================================================
 
-    proc um {value} {
-        return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-    }
+    namespace import ::layout::um ::layout::rect
 
-    proc rect {layer x1 y1 x2 y2} {
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        paint $layer
-    }
-
-    # Cut arrays sit 0.1 um inside the metal on every side.
-    proc cut {via lower upper x1 y1 x2 y2} {
-        rect $lower $x1 $y1 $x2 $y2
-        rect $upper $x1 $y1 $x2 $y2
-        rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] \
-                  [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-
-    proc via1 {x1 y1 x2 y2} {cut via1 m1 m2 $x1 $y1 $x2 $y2}
-    proc via2 {x1 y1 x2 y2} {cut via2 m2 m3 $x1 $y1 $x2 $y2}
-
-    proc pin {name x1 y1 x2 y2} {
-        rect m3 $x1 $y1 $x2 $y2
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        label $name c m3
-        select area label
-        port make
-        select clear
-    }
+    proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
+    proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
+    proc pin {name x1 y1 x2 y2} {layout::pin $name m3 $x1 $y1 $x2 $y2}
 
     proc lower {span} {return [lindex $span 0]}
     proc upper {span} {return [lindex $span 1]}

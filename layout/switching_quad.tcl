@@ -2,6 +2,8 @@
 # switching_quad.tcl  Gilbert switching quad in one row
 # ------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 load switching_quad
 drc off
 snap internal
@@ -12,41 +14,19 @@ namespace eval switching_quad {
     # Helpers
     # ====================================================================
 
-    proc um {value} {
-        return [format %.3fum $value]
-    }
+    namespace import ::layout::um ::layout::rect
 
     proc lower {pair} {return [lindex $pair 0]}
     proc upper {pair} {return [lindex $pair 1]}
 
-    proc rect {layer x1 y1 x2 y2} {
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        paint $layer
-    }
-
-    # Cut arrays are kept 0.1 um inside the metal on every side.
-    proc cut {via bottom top x1 y1 x2 y2} {
-        rect $bottom $x1 $y1 $x2 $y2
-        rect $top $x1 $y1 $x2 $y2
-        rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] \
-                  [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-
-    proc via1 {x1 y1 x2 y2} {cut via1 m1 m2 $x1 $y1 $x2 $y2}
-    proc via2 {x1 y1 x2 y2} {cut via2 m2 m3 $x1 $y1 $x2 $y2}
+    proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
+    proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
 
     proc bus_via {span bus} {
         via2 [lower $span] [lower $bus] [upper $span] [upper $bus]
     }
 
-    proc pin {name x1 y1 x2 y2} {
-        rect m3 $x1 $y1 $x2 $y2
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        label $name c m3
-        select area label
-        port make
-        select clear
-    }
+    proc pin {name x1 y1 x2 y2} {layout::pin $name m3 $x1 $y1 $x2 $y2}
 
     # Substrate ring given by its centre lines, one contact column wide
     proc ring {x1 y1 x2 y2} {

@@ -2,7 +2,10 @@
 # trim_dac.tcl  Layout of the sign-magnitude trim DAC
 # ------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval trim_dac {
+    namespace import ::layout::rect
     variable defs
     array set defs {}
 }
@@ -10,14 +13,6 @@ namespace eval trim_dac {
 # ------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------
-
-proc trim_dac::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [format %.3fum $x1] [format %.3fum $y1] \
-               [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
 
 # single cuts with pads of 0.05 um all round
 proc trim_dac::via1 {x y} {
@@ -68,9 +63,7 @@ proc trim_dac::place {name type x y params} {
 }
 
 proc trim_dac::pin {name index x1 y1 x2 y2} {
-    rect metal3 $x1 $y1 $x2 $y2
-    label $name c metal3
-    port make $index
+    layout::pin $name metal3 $x1 $y1 $x2 $y2 $index
 }
 
 # ------------------------------------------------------------------------

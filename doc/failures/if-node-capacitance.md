@@ -10,4 +10,4 @@ The follower (w 400u, l 0.45u) presents mainly its gate-drain overlap and a gate
 
 ## Fix
 
-The roll-off cap_cmim in the load grew from 33 um to 37 um square (1.6 pF to 2.05 pF a side). The pole has not yet been measured on the whole circuit, and the model bench that fits it is not built yet.
+The roll-off cap_cmim in the load grew from 33 um to 37 um square (1.6 pF to 2.05 pF a side), later drawn as four 18.5 um units a side. The noise bench now measures the pole on the whole circuit with the LO held at its peak, and read 32.0 MHz at tt on the extracted core (`signoff sim signoff/ribmix.toml noise --corner tt`).
