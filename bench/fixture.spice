@@ -1,49 +1,12 @@
 * ------------------------------------------------------------------------
-* fixture.spice  Sources and IF load around the RIBMIX pins
+* fixture.spice  RIBMIX on transistors between its sources and IF load
 * ------------------------------------------------------------------------
 
 .include ../spice/ribmix.spice
 
-.param rf_amp  = 0.01
-.param rf_mhz  = 19
-.param rf2_amp = 0
-.param rf2_mhz = 19.1
-.param lo_amp  = 0.12
-.param if_mhz  = 10.7
-
 Xdut    vdd 0 iref rfp rfn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 ribmix
 
-* Supply and reference
-Vdd     vdd  0     {vdd}
+* Reference current
 Iref    vdd  iref  20u
 
-* RF source
-* A floating 200 ohm source, so the pins keep their own common mode.
-Vrf     rfa  rfm   dc 0 ac 1 sin(0 {rf_amp} {rf_mhz*1meg})
-Vrf2    rfm  rfb   dc 0 sin(0 {rf2_amp} {rf2_mhz*1meg})
-Rrfa    rfa  rfp   100
-Rrfb    rfb  rfn   100
-
-* LO source
-Vlo     loa  lob   dc 0 sin(0 {lo_amp} {(rf_mhz+if_mhz)*1meg})
-Rloa    loa  lop   50
-Rlob    lob  lon   50
-
-* Trim pins
-Vtrim0  t0   0     0
-Vtrim1  t1   0     0
-Vtrim2  t2   0     0
-Vtrim3  t3   0     0
-Vtrim4  t4   0     0
-Vtrim5  t5   0     0
-Rtrim0  t0   trim0 10k
-Rtrim1  t1   trim1 10k
-Rtrim2  t2   trim2 10k
-Rtrim3  t3   trim3 10k
-Rtrim4  t4   trim4 10k
-Rtrim5  t5   trim5 10k
-
-* IF amplifier input
-Xrif    ifp  ifn   0  rppd     w=2u    l=7.47u b=0   $ 1 kohm differential
-Xcifp   ifp  0        cap_cmim w=36.5u l=36.5u       $ 2 pF
-Xcifn   ifn  0        cap_cmim w=36.5u l=36.5u
+.include sources.spice

@@ -6,6 +6,11 @@ namespace eval ngspice {
     variable marker @@ribmix-done
 }
 
+# A line of ngspice's output that voids its results
+proc ngspice::Failed {line} {
+    return [regexp {^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|no such vector} $line]
+}
+
 # Open a session
 # stdbuf keeps ngspice's output line-buffered, because a full pipe buffer
 # would otherwise hold back the marker that ends each command.
@@ -38,7 +43,7 @@ proc ngspice::command {session args} {
         if {$line eq $marker} {
             break
         }
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|no such vector} $line]} {
+        if {[Failed $line]} {
             error "ngspice: $line"
         }
         lappend output $line
@@ -58,4 +63,22 @@ proc ngspice::close_session {session} {
     }
     catch {close $channel}
     close [dict get $session log]
+}
+
+# Run a deck in batch mode
+# The log is kept, and a line that reports an error, like a non-zero
+# exit, fails the run.
+proc ngspice::batch {deck log} {
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[Failed $line]} {
+            error "ngspice: $line (see $log)"
+        }
+    }
+    if {$status} {
+        error "ngspice: $message (see $log)"
+    }
 }
