@@ -82,7 +82,13 @@ proc post::mixer {} {
 }
 
 proc post::iip3 {} {
-    set raw [load iip3.raw]
+    dict for {name value} [iip3_figures [load iip3.raw]] {
+        figure $name $value
+    }
+}
+
+# Two-tone figures: tones 18.9 and 19.1 MHz, LO 29.7 MHz
+proc post::iip3_figures {raw} {
     set times [rawfile::vector $raw time]
     set start 0.5e-6
     set stop [expr {$start + 10e-6}]
@@ -92,9 +98,10 @@ proc post::iip3 {} {
     foreach {name hz} {low 10.6e6 high 10.8e6 im3_low 10.4e6 im3_high 11.0e6} {
         set tone($name) [measure::tone $times $output $hz $start $stop rect]
     }
-    figure iip3_mv [expr {1e3 * [measure::iip3 $input $tone(low) $tone(high) $tone(im3_low) $tone(im3_high)]}]
-    figure tone_in_mv [expr {1e3 * $input}]
-    figure im3_dbc [measure::gain_db [measure::worst largest [list $tone(im3_low) $tone(im3_high)]] [measure::worst smallest [list $tone(low) $tone(high)]]]
+    return [dict create \
+        iip3_mv    [expr {1e3 * [measure::iip3 $input $tone(low) $tone(high) $tone(im3_low) $tone(im3_high)]}] \
+        tone_in_mv [expr {1e3 * $input}] \
+        im3_dbc    [measure::gain_db [measure::worst largest [list $tone(im3_low) $tone(im3_high)]] [measure::worst smallest [list $tone(low) $tone(high)]]]]
 }
 
 proc post::noise {} {
