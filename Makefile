@@ -11,11 +11,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS   := build/gds/gilbert_core.gds
 CORE_NET   := build/extracted/gilbert_core_merged.spice
+MODEL_OSDI := build/model/ribmix.osdi
 
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim post mc trim crossings layout rules png test check clean
+.PHONY: sim post mc trim crossings compression iip3-lo layout rules png model datasheet test check clean
 
 # ------------------------------------------------------------------------
 # Simulation
@@ -43,6 +44,20 @@ crossings: layout
 	signoff sim $(CROSSINGS) gain --corner ff_hot_3v0
 	signoff sim $(CROSSINGS) noise --corner ff_hot_3v0 --at lo_amp=0.12,0.4
 
+# Records on transistors, too long for CI. A run that misses a row still
+# leaves its figure, so signoff sim's verdict does not stop the record;
+# records.tcl writes down every run, failed ones included.
+COMPRESSION_LEVELS := 0.01,0.05,0.1,0.15,0.2,0.25,0.3,0.4
+LO_LEVELS          := 0.12,0.2,0.3,0.4
+
+compression: layout
+	-signoff sim $(CONFIG) mixer --corner ss_cold --samples 0 --at rf_amp=$(COMPRESSION_LEVELS) --out build/records/compression
+	tclsh tcl/records.tcl compression build/records/compression build/records/compression.csv
+
+iip3-lo: layout
+	-signoff sim $(CONFIG) iip3 --corner tt,ss --samples 0 --at lo_amp=$(LO_LEVELS) --out build/records/iip3_lo
+	tclsh tcl/records.tcl iip3_lo build/records/iip3_lo build/records/iip3_lo.csv
+
 # ------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------
@@ -67,7 +82,41 @@ rules: $(CORE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
 
 png: $(CORE_GDS)
-	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/gilbert_core.png
+	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/plots/layout.png
+
+# ------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ribmix.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------
+# The curves come from the last sign-off run of signoff/ribmix.toml and
+# from the records; each is made here only when it is missing.
+SIGNOFF_RUN := build/signoff/ribmix
+RECORDS     := build/records
+
+datasheet: $(SIGNOFF_RUN)/report.json $(RECORDS)/compression.csv $(RECORDS)/iip3_lo.csv $(RECORDS)/model_gain_tt.csv png
+	tclsh tcl/plots.tcl $(SIGNOFF_RUN) $(RECORDS) build/plots
+	gnuplot doc/plots/datasheet.gp
+
+$(SIGNOFF_RUN)/report.json: | layout model
+	signoff run $(CONFIG)
+
+$(RECORDS)/compression.csv:
+	$(MAKE) compression
+
+$(RECORDS)/iip3_lo.csv:
+	$(MAKE) iip3-lo
+
+$(RECORDS)/model_gain_tt.csv: $(SIGNOFF_RUN)/report.json $(MODEL_OSDI)
+	tclsh tcl/model_records.tcl $(SIGNOFF_RUN)/spec/model/tt $(RECORDS)
 
 # ------------------------------------------------------------------------
 # Tests and sign-off
@@ -78,7 +127,7 @@ test:
 
 # Every configuration in signoff/, whole, after the Tcl tests and the own
 # rule script
-check: test rules
+check: test rules model
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    start=$$(date +%s); \
