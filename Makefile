@@ -6,7 +6,7 @@ CORNER     ?= tt
 SEED       ?= 1
 CONFIG     := signoff/ribmix.toml
 CROSSINGS  := corners/crossings.toml
-BENCHES    := mixer gain iip3 noise dac trim
+BENCHES    := mixer gain iip3 noise dac trim model
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS   := build/gds/gilbert_core.gds
@@ -23,10 +23,10 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 # ------------------------------------------------------------------------
 
 # Every bench on the schematic, then on the extracted core
-sim:
+sim: $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT) --schematic
 
-post: layout
+post: layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT)
 
 mc: layout

@@ -1,21 +1,6 @@
 # ------------------------------------------------------------------------
 # model.tcl  Fit of the Verilog-A model, and its gain against transistors
 # ------------------------------------------------------------------------
-# One run at one corner. The whole IP on transistors (the drawn core as
-# extracted) is simulated in one ngspice session:
-#   1. LO held high, RF swept at DC: the pair's a1 and a3 through the
-#      quad into the loads, the RF input resistance, the IF followers'
-#      gain and a3, the level shift and the IF load's resistance.
-#   2. RF held at 20 mV, LO swept at DC: the LO buffer's limiting width
-#      and half swing at the quad gates, and the quad's switching width.
-#   3. LO held high, AC test currents: R_D and C at the load nodes with
-#      everything that hangs on them, and the followers' output resistance
-#      at 1 MHz.
-#   4. Transient, RF 19 MHz at 10 mV peak, LO 29.7 MHz at 120 mV peak:
-#      the conversion gain on transistors, the LO edge at the quad gates
-#      (the LO buffer's pole) and the untrimmed IF offset.
-# The model is then simulated between the same sources and IF load, and
-# the bench prints the difference of the two conversion gains.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]

@@ -39,12 +39,12 @@ The following table lists the findings that would have stopped the mixer from wo
      - A separable model (tanh LO times a cubic, then a linear buffer) gives the same IIP3 at every LO level and is 2.8 to 3.2 dB optimistic.
      - serious
      - Bounded pair law matched to a1 and a3 and clipped at the tail current, buffer a3 fitted from its own simulation.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - Row model_agreement (model bench, bench/model.tcl) at every corner; the model's IIP3 against tone level is recorded by make datasheet, and IIP3 against LO level is recorded on transistors by make iip3-lo. Tcl test "odd cubic returns its a1 and a3".
    * - R5
      - Fitting R_D and C from the load alone leaves out about 0.95 pF of node parasitics, so the model's pole and gain are wrong.
      - serious
      - The model bench fits R_D, C and the switching width from the core with its parasitics.
-     - Not built yet: row model_agreement is listed in signoff/pending.
+     - Row model_agreement at every corner, fitted on the extracted core; Tcl test "single pole returns its R and C". The roll-off capacitor fault moves the fitted C (section 6).
 
 3 Minor findings
 ----------------
@@ -114,7 +114,7 @@ The following table lists the findings that cost margin or let a fault pass unse
      - The headroom table mixed two signal levels.
      - minor
      - One signal level in the table; compression at ss_cold to be recorded on transistors.
-     - Not built yet: the compression make target is listed in signoff/pending.
+     - make compression, recorded in the datasheet (section 7).
    * - M12
      - With one row in the analog configuration, 20 of the 24 gain cases would see only the schematic core.
      - minor
@@ -173,7 +173,7 @@ The first cut, every block as transistors on the schematic, was read against the
    * - D4
      - At ff, 3.0 V, 85 C with res and cap bcs, LO 29.7 MHz at 120 mV peak, the LO edge at the quad gates is 2.7 ns, above the 2.5 ns that lo_edge checks at 40.7 MHz.
      - minor
-     - No change. What costs gain and noise is the share of the LO period in which both devices of a half conduct, and that share is largest at 40.7 MHz, where lo_edge holds. At the crossing the gain with a 120 mV LO is within 0.08 dB of the gain with a 400 mV LO at every LO frequency (datasheet section 6).
+     - No change. What costs gain and noise is the share of the LO period in which both devices of a half conduct, and that share is largest at 40.7 MHz, where lo_edge holds. At the crossing the gain with a 120 mV LO is within 0.08 dB of the gain with a 400 mV LO at every LO frequency (RIBMIX datasheet, section 6).
      - make crossings, recorded in the datasheet; row lo_edge at 40.7 MHz at every corner.
    * - D5
      - The LO buffer's cross-coupled pairs run at gm R_L near 0.86 at ff and had no mismatch run, so a latched sample would go unseen.
@@ -185,3 +185,29 @@ The first cut, every block as transistors on the schematic, was read against the
      - minor
      - 16 fingers of 9 um (w 144u), drawn as two 8-finger halves a device in one row, A B C D D C B A, with dummies at both ends. The gate load falls by 4 percent.
      - LVS of the drawn core; lo_edge and conversion_gain at every corner.
+
+6 Planted faults
+----------------
+
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after. The roll-off capacitor figures are from ``signoff sim signoff/ribmix.toml model --corner ss`` and ``signoff sim signoff/ribmix.toml mixer --corner ss`` on the patched copy (``--samples 0``), against the model bench at ss of ``signoff run signoff/ribmix.toml`` on the project as it stands, both with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - Fault
+     - Slip
+     - Before
+     - After
+   * - rolloff_capacitor
+     - Every load capacitor unit four times too large (16 units a side instead of 4, drawn as columns of four).
+     - ss: fitted cd 2.880 pF, model 11.905 dB, transistors 11.965 dB.
+     - ss: fitted cd 9.789 pF, model 8.807 dB, transistors 8.909 dB, so row function fails (at least 10 dB). The model follows the transistors within 0.102 dB.
+   * - tail_cascode_bias
+     - Tail cascode gate tied to VBN instead of VBC, in schematic and layout alike.
+     - ss: conversion gain 11.96 dB.
+     - Row function fails in the sign-off run.
+   * - quad_substrate_tie
+     - Substrate tie ring around the quad left out of the layout script.
+     - Worst LU.b distance 9.756 um.
+     - Worst LU.b distance 35.02 um, so the own rule script (``make rules``) reports FAIL LU.b in the fault run of signoff/gilbert_core.toml.
