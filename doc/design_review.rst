@@ -202,11 +202,11 @@ Each planted fault is a patch in tests/faults/ that the sign-off run applies to 
    * - rolloff_capacitor
      - Every load capacitor unit four times too large (16 units a side instead of 4, drawn as columns of four).
      - ss: fitted cd 2.880 pF, model 11.905 dB, transistors 11.965 dB.
-     - ss: fitted cd 9.789 pF, model 8.807 dB, transistors 8.909 dB, so row function fails (at least 10 dB). The model follows the transistors within 0.102 dB.
+     - ss: fitted cd 9.789 pF, model 8.807 dB, transistors 8.909 dB, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``. The model follows the transistors within 0.102 dB.
    * - tail_cascode_bias
      - Tail cascode gate tied to VBN instead of VBC, in schematic and layout alike.
-     - ss: conversion gain 11.96 dB.
-     - Row function fails in the sign-off run.
+     - ss: conversion gain 11.965 dB.
+     - ss: conversion gain 9.065 dB, so row function fails (at least 10 dB) in the fault run of ``signoff run signoff/ribmix.toml``; the other corners give up to 14.629 dB.
    * - quad_substrate_tie
      - Substrate tie ring around the quad left out of the layout script.
      - Worst LU.b distance 9.756 um.

@@ -1,13 +1,13 @@
 # RIBMIX
 
-RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The project is signed off by the `signoff` command, and only its verdict SIGNOFF PASS is signed off.
+RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The Gilbert core is drawn and every row of the specification runs on its extracted netlist. The datasheet is doc/datasheet.rst.
 
 ```
-            +------------------------- gilbert_core ---------------------------+
+            +--------------------- gilbert_core (drawn) ----------------------+
  RFP/RFN -->| rf_transconductor --> switching_quad --> load (rppd || cap_cmim) |--> if_buffer --> IFP/IFN
-            |        ^                    ^              ^                     |
-            |        |                    |          trim_dac <-- TRIM0..5     |
-            +--------|--------------------|------------------------------------+
+            |                             ^              ^                     |
+            |                             |          trim_dac <-- TRIM0..5     |
+            +-----------------------------|------------------------------------+
  LOP/LON ----------------------------> lo_buffer
  IREF ----> bias --> VBN, VBC, VCM, VBU to every block
 ```
@@ -16,40 +16,49 @@ The trim is ratiometric. The DAC's unit current is mirrored from the same IREF t
 
 ## 1 Results
 
-The figures below are from the schematic, with every block as transistors and estimated wire loads, and no mismatch unless stated. Each was printed by the command in the last column, run from the project's root. No layout is drawn yet, so no figure is from an extracted netlist.
+Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`), with the Gilbert core as extracted from its layout and the LO buffer, IF buffer and bias from their schematics, except the model's rows, which compare the model with that whole IP on transistors. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
 
-| Figure | Limit | tt | ss | ss_cold | ff | Run |
+| Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 19 MHz RF, 120 mV LO (dB) | 10 to 18 | 14.30 | 11.99 | 15.21 | 16.23 | `signoff sim signoff/ribmix.toml mixer --corner CORNER` |
-| Supply current (mA) | at most 9 at tt | 6.06 | 5.97 | 5.84 | 6.18 | same run |
-| Smallest pair drain-source voltage (V) | | 0.94 | 0.75 | 0.51 | 1.13 | same run |
-| Smallest quad drain-source voltage (V) | | 0.56 | 0.63 | 0.57 | 0.48 | same run |
-| IF output common mode (V) | 0.6 to 1.7 | 1.21 | 0.97 | 0.83 | 1.45 | same run |
-| Input IIP3, peak differential per tone (mV) | at least 150 | 538 | 616 | 507 | 478 | `signoff sim signoff/ribmix.toml iip3 --corner CORNER` |
-| DSB noise figure, .noise estimate over 32 LO phases (dB) | at most 16 | 6.40 | 7.65 | 5.57 | 5.30 | `signoff sim signoff/ribmix.toml noise --corner CORNER` |
-| Trim LSB at the IF output (mV) | at most 2 | 1.53 | 1.32 | 1.65 | 1.75 | `signoff sim signoff/ribmix.toml dac --corner CORNER` |
-| Worst bit weight error (LSB) | at most 0.5 | 0.010 | 0.011 | 0.013 | 0.010 | same run |
-| LO edge at the quad gates, 40.7 MHz, 120 mV LO (ns) | at most 2.5 | 1.99 | 2.37 | 1.87 | 1.84 (a) | `signoff sim signoff/ribmix.toml gain --corner CORNER` |
-| LO swing at the quad gates, 40.7 MHz, 120 mV LO (V pp) | at least 1.0 | 1.16 | 1.05 | 1.26 | 1.27 (a) | same run |
-| Conversion gain, 8 to 30 MHz, 120 and 400 mV LO (dB) | 10 to 18 | 14.26 to 14.37 | 11.94 to 12.10 | 15.18 to 15.27 | 16.19 to 16.29 | same run |
-| IF offset before trim, 8 samples at 27 C (mV) | printed | 0.12 to 11.2 | 0.02 to 8.4 | | 0.09 to 14.0 | `signoff sim signoff/ribmix.toml trim --corner CORNER` |
-| IF offset after trim, worst of 8 samples (mV) | at most 3 | 0.63 | 0.58 | | 0.86 | same run |
-| Offset from -20 to 85 C with the 27 C code held, worst of 8 (mV) | at most 8 | 0.94 | 0.61 | | 1.02 | same run |
+| function (conversion gain, dB) | 10 to 18 | 14.26 | 11.96 | 15.16 | 16.18 | extracted core |
+| conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 14.22 to 14.34 | 11.92 to 12.07 | 15.13 to 15.22 | 16.14 to 16.25 | extracted core |
+| iip3 (mV peak) | at least 150, stretch 300 | 537.9 | 616.8 | 506.8 | 478.0 | extracted core |
+| noise_figure, .noise estimate (dB) | at most 16, stretch 12 | 6.37 | 7.42 | 5.76 | 5.50 | extracted core |
+| offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 12.53 | 9.75 | | 15.21 | extracted core, stretch not met |
+| offset_trimmed, worst of 8 samples (mV) | at most 3 | 0.715 | 0.590 | | 0.778 | extracted core |
+| offset_held at -20 and 85 C (mV) | at most 8 | 0.852 | 0.885 | | 0.987 | extracted core |
+| trim_lsb (mV) | at most 2 | 1.524 | 1.316 | 1.649 | 1.743 | extracted core |
+| supply_current (mA) | at most 9 at tt | 6.06 | 5.97 | 5.84 | 6.18 | extracted core |
+| model_agreement (dB) | at most 0.5 | 0.026 | 0.059 | 0.057 | 0.098 | model against extracted core |
+| trim_bit_weight, own (LSB) | at most 0.5 | 0.0097 | 0.0111 | 0.0131 | 0.0095 | extracted core |
+| lo_swing at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.158 | 1.051 | 1.257 | 1.266 | extracted core |
+| lo_edge at 40.7 MHz LO, own (ns) | at most 2.5 | 2.05 | 2.41 | 1.94 | 1.91 | extracted core |
+| lo_buffer_mismatch_gain, 8 samples, own (dB) | 10 to 18 | | | 15.16 to 15.37 | 16.17 to 16.41 | extracted core |
+| core_conversion_gain (dB) | 10 to 18 | 14.26 | 11.96 | 15.16 | 16.18 | extracted core, `signoff run signoff/gilbert_core.toml` |
 
-Figures marked (a) are from the `make check` run of .ci/run on a clean clone, which ran every row at every corner in 705 s on 8 cores and ended SIGNOFF OPEN with only the model row open. Blank cells were not run one at a time. The trim rows run at tt, ss and ff only, because the trim is made at 27 C. `make check` runs every row at every corner, and its table is in build/signoff/ribmix/spec/table.md. The noise figure is an estimate, because ngspice has no periodic noise analysis. The LO is frozen at 32 DC phases, and the output noise of each phase is averaged.
+The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 12, gives the reasons.
 
 ## 2 Use
 
-Two commands cover the work:
+The project needs ngspice 45, OpenVAF, Magic, netgen, KLayout with its Python module, Tcl 8.6, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run` holds every bench, the layout and the model to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of figures not yet met and parts not yet built.
 
-```
-make sim CORNER=tt TEMP=27     # every bench at one corner (VDD= and TEMP= override the corner)
-make check                     # the Tcl tests, then signoff run on each configuration in signoff/
-```
+The targets below cover the work.
 
-`make mc SEED=1` runs eight fixed-seed mismatch samples of the mixer bench, and `make trim SEED=4` runs the production trim at 27 C at the tt, ss and ff corners. `make test` runs the Tcl tests alone. They end with a line 'N passed, N failed'.
+| Command | Action |
+|---|---|
+| `make layout` | draws the Gilbert core, writes build/gds/gilbert_core.gds and extracts it |
+| `make model` | compiles model/ribmix.va into build/model/ribmix.osdi |
+| `make check` | the Tcl tests, the own rule script, then `signoff run` on each configuration in signoff/ |
+| `make test` | the Tcl tests alone, ending with a line 'N passed, N failed' |
+| `make sim CORNER=tt TEMP=27` | every bench at one corner on the schematic (VDD= and TEMP= override the corner) |
+| `make post CORNER=ff` | every bench at one corner on the extracted core |
+| `make mc SEED=1 CORNER=tt` | eight fixed-seed mismatch samples of the mixer bench |
+| `make trim SEED=4` | the production trim at 27 C at tt, ss and ff |
+| `make crossings` | the shortest bench of each block at the four crossings of the ranges |
+| `make compression`, `make iip3-lo` | the long records on transistors |
+| `make datasheet` | the datasheet's curves in doc/plots/, from the last sign-off run and the records |
 
-The project needs ngspice 45, Tcl 8.6, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. `signoff run` holds every bench to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of figures not yet met and parts not yet built.
+.ci/run installs the packages that it uses, builds the layout and the model, and runs `make check`.
 
 ## 3 Files
 
@@ -57,9 +66,12 @@ The project is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the parents gilbert_core and ribmix with estimated wire loads |
-| bench/ | ngspice decks of the benches, their shared fixture, and the trim command bench |
-| tcl/ | raw-file reader, measurements, trim search and the benches' post-processing |
-| tests/ | Tcl tests, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failure notes |
+| spice/ | one hand-written subcircuit a block, and the parents gilbert_core and ribmix |
+| layout/ | Magic Tcl scripts of the core, one a sub-block, the finger merge of the extraction, the own rule script and the layout renderer |
+| model/ | Verilog-A model of the whole IP |
+| bench/ | ngspice decks of the benches, their shared fixture and sources, and the trim and model command benches |
+| tcl/ | raw-file reader, measurements, fits, trim search, the benches' post-processing, and the record and plot scripts |
+| tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| corners/ | the crossing corners of `make crossings` |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review table, design failure notes and the datasheet's plots |
