@@ -101,7 +101,7 @@ Blank cells are corners at which the row does not run: the specification runs th
 
 Over the four corners the conversion gain is 11.92 dB at its least (ss, RF 8 MHz) and 16.25 dB at its most (ff). The IIP3 is 478.0 mV peak at its least (ff), and the noise figure estimate 7.423 dB at its most (ss).
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench freezes the LO at 32 DC phases over one period, averages the output noise density at 10.7 MHz over them, and refers it to the input by the conversion gain of a transient run at the same corner. The two RF source resistors are offset by dtemp to 290 K, so that the estimate divides by the source noise that the definition of the noise factor names. On the schematic core, the same bench gives 6.3585 dB at tt (``signoff sim signoff/ribmix.toml noise --corner tt --schematic``).
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench freezes the LO at 32 DC phases over one period, averages the output noise density at 10.7 MHz over them, and refers it to the input by the conversion gain of a transient run at the same corner. The two RF source resistors are offset by dtemp to 290 K, so that the estimate divides by the source noise that the definition of the noise factor names. The specification asks for the estimate on the schematic at every corner. With the schematic core, ``signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic --out build/records/noise_schematic`` gives 6.359, 7.416, 5.751 and 5.497 dB at tt, ss, ss_cold and ff, within 0.01 dB of the extracted core. Its IF pole is 34.23, 34.52, 28.99 and 34.40 MHz, about 2 MHz above the extracted core's, since the extraction adds the wiring capacitance of the load nodes.
 
 The untrimmed offset meets the stretch limit of 3 mV in none of the three corners' worst samples: the offset of the loads and the quad under mismatch reaches 15.21 mV at ff. The trim DAC exists to cancel it, and the trimmed and held offsets meet their rows with margin.
 
@@ -297,4 +297,3 @@ The following are not met or not done, and none of them gates the sign-off.
 - No absolute maximum ratings beyond the operating conditions of section 4 have been simulated.
 - The LO buffer, IF buffer and bias are not drawn. Their figures come from their schematics with junction areas and estimated wire loads.
 - The sign-off run's spec/values.csv marks every figure of signoff/ribmix.toml "schematic", and its notes say "met on the schematic", because the LO buffer, IF buffer and bias in each bench are simulated from their schematics. The Gilbert core in the same benches is its extracted netlist, as the run's note on the three schematic blocks says.
-- The noise figure on the schematic core is recorded at tt alone (6.3585 dB). The other corners run on the extracted core only.

@@ -16,7 +16,7 @@ The trim is ratiometric. The DAC's unit current is mirrored from the same IREF t
 
 ## 1 Results
 
-Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`), with the Gilbert core as extracted from its layout and the LO buffer, IF buffer and bias from their schematics, except the model's rows, which compare the model with that whole IP on transistors. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
+Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`), with the Gilbert core as extracted from its layout and the LO buffer, IF buffer and bias from their schematics, except where the source column names another run, and the model's row, which compares the model with that whole IP on transistors. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
 
 | Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
@@ -24,6 +24,7 @@ Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check
 | conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 14.22 to 14.34 | 11.92 to 12.07 | 15.13 to 15.22 | 16.14 to 16.25 | extracted core |
 | iip3 (mV peak) | at least 150, stretch 300 | 537.9 | 616.8 | 506.8 | 478.0 | extracted core |
 | noise_figure, .noise estimate (dB) | at most 16, stretch 12 | 6.37 | 7.42 | 5.76 | 5.50 | extracted core |
+| noise_figure, .noise estimate (dB) | at most 16, stretch 12 | 6.36 | 7.42 | 5.75 | 5.50 | schematic core, `signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic` |
 | offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 12.53 | 9.75 | | 15.21 | extracted core, stretch not met |
 | offset_trimmed, worst of 8 samples (mV) | at most 3 | 0.715 | 0.590 | | 0.778 | extracted core |
 | offset_held at -20 and 85 C (mV) | at most 8 | 0.852 | 0.885 | | 0.987 | extracted core |
