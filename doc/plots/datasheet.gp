@@ -4,7 +4,7 @@
 # Reads the tables that tcl/plots.tcl writes into build/plots and writes
 # doc/plots/*.png. Each title names the source and the run of its data.
 
-set terminal pngcairo size 640,400 font "sans,9"
+set terminal pngcairo noenhanced size 640,400 font "sans,9"
 set grid
 set key outside right
 data = "build/plots/"
