@@ -10,9 +10,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-load rf_transconductor
-drc off
-snap internal
+layout::begin rf_transconductor
 
 namespace eval rf_transconductor {
 

@@ -4,9 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-load switching_quad
-drc off
-snap internal
+layout::begin switching_quad
 
 namespace eval switching_quad {
 

@@ -70,9 +70,7 @@ proc trim_dac::pin {name index x1 y1 x2 y2} {
 # Fresh cell
 # ------------------------------------------------------------------------
 
-load trim_dac
-drc off
-snap internal
+layout::begin trim_dac
 select top cell
 select area
 delete
