@@ -18,6 +18,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]
 source [file join $root tcl ngspice.tcl]
+source [file join $root tcl records.tcl]
 
 set rf_list  {1 2 4 6 8 10 12 15 19 24 30 36 42 50 60}
 set tone_list {0.005 0.01 0.02 0.04 0.07 0.1 0.15 0.2 0.3}
@@ -117,14 +118,10 @@ proc main {run out} {
     Write [file join $out model_spectrum_$corner.csv] "f_mhz,dbc" $rows $corner
 }
 
+# A record with the note of where its figures come from
 proc Write {path header rows corner} {
-    set channel [open $path w]
-    puts $channel "# from the model (model/ribmix.va), parameters fitted by the model bench at $corner"
-    puts $channel $header
-    foreach row $rows {
-        puts $channel [join $row ,]
-    }
-    close $channel
+    records::write $path $header $rows \
+        [list "from the model (model/ribmix.va), parameters fitted by the model bench at $corner"]
     puts "wrote $path"
 }
 
