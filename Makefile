@@ -9,8 +9,12 @@ CROSSINGS  := corners/crossings.toml
 BENCHES    := mixer gain iip3 noise dac trim model
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS   := build/gds/gilbert_core.gds
-CORE_NET   := build/extracted/gilbert_core_merged.spice
+BLOCKS     := gilbert_core lo_buffer if_buffer bias
+TOP        := ribmix
+GDS        := $(foreach cell,$(BLOCKS) $(TOP),build/gds/$(cell).gds)
+MERGED     := $(foreach cell,$(BLOCKS) $(TOP),build/extracted/$(cell)_merged.spice)
+TOP_GDS    := build/gds/$(TOP).gds
+TOP_LEF    := build/lef/$(TOP).lef
 MODEL_OSDI := build/model/ribmix.osdi
 
 # Conditions that override the corner
@@ -61,28 +65,35 @@ iip3-lo: layout
 # ------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------
+# Each drawn block is drawn in its own Magic session and folder, and the
+# top cell ribmix draws all of them again in one session, so that its GDS
+# and LEF hold the whole IP.
 
-layout: $(CORE_GDS) $(CORE_NET)
+layout: $(GDS) $(MERGED) $(TOP_LEF)
 
-$(CORE_GDS): layout/*.tcl layout/extblock.py
-	rm -rf build/mag && mkdir -p build/mag build/gds
-	cd build/mag && $(MAGIC) ../../layout/write_gds.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+build/gds/%.gds: layout/*.tcl layout/extblock.py
+	rm -rf build/mag/$* && mkdir -p build/mag/$* build/gds build/lef
+	cd build/mag/$* && CELL=$* $(MAGIC) ../../../layout/write_gds.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+$(TOP_LEF): $(TOP_GDS)
+
+.SECONDARY: $(GDS)
 
 # Magic's netlist, then its fingers joined; signoff extract exits 0 on a
 # failed match, so its output is read for FAIL
-$(CORE_NET): $(CORE_GDS) layout/merge_fingers.tcl layout/extract.toml spice/*.spice
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.tcl layout/extract.toml spice/*.spice
 	mkdir -p build/extracted
-	signoff extract layout/extract.toml gilbert_core > build/extracted/extract.log 2>&1; \
-	    status=$$?; cat build/extracted/extract.log; \
-	    test $$status -eq 0 && ! grep -q FAIL build/extracted/extract.log
-	tclsh layout/merge_fingers.tcl build/extracted/gilbert_core.spice $@
+	signoff extract layout/extract.toml $* > build/extracted/$*_extract.log 2>&1; \
+	    status=$$?; cat build/extracted/$*_extract.log; \
+	    test $$status -eq 0 && ! grep -q FAIL build/extracted/$*_extract.log
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
-rules: $(CORE_GDS)
-	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
+rules: $(TOP_GDS)
+	$(PYTHON_EXE) layout/rules.py $(TOP_GDS)
 
-png: $(CORE_GDS)
-	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/plots/layout.png
+png: $(TOP_GDS)
+	$(PYTHON_EXE) layout/render.py $(TOP_GDS) doc/plots/layout.png
 
 # ------------------------------------------------------------------------
 # Model

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 namespace eval layout {
-    namespace export um rect
+    namespace export um rect lower upper above ring_width nmos dummy strip_vias drops
 }
 
 # Coordinate in um on the 5 nm grid
@@ -72,4 +72,67 @@ proc layout::tag {name layer x1 y1 x2 y2} {
 proc layout::pin {name layer x1 y1 x2 y2 {index {}}} {
     tag $name $layer $x1 $y1 $x2 $y2
     port make {*}$index
+}
+
+# ------------------------------------------------------------------------
+# MOS rows
+# ------------------------------------------------------------------------
+
+proc layout::lower {span} {return [lindex $span 0]}
+proc layout::upper {span} {return [lindex $span 1]}
+
+# Span moved up by y
+proc layout::above {y span} {
+    return [list [expr {$y + [lower $span]}] [expr {$y + [upper $span]}]]
+}
+
+# Ring width, centre line to centre line
+proc layout::ring_width {l nf} {
+    return [expr {$nf * ($l + 0.38) + 1.02}]
+}
+
+# NMOS of w 10 with its ring's lower left centre at x y. A mirrored
+# device is flipped in place, which keeps the ring where it was.
+proc layout::nmos {name x y mirror args} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::sg13_hv_nmos $name w 10 guard 1 conn_gates 1 {*}$args
+    if {$mirror} {
+        select cell $name
+        sideways
+        select clear
+    }
+}
+
+# Dummy with every terminal on its ring
+proc layout::dummy {name x y l} {
+    nmos $name $x $y 0 l $l nf 2 viagate 0 viasrc 0 viadrn 0
+    rect m1 [expr {$x - 0.08}] [expr {$y - 0.08}] \
+            [expr {$x + [ring_width $l 2] + 0.08}] [expr {$y + 11.26}]
+}
+
+# Via1 on every drain strip (parity 0) or source strip (parity 1)
+proc layout::strip_vias {x l nf mirror parity span} {
+    set width [ring_width $l $nf]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set offset [expr {0.51 + $k * ($l + 0.38)}]
+        set centre [expr {$mirror ? $x + $width - $offset : $x + $offset}]
+        rect m1 [expr {$centre - 0.13}] [lower $span] \
+                [expr {$centre + 0.13}] [upper $span]
+        rect via1 [expr {$centre - 0.1}] [expr {[lower $span] + 0.1}] \
+                  [expr {$centre + 0.1}] [expr {[upper $span] - 0.1}]
+    }
+}
+
+# Metal3 drops at centre +- each offset, landed on every listed span
+proc layout::drops {centre half offsets bottom top landings} {
+    foreach offset $offsets {
+        foreach x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
+            set x1 [expr {$x - $half}]
+            set x2 [expr {$x + $half}]
+            rect m3 $x1 $bottom $x2 $top
+            foreach span $landings {
+                via via2 m2 m3 $x1 [lower $span] $x2 [upper $span]
+            }
+        }
+    }
 }

@@ -18,70 +18,13 @@ namespace eval rf_transconductor {
     # Helpers
     # ====================================================================
 
-    namespace import ::layout::um ::layout::rect
+    namespace import ::layout::um ::layout::rect ::layout::lower ::layout::upper \
+        ::layout::above ::layout::ring_width ::layout::nmos ::layout::dummy \
+        ::layout::strip_vias ::layout::drops
 
     proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
     proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
     proc pin {name x1 y1 x2 y2} {layout::pin $name m3 $x1 $y1 $x2 $y2}
-
-    proc lower {span} {return [lindex $span 0]}
-    proc upper {span} {return [lindex $span 1]}
-
-    # Span moved up by y
-    proc above {y span} {
-        return [list [expr {$y + [lower $span]}] [expr {$y + [upper $span]}]]
-    }
-
-    # Ring width, centre line to centre line
-    proc ring_width {l nf} {
-        return [expr {$nf * ($l + 0.38) + 1.02}]
-    }
-
-    # NMOS of w 10 with its ring's lower left centre at x y. A mirrored
-    # device is flipped in place, which keeps the ring where it was.
-    proc nmos {name x y mirror args} {
-        box values [um $x] [um $y] [um $x] [um $y]
-        magic::gencell sg13g2::sg13_hv_nmos $name w 10 guard 1 conn_gates 1 {*}$args
-        if {$mirror} {
-            select cell $name
-            sideways
-            select clear
-        }
-    }
-
-    # Dummy with every terminal on its ring
-    proc dummy {name x y l} {
-        nmos $name $x $y 0 l $l nf 2 viagate 0 viasrc 0 viadrn 0
-        rect m1 [expr {$x - 0.08}] [expr {$y - 0.08}] \
-                [expr {$x + [ring_width $l 2] + 0.08}] [expr {$y + 11.26}]
-    }
-
-    # Via1 on every drain strip (parity 0) or source strip (parity 1)
-    proc strip_vias {x l nf mirror parity span} {
-        set width [ring_width $l $nf]
-        for {set k $parity} {$k <= $nf} {incr k 2} {
-            set offset [expr {0.51 + $k * ($l + 0.38)}]
-            set centre [expr {$mirror ? $x + $width - $offset : $x + $offset}]
-            rect m1 [expr {$centre - 0.13}] [lower $span] \
-                    [expr {$centre + 0.13}] [upper $span]
-            rect via1 [expr {$centre - 0.1}] [expr {[lower $span] + 0.1}] \
-                      [expr {$centre + 0.1}] [expr {[upper $span] - 0.1}]
-        }
-    }
-
-    # Metal3 drops at centre +- each offset, landed on every listed span
-    proc drops {centre half offsets bottom top landings} {
-        foreach offset $offsets {
-            foreach x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
-                set x1 [expr {$x - $half}]
-                set x2 [expr {$x + $half}]
-                rect m3 $x1 $bottom $x2 $top
-                foreach span $landings {
-                    via2 $x1 [lower $span] $x2 [upper $span]
-                }
-            }
-        }
-    }
 
     # The cell is drawn inside a procedure, so that its names never meet
     # the global variables of scripts sourced before it.

@@ -1,9 +1,14 @@
 # ------------------------------------------------------------------------
-# write_gds.tcl  Draws the Gilbert core and writes its GDS
+# write_gds.tcl  Draws one cell and writes its GDS and LEF
 # ------------------------------------------------------------------------
-# Run from build/mag, so that the generated device cells stay there.
+# Run from build/mag/CELL with CELL in the environment, so that the
+# generated device cells of each drawing stay in their own folder. The
+# LEF is written here, from the drawn cell, because only there are the
+# labels made by port make the only pins.
 
-source [file join [file dirname [file normalize [info script]]] gilbert_core.tcl]
-load gilbert_core
-gds write ../gds/gilbert_core.gds
+set cell $::env(CELL)
+source [file join [file dirname [file normalize [info script]]] $cell.tcl]
+load $cell
+gds write ../../gds/$cell.gds
+lef write ../../lef/$cell.lef -hide
 quit -noprompt

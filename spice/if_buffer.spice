@@ -9,15 +9,15 @@
 * ------------------------------------------------------------------------
 * Followers
 * ------------------------------------------------------------------------
-Xfollowp vdd  inp  outp vss  sg13_hv_nmos w=400u  l=0.45u ng=40   $ gm near 18 mS at 1.75 mA for a gain of 0.75 at ss, minimum L for a light input
-Xfollown vdd  inn  outn vss  sg13_hv_nmos w=400u  l=0.45u ng=40   $ gm near 18 mS at 1.75 mA for a gain of 0.75 at ss, minimum L for a light input
+Xfollowp vdd  inp  outp vss  sg13_hv_nmos w=800u  l=0.45u ng=80   $ moderate inversion at 0.8 mA for gm near 14 mS, minimum L for a light input
+Xfollown vdd  inn  outn vss  sg13_hv_nmos w=800u  l=0.45u ng=80   $ matches Xfollowp
 
 * ------------------------------------------------------------------------
 * Current sinks
 * ------------------------------------------------------------------------
-* The sinks hold 170 units of the VBN diode density, not 175, because
-* their drains sit about 0.3 V above VBN at tt and draw 3 percent more.
-Xsinkp   outp vbn  vss  vss  sg13_hv_nmos w=1700u l=1u    ng=170  $ 1.75 mA at tt
-Xsinkn   outn vbn  vss  vss  sg13_hv_nmos w=1700u l=1u    ng=170  $ 1.75 mA at tt
+* The sinks hold 78 units of the VBN diode density, not 80, because
+* their drains sit well above VBN and draw about 3 percent more.
+Xsinkp   outp vbn  vss  vss  sg13_hv_nmos w=780u  l=1u    ng=78   $ 0.8 mA at tt
+Xsinkn   outn vbn  vss  vss  sg13_hv_nmos w=780u  l=1u    ng=78   $ matches Xsinkp
 
 .ends if_buffer
