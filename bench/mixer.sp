@@ -14,9 +14,9 @@ let emf    = v(rfa) - v(rfb)
 let ifdiff = v(ifp) - v(ifn)
 let ifcm   = (v(ifp) + v(ifn)) / 2
 let idd    = -i(vdd)
-let tail   = v(xdut.xcore.tail)
-let drainp = v(xdut.xcore.drainp)
-let drainn = v(xdut.xcore.drainn)
+let tail   = v(xdut.tail)
+let drainp = v(xdut.drainp)
+let drainn = v(xdut.drainn)
 let loadp  = v(xdut.loadp)
 let loadn  = v(xdut.loadn)
 let vcm    = v(xdut.vcm)

@@ -104,7 +104,7 @@ proc layout::draw_core {} {
     }
 
     # ====================================================================
-    # Ports and probes
+    # Ports
     # ====================================================================
 
     layout::pin rfp  metal3   0.00  53.42   2.00  54.92
@@ -123,9 +123,9 @@ proc layout::draw_core {} {
     layout::pin vdd  metal5  48.50 181.12  51.50 183.12
     layout::pin vss  metal3  53.00   0.00  55.00   2.00
 
-    layout::tag tail   metal3 105.50  47.14 107.50  48.74
-    layout::tag drainp metal3  40.00  81.00  41.50  82.50
-    layout::tag drainn metal3  64.00  84.00  65.50  85.50
+    layout::pin tail   metal3 105.50  47.14 107.50  48.74
+    layout::pin drainp metal3  40.00  81.00  41.50  82.50
+    layout::pin drainn metal3  64.00  84.00  65.50  85.50
 }
 
 layout::draw_core

@@ -12,7 +12,7 @@
 
 Xbias   iref vbn vbc vcm vbu vdd vss                                                   bias
 Xlo     lop lon logp logn vbn vdd vss                                                  lo_buffer
-Xcore   rfp rfn vcm logp logn loadp loadn trim0 trim1 trim2 trim3 trim4 trim5 vbn vbc vbu vdd vss gilbert_core
+Xcore   rfp rfn vcm logp logn loadp loadn trim0 trim1 trim2 trim3 trim4 trim5 vbn vbc vbu vdd vss tail drainp drainn gilbert_core
 Xif     loadp loadn ifp ifn vbn vdd vss                                                if_buffer
 
 * Wire loads

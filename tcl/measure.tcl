@@ -258,3 +258,73 @@ proc measure::pole {frequencies response} {
     }
     error "response never falls 3 dB below its value at [lindex $frequencies 0 0] Hz"
 }
+
+# Switching states
+# Levels of a periodic record at count instants spread evenly over one
+# period from start, each in the middle of its share of the period.
+proc measure::phase_samples {times values start period count} {
+    if {$count < 1 || $period <= 0} {
+        error "phase samples need a positive period and count"
+    }
+    set inside [Span $times $values $start [expr {$start + $period}]]
+    set levels {}
+    set index 0
+    set previous_time {}
+    set previous_value {}
+    for {set k 0} {$k < $count} {incr k} {
+        set instant [expr {$start + ($k + 0.5) * $period / $count}]
+        while {[lindex $inside [expr {2 * $index}]] < $instant} {
+            set previous_time [lindex $inside [expr {2 * $index}]]
+            set previous_value [lindex $inside [expr {2 * $index + 1}]]
+            incr index
+        }
+        set time [lindex $inside [expr {2 * $index}]]
+        set value [lindex $inside [expr {2 * $index + 1}]]
+        if {$time == $instant || $previous_time eq {}} {
+            lappend levels $value
+        } else {
+            set share [expr {($instant - $previous_time) / ($time - $previous_time)}]
+            lappend levels [expr {$previous_value + $share * ($value - $previous_value)}]
+        }
+    }
+    return $levels
+}
+
+# Inputs that give each target on a swept transfer
+# The transfer must be strictly monotonic over the whole sweep, and every
+# target must lie inside its range, because a level found by extrapolation
+# or on the wrong branch would hold a state that the circuit never reaches.
+# A target at most beyond past either end is held at that end.
+proc measure::invert {inputs outputs targets {beyond 0.0}} {
+    if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 3} {
+        error "a transfer needs three or more input and output pairs of equal count"
+    }
+    set direction [expr {[lindex $outputs end] > [lindex $outputs 0] ? 1 : -1}]
+    for {set k 1} {$k < [llength $inputs]} {incr k} {
+        if {[lindex $inputs $k] <= [lindex $inputs [expr {$k - 1}]]} {
+            error "the sweep does not increase at input [lindex $inputs $k]"
+        }
+        if {$direction * ([lindex $outputs $k] - [lindex $outputs [expr {$k - 1}]]) <= 0} {
+            error "the transfer is not monotonic at input [lindex $inputs $k]"
+        }
+    }
+    set low  [expr {min([lindex $outputs 0], [lindex $outputs end])}]
+    set high [expr {max([lindex $outputs 0], [lindex $outputs end])}]
+    set levels {}
+    foreach target $targets {
+        if {$target < $low - $beyond || $target > $high + $beyond} {
+            error [format "target %.6g lies outside the transfer's range %.6g to %.6g" $target $low $high]
+        }
+        set target [expr {min(max($target, $low), $high)}]
+        set k 1
+        while {$direction * ([lindex $outputs $k] - $target) < 0} {
+            incr k
+        }
+        set x0 [lindex $inputs [expr {$k - 1}]]
+        set y0 [lindex $outputs [expr {$k - 1}]]
+        set x1 [lindex $inputs $k]
+        set y1 [lindex $outputs $k]
+        lappend levels [expr {$x0 + ($target - $y0) / ($y1 - $y0) * ($x1 - $x0)}]
+    }
+    return $levels
+}

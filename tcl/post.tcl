@@ -104,41 +104,16 @@ proc post::iip3_figures {raw} {
         im3_dbc    [measure::gain_db [measure::worst largest [list $tone(im3_low) $tone(im3_high)]] [measure::worst smallest [list $tone(low) $tone(high)]]]]
 }
 
-proc post::noise {} {
-    set gain_db [conversion_gain [load noise.raw]]
+# Noise figures from the states' output densities and gains (V^2/Hz and
+# V^2/V^2) and the conversion gain of the same transient
+proc post::noise_figures {gain_db densities gains} {
+    if {[llength $densities] < 32 || [llength $gains] != [llength $densities]} {
+        error "expected 32 or more switching states, read [llength $densities] densities and [llength $gains] gains"
+    }
     set gain [expr {pow(10.0, $gain_db / 20.0)}]
-    set log [file join [folder] run.log]
-    if {![file readable $log]} {
-        error "$log missing"
-    }
-    set channel [open $log]
-    set densities {}
-    set gains {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^noise_(density|gain)\s+(\S+)\s+(\S+)\s*$} $line -> kind phase value]} {
-            if {![string is double -strict $value]} {
-                close $channel
-                error "unreadable noise line '$line'"
-            }
-            if {$kind eq "density"} {
-                lappend densities [expr {$value * $value}]
-            } else {
-                lappend gains [expr {$value * $value}]
-            }
-        }
-    }
-    close $channel
-    if {[llength $densities] != 32 || [llength $gains] != 32} {
-        error "expected 32 noise phases, read [llength $densities] densities and [llength $gains] gains"
-    }
     set factor [measure::noise_factor $densities $gain 200.0]
-    figure nf_db [measure::db $factor]
-    figure cg_db $gain_db
     set share [expr {[tcl::mathop::+ {*}$gains] / [llength $gains] / (2.0 * $gain * $gain)}]
-    figure source_share $share
-
-    set pole [load noise_pole.raw]
-    figure if_pole_mhz [expr {1e-6 * [measure::pole [rawfile::vector $pole frequency] [rawfile::vector $pole loaddiff]]}]
+    return [dict create nf_db [measure::db $factor] cg_db $gain_db source_share $share]
 }
 
 # Offset over whole LO periods
@@ -191,8 +166,8 @@ proc post::dac_figures {offsets} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {mixer iip3 noise dac}} {
-        puts stderr "usage: post.tcl mixer|iip3|noise|dac"
+    if {$bench ni {mixer iip3 dac}} {
+        puts stderr "usage: post.tcl mixer|iip3|dac"
         exit 2
     }
     if {[catch {post::$bench} message]} {

@@ -141,3 +141,63 @@ harness::case "pole of a flat or short response fails" {
     harness::fails {measure::pole {{1e6 0} {1e7 0}} {{1 0} {1 0}}} *never\ falls*
     harness::fails {measure::pole {{1e6 0}} {{1 0}}} *two\ or\ more*
 }
+
+harness::case "phase samples of a known sine" {
+    lassign [synthetic 0.2e-6 "expr {0.6 * sin($tau * 29.7e6 * \$t)}"] times values
+    set levels [measure::phase_samples $times $values 0.1e-6 [expr {1 / 29.7e6}] 8]
+    foreach level $levels k {0 1 2 3 4 5 6 7} {
+        set expected [expr {0.6 * sin($tau * 29.7e6 * 0.1e-6 + $tau * ($k + 0.5) / 8)}]
+        harness::near $level $expected 2e-3 "sample $k"
+    }
+}
+
+harness::case "phase samples outside the record fail" {
+    lassign [synthetic 0.1e-6 {expr {sin($t)}}] times values
+    harness::fails {measure::phase_samples $times $values 0.09e-6 [expr {1 / 29.7e6}] 32} *outside*
+}
+
+# A limiter's transfer, 0.6 tanh(x / 11 mV), swept from -60 to 60 mV
+proc limiter_sweep {} {
+    set inputs {}
+    set outputs {}
+    for {set k -120} {$k <= 120} {incr k} {
+        set x [expr {$k * 0.5e-3}]
+        lappend inputs $x
+        lappend outputs [expr {0.6 * tanh($x / 11e-3)}]
+    }
+    return [list $inputs $outputs]
+}
+
+harness::case "inverse of a known limiter" {
+    lassign [limiter_sweep] inputs outputs
+    set targets {-0.55 -0.3 0.0 0.1 0.46 0.59}
+    foreach level [measure::invert $inputs $outputs $targets] target $targets {
+        set ratio [expr {$target / 0.6}]
+        set expected [expr {11e-3 * 0.5 * log((1 + $ratio) / (1 - $ratio))}]
+        harness::near $level $expected [expr {2e-3 * abs($expected) + 2e-5}] "input for $target"
+    }
+    set falling [lmap value $outputs {expr {-$value}}]
+    harness::near [lindex [measure::invert $inputs $falling {0.3}] 0] [expr {-11e-3 * 0.5 * log(3.0)}] 2e-5 "falling transfer"
+}
+
+harness::case "inverse holds a small overshoot at the end" {
+    lassign [limiter_sweep] inputs outputs
+    set top [lindex $outputs end]
+    harness::near [lindex [measure::invert $inputs $outputs [list [expr {$top + 0.005}]] 0.01] 0] 0.06 1e-12 "held level"
+    harness::fails {measure::invert $inputs $outputs [list [expr {$top + 0.005}]]} *outside*
+}
+
+harness::case "inverse of a transfer that turns back fails" {
+    lassign [limiter_sweep] inputs outputs
+    lset outputs 200 [expr {[lindex $outputs 199] - 1e-3}]
+    harness::fails {measure::invert $inputs $outputs {0.2}} *not\ monotonic*
+}
+
+harness::case "inverse beyond a truncated transfer fails" {
+    lassign [limiter_sweep] inputs outputs
+    set inputs [lrange $inputs 0 130]
+    set outputs [lrange $outputs 0 130]
+    harness::fails {measure::invert $inputs $outputs {0.4}} *outside*
+    harness::fails {measure::invert $inputs $outputs {0.4} 0.01} *outside*
+    harness::fails {measure::invert {0 1} {0 1} {0.5}} *three\ or\ more*
+}

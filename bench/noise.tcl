@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------
+# noise.tcl  DSB noise figure estimate over the quad's switching states
+# ------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl post.tcl]
+source [file join $root tcl ngspice.tcl]
+
+# States held, spread evenly over one LO period
+set state_count 64
+
+# A quad-gate level of the transient may lie this share of the half swing
+# beyond the DC transfer, because the limiter's edges overshoot a little
+# past its DC output; such a level is held at the end of the sweep.
+set overshoot_share 0.02
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "noise: $name is not set"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# ------------------------------------------------------------------------
+# Session deck
+# ------------------------------------------------------------------------
+
+set deck [file join $folder noise.sp]
+set channel [open $deck w]
+puts $channel "* RIBMIX noise session"
+puts $channel ".include \"$env(SIGNOFF_HEADER)\""
+puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
+puts $channel ".include \"[file join $root bench fixture.spice]\""
+if {[info exists env(SIGNOFF_LO_AMP)]} {
+    puts $channel ".param lo_amp = $env(SIGNOFF_LO_AMP)"
+}
+puts $channel ".end"
+close $channel
+
+# Value echoed under a tag
+proc echoed {lines tag} {
+    foreach line $lines {
+        if {[regexp "^$tag\\s+(\\S+)\\s*\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "unreadable $tag '$line'"
+            }
+            return $value
+        }
+    }
+    error "ngspice printed no $tag"
+}
+
+set session [ngspice::open_session $deck [file join $folder session.log]]
+set status [catch {
+    ngspice::command $session "set num_threads=1"
+
+    # Conversion gain and quad-gate levels
+    set raw [file join $folder noise_tran.raw]
+    ngspice::command $session \
+        "tran 0.1n 2.4u 0 0.1n" \
+        "let emf = v(rfa) - v(rfb)" \
+        "let ifdiff = v(ifp) - v(ifn)" \
+        "let lopins = v(loa) - v(lob)" \
+        "let gate = v(xdut.logp) - v(xdut.logn)" \
+        "write $raw emf ifdiff lopins gate"
+    set tran [rawfile::read $raw]
+    set times [rawfile::vector $tran time]
+    set gain_db [post::conversion_gain $tran]
+    set lo_peak [post::sine_peak $times [rawfile::vector $tran lopins] $post::settle \
+        [expr {$post::settle + $post::if_periods / $post::if_hz}]]
+    set gates [measure::phase_samples $times [rawfile::vector $tran gate] $post::settle \
+        [expr {1.0 / $post::lo_hz}] $state_count]
+
+    # Source at 290 K
+    # The noise factor refers the source to 290 K, so the two source
+    # resistors are offset from the corner temperature by dtemp. The
+    # resistor's temperature reads -273.15 until an analysis has run.
+    ngspice::command $session \
+        "let offset = 16.85 - @rrfa\[temp\]" \
+        "alter rrfa dtemp = \$&offset" \
+        "alter rrfb dtemp = \$&offset"
+
+    # DC transfer from the LO pins to the quad gates
+    # The sweep runs to twice the LO peak, because the limited transient
+    # swings a little wider than the DC output at the sine's peak.
+    set raw [file join $folder noise_transfer.raw]
+    set step [expr {$lo_peak / 1000.0}]
+    ngspice::command $session \
+        "dc vlo [expr {-2.0 * $lo_peak}] [expr {2.0 * $lo_peak}] $step" \
+        "let gate = v(xdut.logp) - v(xdut.logn)" \
+        "write $raw gate"
+    set transfer [rawfile::read $raw]
+    set gate_sweep [rawfile::vector $transfer gate]
+    set pin_sweep [lmap value [rawfile::vector $transfer v-sweep] {lindex $value 0}]
+    set margin [expr {$overshoot_share * ([lindex $gate_sweep end] - [lindex $gate_sweep 0]) / 2.0}]
+    set levels [measure::invert $pin_sweep $gate_sweep $gates [expr {abs($margin)}]]
+
+    # Switching states
+    # ngspice has no periodic noise analysis, so each sampled gate level
+    # is held by its DC pin level and the output noise densities averaged.
+    set densities {}
+    set gains {}
+    foreach level $levels {
+        set lines [ngspice::command $session \
+            "alter vlo dc = $level" \
+            "ac lin 1 10.7meg 10.7meg" \
+            "let gain = mag(v(ifp) - v(ifn))" \
+            "echo noise_gain \$&gain" \
+            "noise v(ifp,ifn) vrf lin 1 10.7meg 10.7meg" \
+            "let density = onoise_spectrum" \
+            "echo noise_density \$&density" \
+            "destroy all"]
+        lappend gains [expr {[echoed $lines noise_gain] ** 2}]
+        lappend densities [expr {[echoed $lines noise_density] ** 2}]
+    }
+
+    # IF pole
+    # With the LO held at its peak, one side of the quad carries the whole
+    # tail current, so the load node's roll-off shows in a plain AC sweep.
+    set raw [file join $folder noise_pole.raw]
+    ngspice::command $session \
+        "alter vlo dc = $lo_peak" \
+        "ac dec 40 1meg 1g" \
+        "let loaddiff = v(xdut.loadp) - v(xdut.loadn)" \
+        "write $raw loaddiff"
+    set pole [rawfile::read $raw]
+
+    dict for {name value} [post::noise_figures $gain_db $densities $gains] {
+        post::figure $name $value
+    }
+    post::figure if_pole_mhz [expr {1e-6 * [measure::pole [rawfile::vector $pole frequency] [rawfile::vector $pole loaddiff]]}]
+    post::figure gate_swing_v [expr {[lindex $gate_sweep end] - [lindex $gate_sweep 0]}]
+} message]
+ngspice::close_session $session
+if {$status} {
+    puts stderr "noise: $message"
+    exit 1
+}

@@ -1,0 +1,440 @@
+# ------------------------------------------------------------------------
+# bias.tcl  Mirror tree, cascode bias and common-mode replica
+# ------------------------------------------------------------------------
+# Three MOS rows beside a column of rppd segments. The bottom row holds
+# the NMOS copies about the reference diode (dummy, Xrep, Xsink, Xref,
+# Xsink, Xudiode, dummy), the middle row the sink cascode and the cascode
+# bias diode, and the top row the PMOS mirror (dummy, Xpcas, Xprep,
+# Xpdiode, Xprep, Xpdac, dummy). Signals run on Metal2 tracks in the two
+# channels between the rows and rise on Metal3.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval bias {
+
+    # ====================================================================
+    # Helpers
+    # ====================================================================
+
+    namespace import ::layout::um ::layout::rect
+
+    proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
+    proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
+
+    proc lower {span} {return [lindex $span 0]}
+    proc upper {span} {return [lindex $span 1]}
+
+    # Span moved up by y
+    proc above {y span} {
+        return [list [expr {$y + [lower $span]}] [expr {$y + [upper $span]}]]
+    }
+
+    # Span shrunk by 0.1 um at both ends, for a via pad
+    proc inside {span} {
+        return [list [expr {[lower $span] + 0.10}] [expr {[upper $span] - 0.10}]]
+    }
+
+    # Ring size, centre line to centre line
+    proc ring_width {l nf} {
+        return [expr {$nf * ($l + 0.38) + 1.02}]
+    }
+
+    proc ring_height {w} {
+        return [expr {$w + 1.18}]
+    }
+
+    # Centre of diffusion strip k of a device whose ring starts at x
+    proc strip {x l k} {
+        return [expr {$x + 0.51 + $k * ($l + 0.38)}]
+    }
+
+    # MOS with its ring's lower left centre at x y
+    proc mos {type name x y w l nf args} {
+        box values [um $x] [um $y] [um $x] [um $y]
+        magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf \
+            guard 1 conn_gates 1 viasrc 0 viadrn 0 {*}$args
+    }
+
+    # Dummy with every terminal on its ring
+    proc dummy {type name x y w l} {
+        mos $type $name $x $y $w $l 2 viagate 0
+        rect m1 [expr {$x - 0.08}] [expr {$y - 0.08}] \
+                [expr {$x + [ring_width $l 2] + 0.08}] \
+                [expr {$y + [ring_height $w] + 0.08}]
+    }
+
+    # Via1 on every drain strip (parity 0) or source strip (parity 1)
+    proc strip_vias {x l nf parity span} {
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set centre [strip $x $l $k]
+            rect m1 [expr {$centre - 0.13}] [lower $span] \
+                    [expr {$centre + 0.13}] [upper $span]
+            rect via1 [expr {$centre - 0.1}] [expr {[lower $span] + 0.1}] \
+                      [expr {$centre + 0.1}] [expr {[upper $span] - 0.1}]
+        }
+    }
+
+    # Metal2 across a device's strips
+    proc strap {x l nf y1 y2} {
+        rect m2 [expr {[strip $x $l 0] - 0.26}] $y1 \
+                [expr {[strip $x $l $nf] + 0.26}] $y2
+    }
+
+    # Metal3 riser from a pad to a track, landed on both
+    proc riser {x1 x2 pad track} {
+        rect m3 $x1 [expr {min([lower $pad], [lower $track])}] \
+                $x2 [expr {max([upper $pad], [upper $track])}]
+        via2 $x1 [lower $pad] $x2 [upper $pad]
+        via2 $x1 [lower $track] $x2 [upper $track]
+    }
+
+    # Port on Metal3 over the end of a track
+    proc pin {name x1 x2 track} {
+        layout::pin $name m3 $x1 [expr {[lower $track] - 0.40}] \
+                            $x2 [expr {[upper $track] + 0.40}]
+    }
+
+    proc draw {} {
+        layout::begin bias
+
+        # ================================================================
+        # Geometry
+        # ================================================================
+
+        set right        74.00
+
+        # Ring bottoms of the NMOS rows, ring top of the PMOS row
+        set row_low      5.00
+        set row_mid      25.00
+        set row_high     54.00
+
+        # Metal2 tracks, lower channel then upper channel
+        set vbn_track    {17.00 17.80}
+        set sinkd_track  {19.00 19.80}
+        set vcm_track    {21.00 21.80}
+        set vbu_track    {23.00 23.80}
+        set iref_track   {37.00 37.80}
+        set vbc_track    {38.40 39.20}
+        set pgate_track  {39.80 40.60}
+
+        set vss_rail     {0.00 2.50}
+        set vdd_rail     {55.50 58.50}
+
+        # Above a ring bottom, for 10 um fingers
+        set low_strap    {1.00 2.50}
+        set high_strap   {8.50 10.00}
+        set low_gate     {0.225 0.515}
+        set high_gate    {10.665 10.955}
+
+        # Rings of unequal height are kept apart by this gap, because
+        # Magic cuts broken contact bars where their strips overlap.
+        set ring_gap     1.00
+
+        # ================================================================
+        # Resistor column
+        # ================================================================
+        # Xrin is five segments of 38.6 um (193 um) and Xrrep two of 29 um
+        # (58 um). Each extra segment adds its two heads, 70 ohm, so the
+        # chains come out 0.6 and 0.5 percent above the single resistors.
+
+        set column_x     3.00
+        set column_pitch 2.12
+        set x $column_x
+        for {set k 1} {$k <= 7} {incr k} {
+            if {$k <= 5} {
+                set name bias_rin$k
+                set l 38.60
+            } else {
+                set name bias_rrep[expr {$k - 5}]
+                set l 29.00
+            }
+            if {$k == 6} {
+                set x [expr {$x + $ring_gap}]
+            }
+            set rx($k) [expr {$x + 1.06}]
+            box values [um $x] [um $row_low] [um $x] [um $row_low]
+            magic::gencell sg13g2::rppd $name w 1 l $l bar 0
+            set head_high($k) [expr {$row_low + $l + 1.98 - 0.935}]
+            set x [expr {$x + $column_pitch}]
+        }
+        set column_right [expr {$x + 0.08}]
+        set head_low [expr {$row_low + 0.565}]
+
+        # head links
+        foreach {from to end} {1 2 low 2 3 high 3 4 low 4 5 high 6 7 high} {
+            set y1 [expr {$end eq "low" ? $head_low : $head_high($from)}]
+            rect m2 [expr {$rx($from) - 0.43}] $y1 [expr {$rx($to) + 0.43}] [expr {$y1 + 0.37}]
+        }
+
+        # Xrrep foot to its ring
+        rect m1 [expr {$rx(6) - 0.20}] $row_low [expr {$rx(6) + 0.20}] [expr {$head_low + 0.20}]
+
+        # iref head down to its track, vbn head up to its track
+        set iref_pad [list [expr {$head_high(1) - 1.00}] [expr {$head_high(1) - 0.20}]]
+        rect m2 [expr {$rx(1) - 0.40}] [lower $iref_pad] \
+                [expr {$rx(1) + 0.40}] [expr {$head_high(1) + 0.37}]
+        riser [expr {$rx(1) - 0.40}] [expr {$rx(1) + 0.40}] $iref_pad $iref_track
+
+        set vbn_pad [list [expr {$head_low + 0.60}] [expr {$head_low + 1.40}]]
+        rect m2 [expr {$rx(5) - 0.40}] $head_low [expr {$rx(5) + 0.40}] [upper $vbn_pad]
+        riser [expr {$rx(5) - 0.40}] [expr {$rx(5) + 0.40}] $vbn_pad $vbn_track
+
+        # ================================================================
+        # NMOS row about the reference diode
+        # ================================================================
+
+        set y $row_low
+        set x_dummy_left  35.17
+        set x_rep         [expr {$x_dummy_left + [ring_width 0.45 2]}]
+        set x_sink_left   [expr {$x_rep + [ring_width 0.45 1] + $ring_gap}]
+        set x_ref         [expr {$x_sink_left + [ring_width 1 1]}]
+        set x_sink_right  [expr {$x_ref + [ring_width 1 2]}]
+        set x_udiode      [expr {$x_sink_right + [ring_width 1 1]}]
+        set x_dummy_right [expr {$x_udiode + [ring_width 2 2]}]
+
+        dummy nmos bias_dummy_low_left $x_dummy_left $y 7 0.45
+        mos nmos bias_rep        $x_rep        $y 7  0.45 1
+        mos nmos bias_sink_left  $x_sink_left  $y 10 1    1
+        mos nmos bias_ref        $x_ref        $y 10 1    2
+        mos nmos bias_sink_right $x_sink_right $y 10 1    1
+        mos nmos bias_udiode     $x_udiode     $y 10 2    2
+        dummy nmos bias_dummy_low_right $x_dummy_right $y 10 2
+
+        # sources to the right dummy
+        set source [above $y $low_strap]
+        foreach {x l nf} [list $x_sink_left 1 1 $x_ref 1 2 $x_sink_right 1 1 $x_udiode 2 2] {
+            strip_vias $x $l $nf 1 $source
+        }
+        set x2 [expr {$x_dummy_right + 2.00}]
+        rect m2 [expr {[strip $x_sink_left 1 0] - 0.26}] [lower $source] $x2 [upper $source]
+        via1 [expr {$x_dummy_right + 0.60}] [lower $source] $x2 [upper $source]
+
+        # drains, and the diodes joined to their upper gate bars
+        set drain [above $y $high_strap]
+        set gate  [above $y $high_gate]
+        foreach {x l nf diode} [list $x_sink_left 1 1 0 $x_ref 1 2 1 \
+                                     $x_sink_right 1 1 0 $x_udiode 2 2 1] {
+            strip_vias $x $l $nf 0 $drain
+            strap $x $l $nf [lower $drain] [expr {$diode ? [upper $gate] : [upper $drain]}]
+        }
+
+        # gates up to vbn
+        foreach {x l nf} [list $x_sink_left 1 1 $x_ref 1 2 $x_sink_right 1 1] {
+            set centre [expr {$x + [ring_width $l $nf] / 2.0}]
+            rect m2 [expr {$centre - 0.40}] [lower $gate] \
+                    [expr {$centre + 0.40}] [upper $vbn_track]
+        }
+
+        # sink drains up to sinkd, beside the drain strip
+        foreach x [list $x_sink_left $x_sink_right] {
+            set x1 [expr {$x + 0.85}]
+            riser $x1 [expr {$x1 + 0.70}] [inside $drain] $sinkd_track
+        }
+
+        # DAC diode up to vbu
+        set riser_vbu [expr {[strip $x_udiode 2 0] + 0.45}]
+        riser $riser_vbu [expr {$riser_vbu + 0.70}] [inside $drain] $vbu_track
+
+        # The replica's 7 um fingers lower its drain strap and gate bar by
+        # 3 um. Its lone lower gate bar is widened for M2.d.
+        set rep_drain [above $y {5.50 7.00}]
+        set rep_gate  [above $y {7.665 7.955}]
+        strip_vias $x_rep 0.45 1 0 $rep_drain
+        strip_vias $x_rep 0.45 1 1 $source
+        strap $x_rep 0.45 1 [lower $rep_drain] [upper $rep_gate]
+        strap $x_rep 0.45 1 {*}[above $y $low_gate]
+
+        # replica diode up to vcm
+        set x1 [expr {[strip $x_rep 0.45 1] - 0.40}]
+        riser $x1 [expr {$x1 + 0.65}] [inside $rep_drain] $vcm_track
+
+        # replica source to the Xrrep head
+        rect m2 [expr {$rx(7) - 0.43}] $head_low [expr {$rx(7) + 0.43}] [upper $source]
+        rect m2 [expr {$rx(7) - 0.43}] [lower $source] \
+                [expr {[strip $x_rep 0.45 1] + 0.26}] [upper $source]
+
+        # ================================================================
+        # Sink cascode and cascode bias diode
+        # ================================================================
+
+        set y $row_mid
+        set x_sinkc  $x_ref
+        set x_cdiode [expr {$x_sinkc + [ring_width 1 2] + $ring_gap}]
+        set x_dummy_mid [expr {$x_cdiode + [ring_width 1 1]}]
+        mos nmos bias_sinkc  $x_sinkc  $y 10  1 2
+        mos nmos bias_cdiode $x_cdiode $y 1.5 1 1
+        dummy nmos bias_dummy_mid $x_dummy_mid $y 1.5 1
+
+        # cascode source down to sinkd
+        set source [above $y $low_strap]
+        strip_vias $x_sinkc 1 2 1 $source
+        set centre [strip $x_sinkc 1 1]
+        riser [expr {$centre - 0.40}] [expr {$centre + 0.40}] $source $sinkd_track
+
+        # cascode drain up to pgate
+        set drain [above $y $high_strap]
+        strip_vias $x_sinkc 1 2 0 $drain
+        strap $x_sinkc 1 2 {*}$drain
+        set x1 [expr {[strip $x_sinkc 1 0] + 0.19}]
+        riser $x1 [expr {$x1 + 0.70}] [inside $drain] $pgate_track
+
+        # cascode gate up to iref
+        set gate [above $y $high_gate]
+        set centre [expr {[strip $x_sinkc 1 1] + 0.80}]
+        set iref_right [expr {$centre + 0.40}]
+        rect m2 [expr {$centre - 0.40}] [lower $gate] $iref_right [upper $iref_track]
+
+        # The cascode bias diode has 1.5 um fingers, so its drain and
+        # source pads sit between its gate bars, drain on the left.
+        set strip_span [above $y {0.76 1.92}]
+        set x_drain [strip $x_cdiode 1 0]
+        set x_source [strip $x_cdiode 1 1]
+        strip_vias $x_cdiode 1 1 0 $strip_span
+        strip_vias $x_cdiode 1 1 1 $strip_span
+        rect m2 [expr {$x_cdiode - 0.45}] [lower $strip_span] \
+                [expr {$x_drain + 0.13}] [upper $strip_span]
+        rect m2 [expr {$x_drain - 0.13}] [lower $strip_span] \
+                [expr {$x_drain + 0.13}] [expr {$y + 2.455}]
+        rect m2 [expr {$x_drain - 0.13}] [expr {$y + 2.165}] \
+                [expr {$x_drain + 0.39}] [expr {$y + 2.455}]
+        set x1 [expr {$x_cdiode - 0.45}]
+        riser $x1 [expr {$x1 + 0.70}] [list [lower $strip_span] [expr {[upper $strip_span] - 0.16}]] \
+            $vbc_track
+
+        # diode source to the dummy beside it
+        rect m2 [expr {$x_source - 0.13}] [lower $strip_span] \
+                [expr {$x_dummy_mid + 0.90}] [upper $strip_span]
+        via1 [expr {$x_dummy_mid + 0.20}] [lower $strip_span] \
+             [expr {$x_dummy_mid + 0.90}] [upper $strip_span]
+
+        # rings down to the lower row, 0.3 um wide beside the gate bars
+        foreach x [list $x_sinkc [expr {$x_sinkc + [ring_width 1 2]}] \
+                        [expr {$x_dummy_mid + [ring_width 1 2] / 2.0}]] {
+            rect m1 [expr {$x - 0.15}] [expr {$row_low + [ring_height 10]}] \
+                    [expr {$x + 0.15}] $y
+        }
+
+        # ================================================================
+        # PMOS mirror
+        # ================================================================
+        # The rings share their top edge, so Xpdac and its dummy (11 um
+        # fingers) reach 1 um lower than the rest.
+
+        set x_pdummy_left  20.00
+        set x_pcas         [expr {$x_pdummy_left + [ring_width 2 2]}]
+        set x_prep_left    [expr {$x_pcas + [ring_width 2 2]}]
+        set x_pdiode       [expr {$x_prep_left + [ring_width 2 3]}]
+        set x_prep_right   [expr {$x_pdiode + [ring_width 2 4]}]
+        set x_pdac         [expr {$x_prep_right + [ring_width 2 3] + $ring_gap}]
+        set x_pdummy_right [expr {$x_pdac + [ring_width 2 2]}]
+        set y10 [expr {$row_high - [ring_height 10]}]
+        set y11 [expr {$row_high - [ring_height 11]}]
+
+        dummy pmos bias_dummy_high_left $x_pdummy_left $y10 10 2
+        mos pmos bias_pcas       $x_pcas       $y10 10 2 2
+        mos pmos bias_prep_left  $x_prep_left  $y10 10 2 3
+        mos pmos bias_pdiode     $x_pdiode     $y10 10 2 4
+        mos pmos bias_prep_right $x_prep_right $y10 10 2 3
+        mos pmos bias_pdac       $x_pdac       $y11 11 2 2
+        dummy pmos bias_dummy_high_right $x_pdummy_right $y11 11 2
+
+        # sources to both dummies
+        set source [above $y10 $high_strap]
+        set x1 $x_pdummy_left
+        set x2 [expr {$x_pdummy_right + [ring_width 2 2]}]
+        rect m2 [expr {$x1 + 1.00}] [lower $source] [expr {$x2 - 1.00}] [upper $source]
+        via1 [expr {$x1 + 1.00}] [lower $source] [expr {$x1 + 4.00}] [upper $source]
+        via1 [expr {$x2 - 4.00}] [lower $source] [expr {$x2 - 1.00}] [upper $source]
+
+        set devices [list \
+            pcas       $x_pcas       2 $y10 0 \
+            prep_left  $x_prep_left  3 $y10 0 \
+            pdiode     $x_pdiode     4 $y10 1 \
+            prep_right $x_prep_right 3 $y10 0 \
+            pdac       $x_pdac       2 $y11 0]
+        foreach {name x nf y diode} $devices {
+            strip_vias $x 2 $nf 1 $source
+
+            # drain strap, joined to the lower gate bar for the diode
+            set drain [above $y $low_strap]
+            set drain_pad($name) [inside $drain]
+            strip_vias $x 2 $nf 0 $drain
+            strap $x 2 $nf [expr {$diode ? $y + [lower $low_gate] : [lower $drain]}] [upper $drain]
+
+            # gate down to pgate
+            set centre [expr {$x + [ring_width 2 $nf] / 2.0}]
+            rect m2 [expr {$centre - 0.40}] [lower $pgate_track] \
+                    [expr {$centre + 0.40}] [expr {$y + [upper $low_gate]}]
+        }
+        set pgate_left  [expr {$x_pcas + [ring_width 2 2] / 2.0 - 0.40}]
+        set pgate_right [expr {$x_pdac + [ring_width 2 2] / 2.0 + 0.40}]
+
+        # drains down to vbc, vcm and vbu, beside the drain strip
+        foreach {name x track} [list \
+                pcas       $x_pcas       $vbc_track \
+                prep_left  $x_prep_left  $vcm_track \
+                prep_right $x_prep_right $vcm_track \
+                pdac       $x_pdac       $vbu_track] {
+            set x1 [expr {[strip $x 2 0] + 1.20}]
+            riser $x1 [expr {$x1 + 0.70}] $drain_pad($name) $track
+        }
+        set riser_vbc [expr {[strip $x_pcas 2 0] + 1.20}]
+        set riser_vcm [expr {[strip $x_prep_left 2 0] + 1.20}]
+
+        # ================================================================
+        # Tracks and rails
+        # ================================================================
+
+        foreach {x1 track x2} [list \
+                [expr {$rx(5) - 0.40}]       $vbn_track   $right \
+                [expr {$x_sink_left + 0.85}] $sinkd_track [expr {$x_sink_right + 1.55}] \
+                $riser_vcm                   $vcm_track   $right \
+                $riser_vbu                   $vbu_track   $right \
+                0                            $iref_track  $iref_right \
+                $riser_vbc                   $vbc_track   $right \
+                $pgate_left                  $pgate_track $pgate_right] {
+            rect m2 $x1 [lower $track] $x2 [upper $track]
+        }
+
+        # vss under the column and the lower row's dummies
+        rect m3 0 [lower $vss_rail] $right [upper $vss_rail]
+        foreach {x1 x2} [list \
+                [expr {$column_x - 0.08}] $column_right \
+                [expr {$x_dummy_left - 0.08}] [expr {$x_rep - 0.23}] \
+                [expr {$x_dummy_right + 0.23}] [expr {$x_dummy_right + [ring_width 2 2] + 0.08}]] {
+            rect m1 $x1 0.50 $x2 $row_low
+            via1 $x1 0.60 $x2 2.30
+            via2 $x1 0.60 $x2 2.30
+        }
+
+        # vdd over the upper row's dummies
+        rect m3 0 [lower $vdd_rail] $right [upper $vdd_rail]
+        foreach {x1 x2} [list \
+                [expr {$x_pdummy_left - 0.08}] [expr {$x_pcas - 0.23}] \
+                [expr {$x_pdummy_right + 0.23}] [expr {$x_pdummy_right + [ring_width 2 2] + 0.08}]] {
+            rect m1 $x1 [expr {$row_high - 0.08}] $x2 [expr {[upper $vdd_rail] - 0.50}]
+            via1 $x1 [expr {[lower $vdd_rail] + 0.10}] $x2 [expr {[upper $vdd_rail] - 0.60}]
+            via2 $x1 [expr {[lower $vdd_rail] + 0.10}] $x2 [expr {[upper $vdd_rail] - 0.60}]
+        }
+
+        # ================================================================
+        # Pins
+        # ================================================================
+
+        set edge [expr {$right - 2.00}]
+        via2 0 [lower $iref_track] 2.00 [upper $iref_track]
+        foreach track [list $vbn_track $vbc_track $vcm_track $vbu_track] {
+            via2 $edge [lower $track] $right [upper $track]
+        }
+
+        pin iref 0     2.00   $iref_track
+        pin vbn  $edge $right $vbn_track
+        pin vbc  $edge $right $vbc_track
+        pin vcm  $edge $right $vcm_track
+        pin vbu  $edge $right $vbu_track
+        layout::pin vdd m3 0 [lower $vdd_rail] $right [upper $vdd_rail]
+        layout::pin vss m3 0 [lower $vss_rail] $right [upper $vss_rail]
+    }
+}
+
+bias::draw
