@@ -133,7 +133,7 @@ $(RECORDS)/model_gain_tt.csv: $(SIGNOFF_RUN)/report.json $(MODEL_OSDI)
 # Tests and sign-off
 # ------------------------------------------------------------------------
 
-test:
+test: $(MODEL_OSDI)
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/, whole, after the Tcl tests and the own

@@ -6,7 +6,4 @@
 
 Xdut    vdd 0 iref rfp rfn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 ribmix
 
-* Reference current
-Iref    vdd  iref  20u
-
 .include sources.spice

@@ -7,4 +7,4 @@
 
 .include sources.spice
 
-Nmix    rfp rfn lop lon ifp ifn vdd 0 ribmix_fit
+Nmix    vdd 0 iref rfp rfn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 trim5 ribmix_fit

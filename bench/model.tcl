@@ -5,10 +5,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]
 source [file join $root tcl fit.tcl]
+source [file join $root tcl trim.tcl]
 source [file join $root tcl ngspice.tcl]
 
 set osdi [file join $root build model ribmix.osdi]
 set lo_hz 29.7e6
+
+# Trim codes: the LSBs are fitted at full scale and compared at mid-scale
+set fit_codes     {0 31 -31}
+set compare_codes {0 16 -16}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -26,6 +31,39 @@ set supply $env(SIGNOFF_VDD)
 proc raw {name} {
     global folder
     return [rawfile::read [file join $folder $name]]
+}
+
+# IF offsets at signed codes, RF off, in one session of a deck whose first
+# lines are given; each code is one transient of the DAC bench's length
+proc code_offsets {lines name codes} {
+    global folder supply
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    puts $channel ".param rf_amp = 0"
+    puts $channel ".end"
+    close $channel
+
+    set session [ngspice::open_session $deck [file join $folder $name.log]]
+    set status [catch {
+        ngspice::command $session "set num_threads=1"
+        set offsets [dict create]
+        foreach code $codes {
+            set commands {}
+            foreach level [trim::bits $code] pin {0 1 2 3 4 5} {
+                lappend commands "alter vtrim$pin dc = [expr {$level * $supply}]"
+            }
+            set raw [file join $folder ${name}_$code.raw]
+            lappend commands "tran 0.1n 0.54u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
+            ngspice::command $session {*}$commands
+            dict set offsets $code [post::offset [rawfile::read $raw]]
+        }
+    } message]
+    ngspice::close_session $session
+    if {$status} {
+        error $message
+    }
+    return $offsets
 }
 
 # ------------------------------------------------------------------------
@@ -60,7 +98,8 @@ proc run_transistors {} {
             "let ifd = v(ifp) - v(ifn)" \
             "let ifc = (v(ifp) + v(ifn)) / 2" \
             "let iload = i(vifl)" \
-            "write [file join $folder fit_rf.raw] vin irf rfcm ld lcm ifd ifc iload"
+            "let vref = v(iref)" \
+            "write [file join $folder fit_rf.raw] vin irf rfcm ld lcm ifd ifc iload vref"
 
         # 2. LO sweep, RF held at 20 mV
         ngspice::command $session \
@@ -106,6 +145,15 @@ proc run_transistors {} {
     if {$status} {
         error $message
     }
+
+    # Trim codes
+    global fit_codes compare_codes transistor_offsets
+    set transistor_offsets [code_offsets [list \
+        "* RIBMIX trim codes on transistors" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $root bench fixture.spice]\""] \
+        fit_dac [lsort -unique -integer [concat $fit_codes $compare_codes]]]
 }
 
 # ------------------------------------------------------------------------
@@ -168,6 +216,13 @@ proc fit_parameters {} {
     dict set p rof $rof
     dict set p vshift [expr {$lcm0 - [fit::interpolate $vin [rawfile::vector $rf ifc] 0.0]}]
     dict set p r_load $r_load
+    dict set p viref [expr {[fit::interpolate $vin [rawfile::vector $rf vref] 0.0] - 20e-6 * 50e3}]
+
+    # Trim steps, open circuit like the offset
+    global transistor_offsets
+    lassign [fit::trim_steps $transistor_offsets] lsb_pos lsb_neg
+    dict set p lsb_pos [expr {$lsb_pos * $open}]
+    dict set p lsb_neg [expr {$lsb_neg * $open}]
 
     # LO buffer and quad
     set lo [raw fit_lo.raw]
@@ -205,7 +260,7 @@ proc fit_parameters {} {
 # Model run
 # ------------------------------------------------------------------------
 
-set card_keys {rin vcm_rf rlo vcm_lo a1 a3 itail rd cd vs vwb taulo vq gf g3f rof vshift voff}
+set card_keys {rin vcm_rf rlo vcm_lo a1 a3 itail rd cd vs vwb taulo vq gf g3f rof vshift voff lsb_pos lsb_neg viref}
 
 proc write_card {p path} {
     global card_keys
@@ -240,6 +295,24 @@ proc run_model {card} {
     return [post::conversion_gain [raw model_tran.raw]]
 }
 
+# Largest IF offset error of the model against the transistors, at the
+# codes compared
+proc model_offset_error {card} {
+    global env root osdi compare_codes transistor_offsets
+    set model_offsets [code_offsets [list \
+        "* RIBMIX trim codes on the model" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$card\"" \
+        ".include \"[file join $root bench model.sp]\"" \
+        ".control" "pre_osdi $osdi" ".endc"] \
+        model_dac $compare_codes]
+    set errors {}
+    foreach code $compare_codes {
+        lappend errors [expr {abs([dict get $model_offsets $code] - [dict get $transistor_offsets $code])}]
+    }
+    return [measure::worst largest $errors]
+}
+
 if {[catch {
     run_transistors
     set p [fit_parameters]
@@ -249,6 +322,9 @@ if {[catch {
     set cg_transistors [dict get $p cg_transistors]
 
     post::figure cg_error_db      [expr {abs($cg_model - $cg_transistors)}]
+    post::figure offset_error_mv  [expr {1e3 * [model_offset_error $card]}]
+    post::figure lsb_pos_mv       [expr {1e3 * [dict get $p lsb_pos]}]
+    post::figure lsb_neg_mv       [expr {1e3 * [dict get $p lsb_neg]}]
     post::figure cg_model_db      $cg_model
     post::figure cg_transistor_db $cg_transistors
     post::figure a1_ms            [expr {1e3 * [dict get $p a1]}]

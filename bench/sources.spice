@@ -14,6 +14,9 @@
 * Supply
 Vdd     vdd  0     {vdd}
 
+* Reference current
+Iref    vdd  iref  20u
+
 * RF source
 * A floating 200 ohm source, so the pins keep their own common mode.
 Vrf     rfa  rfm   dc 0 ac 1 sin(0 {rf_amp} {rf_mhz*1meg})

@@ -11,15 +11,22 @@
 //   LO buffer   g + taulo dg/dt = vs tanh(vlo/vwb)
 //   Quad        s = tanh(g/vq)
 //   Loads       q/rd + cd dq/dt = -s di/2,  vd = 2q
-//   Followers   vo = gf vd + g3f vd^3 + voff, behind rof
+//   Followers   vo = gf vd + g3f vd^3 + voff + trim, behind rof
+//   Trim        code = (1 - 2 b5)(b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4),
+//               trim = code lsb_pos above zero, code lsb_neg below,
+//               each bit b = (1 + tanh((V(trimk) - V(vdd)/2) / vlogic))/2
+//   IREF pin    (V(iref) - viref) / riref; the fit holds at 20 uA only
 //   Output CM   V(vdd) - rd itail/2 - vshift
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module ribmix_model(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
-    inout rfp, rfn, lop, lon, ifp, ifn, vdd, vss;
-    electrical rfp, rfn, lop, lon, ifp, ifn, vdd, vss;
+module ribmix_model(vdd, vss, iref, rfp, rfn, lop, lon, ifp, ifn,
+                    trim0, trim1, trim2, trim3, trim4, trim5);
+    inout vdd, vss, iref, rfp, rfn, lop, lon, ifp, ifn;
+    input trim0, trim1, trim2, trim3, trim4, trim5;
+    electrical vdd, vss, iref, rfp, rfn, lop, lon, ifp, ifn;
+    electrical trim0, trim1, trim2, trim3, trim4, trim5;
     electrical g, q;
 
     parameter real rin    = 10e3   from (0:inf);    // RF input, differential
@@ -39,11 +46,28 @@ module ribmix_model(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
     parameter real g3f    = 0.0;                    // follower cubic term
     parameter real rof    = 100    from (0:inf);    // follower output, differential
     parameter real vshift = 1.0;                    // load to output level shift
-    parameter real voff   = 0.0;                    // IF output offset
+    parameter real voff   = 0.0;                    // IF output offset at code 0, a die's value
+    parameter real lsb_pos = 1.5e-3 from (0:inf);   // trim step, positive codes
+    parameter real lsb_neg = 1.5e-3 from (0:inf);   // trim step, negative codes
+    parameter real vlogic = 0.05   from (0:inf);    // trim pin threshold width
+    parameter real viref  = 1.7;                    // IREF pin level at no current
+    parameter real riref  = 50e3   from (0:inf);    // IREF pin resistance
 
     real x, v0, xpeak, di, s, vd, vo, vcm_out;
+    real half, magnitude, negative, trim;
 
     analog begin
+        // Bias and trim pins
+        I(iref, vss) <+ (V(iref, vss) - viref) / riref;
+        half = V(vdd, vss) / 2;
+        magnitude = 0.5 * (1 + tanh((V(trim0, vss) - half) / vlogic))
+                  + 1.0 * (1 + tanh((V(trim1, vss) - half) / vlogic))
+                  + 2.0 * (1 + tanh((V(trim2, vss) - half) / vlogic))
+                  + 4.0 * (1 + tanh((V(trim3, vss) - half) / vlogic))
+                  + 8.0 * (1 + tanh((V(trim4, vss) - half) / vlogic));
+        negative = 0.5 * (1 + tanh((V(trim5, vss) - half) / vlogic));
+        trim = magnitude * ((1 - negative) * lsb_pos - negative * lsb_neg);
+
         // RF and LO pins
         I(rfp, vss) <+ (V(rfp, vss) - vcm_rf) / (rin / 2);
         I(rfn, vss) <+ (V(rfn, vss) - vcm_rf) / (rin / 2);
@@ -74,7 +98,7 @@ module ribmix_model(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
         vd = 2 * V(q);
 
         // IF followers
-        vo = gf * vd + g3f * vd * vd * vd + voff;
+        vo = gf * vd + g3f * vd * vd * vd + voff + trim;
         vcm_out = V(vdd, vss) - rd * itail / 2 - vshift;
         I(ifp, vss) <+ (V(ifp, vss) - vcm_out - vo / 2) / (rof / 2);
         I(ifn, vss) <+ (V(ifn, vss) - vcm_out + vo / 2) / (rof / 2);

@@ -192,3 +192,23 @@ proc fit::LimiterEdge {frequency amplitude width tau} {
     }
     error "LO pole: no whole rising edge in the last period"
 }
+
+# Trim steps of each sign from IF offsets keyed by signed code
+# Positive codes raise V(IFP) - V(IFN). Each sign's step is taken from its
+# largest code and must be positive, so a dead or inverted sign fails.
+proc fit::trim_steps {offsets} {
+    set steps {}
+    foreach sign {1 -1} {
+        set codes [lmap code [dict keys $offsets] {expr {$code * $sign > 0 ? $code : [continue]}}]
+        if {![dict exists $offsets 0] || ![llength $codes]} {
+            error "trim steps need code 0 and a code of each sign"
+        }
+        set code [expr {$sign * [tcl::mathfunc::max {*}[lmap c $codes {expr {abs($c)}}]]}]
+        set step [expr {([dict get $offsets $code] - [dict get $offsets 0]) / $code}]
+        if {$step <= 0} {
+            error [format "code %+d moves the offset by %.4f mV a step, not up in its direction" $code [expr {1e3 * $step}]]
+        }
+        lappend steps $step
+    }
+    return $steps
+}

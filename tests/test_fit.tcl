@@ -60,3 +60,16 @@ harness::case "LO pole returns the pole that made the edge" {
 harness::case "LO edge faster than the limiter fails" {
     harness::fails {fit::lo_pole 0.1e-9 29.7e6 0.12 0.05} "*faster than the limiter*"
 }
+
+harness::case "trim steps of each sign" {
+    set offsets [dict create 0 2e-3 31 [expr {2e-3 + 31 * 1.5e-3}] -31 [expr {2e-3 - 31 * 1.3e-3}] 16 0 -16 0]
+    lassign [fit::trim_steps $offsets] positive negative
+    harness::near $positive 1.5e-3 1e-12 "positive step"
+    harness::near $negative 1.3e-3 1e-12 "negative step"
+}
+
+harness::case "trim steps of an inverted sign fail" {
+    set offsets [dict create 0 2e-3 31 [expr {2e-3 - 31 * 1.5e-3}] -31 [expr {2e-3 - 31 * 1.3e-3}]]
+    harness::fails {fit::trim_steps $offsets} "*+31*not up*"
+    harness::fails {fit::trim_steps [dict create 0 0 31 0.04]} "*each sign*"
+}
