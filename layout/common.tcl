@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 namespace eval layout {
-    namespace export um rect lower upper above ring_width nmos dummy strip_vias drops
+    namespace export um rect straps lower upper above ring_width nmos dummy strip_vias drops
 }
 
 # Coordinate in um on the 5 nm grid

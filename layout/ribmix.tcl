@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------------
+# ribmix.tcl  RIBMIX macro: the four drawn blocks and the pins
+# ------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach block {gilbert_core lo_buffer if_buffer bias} {
+    source [file join $here $block.tcl]
+}
+
+namespace eval ribmix {
+    namespace import ::layout::rect ::layout::straps
+
+    # Stack of vias from one metal up to another over one rectangle
+    proc stack {from to x1 y1 x2 y2} {
+        set metals {m1 m2 m3 m4 m5}
+        set vias {via1 via2 via3 via4}
+        for {set level [expr {$from - 1}]} {$level < $to - 1} {incr level} {
+            layout::via [lindex $vias $level] [lindex $metals $level] \
+                [lindex $metals [expr {$level + 1}]] $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+proc ribmix::draw {} {
+    layout::begin ribmix
+
+    # ====================================================================
+    # Floorplan
+    # ====================================================================
+    # The core's own origin sits at (250, 30), so its axis is x = 304 um.
+    # The IF buffer is centred on that axis above the core, the LO buffer
+    # and the bias stand to the left, and a channel of straps runs between
+    # them and the core. Supplies are straps along the top (VDD, Metal5)
+    # and the bottom (VSS, Metal3) edges.
+    set core_x     250.00
+    set core_y      30.00
+    set width      470.00
+    set height     281.00
+
+    layout::place gilbert_core core   [expr {$core_x - 39.00}] $core_y
+    layout::place if_buffer    ifbuf  229.00 217.00
+    layout::place lo_buffer    lobuf    9.00  76.16
+    layout::place bias         biasc  116.00  10.00
+
+    # ====================================================================
+    # Supplies
+    # ====================================================================
+
+    # VSS along the bottom, and a Metal4 riser in the channel that also
+    # grounds the LO shields and the IF buffer
+    rect m3 0 0 $width 6
+    straps {
+        {m4 203.00   0.00 206.00 219.40}
+        {m4 200.00  76.16 206.00  80.16}
+        {m3 203.00 217.00 231.00 219.40}
+    }
+    stack 3 4 203.00 0.00 206.00 6.00
+    stack 3 4 203.00 217.00 206.00 219.40
+
+    # core, bias and IF buffer grounds down to the bottom strap
+    foreach {x1 x2} {303.00 305.00 380.00 383.00 120.00 124.00 180.00 184.00} {
+        set top [expr {$x1 < 200 ? 12.50 : 32.40}]
+        rect m3 $x1 0 $x2 $top
+    }
+
+    # VDD along the top
+    rect m5 0 275.00 $width 281.00
+
+    # core supply straight up over the IF buffer
+    rect m5 298.50 186.12 301.50 281.00
+
+    # IF buffer rail up to the strap
+    foreach x {240.00 360.00} {
+        stack 3 5 $x 266.50 [expr {$x + 6.00}] 269.50
+        rect m5 $x 266.50 [expr {$x + 6.00}] 281.00
+    }
+
+    # LO buffer strap up to the top, and the bias over the LO buffer
+    rect m4 20.00 184.16 26.00 281.00
+    stack 4 5 20.00 275.00 26.00 281.00
+    stack 3 5 150.00 65.50 153.00 68.50
+    rect m5 150.00 65.50 153.00 188.16
+    stack 4 5 150.00 184.16 153.00 188.16
+
+    # ====================================================================
+    # LO pair
+    # ====================================================================
+    # Two equal lines from the LO buffer to the quad gates, between VSS
+    # shields that keep them from the RF lines below and the loads above.
+    straps {
+        {m3 199.00 128.12 262.00 129.62}
+        {m3 199.00 125.92 262.00 127.62}
+        {m3 203.00 122.40 258.00 123.90}
+        {m3 203.00 131.80 258.00 133.30}
+    }
+    stack 3 4 203.00 122.40 206.00 123.90
+    stack 3 4 203.00 131.80 206.00 133.30
+
+    # ====================================================================
+    # Bias
+    # ====================================================================
+
+    # vbn trunk in the channel, out to the core, the IF and LO buffers
+    straps {
+        {m2 207.00  26.60 208.50 232.13}
+        {m3 189.00  26.60 208.50  28.20}
+        {m3 207.00  43.58 251.00  45.18}
+        {m3 207.00 230.63 230.00 232.13}
+        {m3  21.00  72.00 208.50  73.50}
+        {m3  21.00  72.00  23.00  77.00}
+    }
+    foreach y {26.60 43.58 230.63 72.00} {
+        layout::via via2 m2 m3 207.00 $y 208.50 [expr {$y + 1.50}]
+    }
+
+    # vcm and vbc through the channel to the core's left edge
+    straps {
+        {m3 189.00  30.60 216.50  32.20}
+        {m2 215.00  30.60 216.50 108.27}
+        {m3 215.00 106.77 251.00 108.27}
+        {m3 189.00  48.00 221.50  49.60}
+        {m2 220.00  48.00 221.50  69.54}
+        {m3 220.00  67.94 251.00  69.54}
+    }
+    foreach {x y} {215.00 30.60 215.00 106.77 220.00 48.00 220.00 67.94} {
+        layout::via via2 m2 m3 $x $y [expr {$x + 1.50}] [expr {$y + 1.50}]
+    }
+
+    # vbu under the core to the trim DAC's reference
+    straps {
+        {m3 189.00  32.60 226.50  34.20}
+        {m2 225.00  20.00 226.50  34.20}
+        {m2 225.00  20.00 422.75  21.50}
+        {m3 421.25  20.00 422.75 121.50}
+    }
+    foreach {x y} {225.00 32.60 225.00 20.00 421.25 20.00} {
+        layout::via via2 m2 m3 $x $y [expr {$x + 1.50}] [expr {$y + 1.50}]
+    }
+
+    # ====================================================================
+    # Signals
+    # ====================================================================
+
+    # RF from the bottom edge to the core's left edge, on Metal2 under the
+    # core's vbc strap
+    straps {
+        {m2 240.00  83.42 251.00  84.92}
+        {m2 236.00  81.42 251.00  82.92}
+        {m4 240.00   0.00 241.50  84.92}
+        {m4 236.00   0.00 237.50  82.92}
+    }
+    stack 2 4 240.00 83.42 241.50 84.92
+    stack 2 4 236.00 81.42 237.50 82.92
+
+    # trim codes straight down from the DAC
+    foreach x {404.45 396.45 388.45 380.45 372.45 363.45} {
+        rect m4 $x 0.00 [expr {$x + 1.50}] 121.50
+        stack 3 4 $x 120.00 [expr {$x + 1.50}] 121.50
+    }
+
+    # loads up to the IF buffer, symmetric about the core's axis
+    straps {
+        {m4 211.00 201.60 214.00 265.20}
+        {m3 211.00 263.70 231.00 265.20}
+        {m4 394.00 182.60 397.00 263.00}
+        {m3 377.00 261.50 397.00 263.00}
+    }
+    stack 3 4 211.00 263.70 214.00 265.20
+    stack 3 4 394.00 261.50 397.00 263.00
+
+    # IF outputs to the side edges, LO and IREF from the left edge
+    straps {
+        {m3   0.00 243.20 231.00 244.70}
+        {m3 377.00 245.40 470.00 246.90}
+        {m3   0.00 110.02  11.00 111.52}
+        {m3   0.00 108.02  11.00 109.52}
+        {m3   0.00  46.60 118.00  48.20}
+    }
+
+    # ====================================================================
+    # Pins and probes
+    # ====================================================================
+
+    layout::pin vdd   m5 230.00 279.00 240.00 281.00
+    layout::pin vss   m3 100.00   0.00 110.00   2.00
+    layout::pin iref  m3   0.00  46.60   2.00  48.20
+    layout::pin rfp   m4 240.00   0.00 241.50   2.00
+    layout::pin rfn   m4 236.00   0.00 237.50   2.00
+    layout::pin lop   m3   0.00 110.02   2.00 111.52
+    layout::pin lon   m3   0.00 108.02   2.00 109.52
+    layout::pin ifp   m3 468.00 245.40 470.00 246.90
+    layout::pin ifn   m3   0.00 243.20   2.00 244.70
+    foreach {name x} {trim0 404.45 trim1 396.45 trim2 388.45 trim3 380.45 trim4 372.45 trim5 363.45} {
+        layout::pin $name m4 $x 0.00 [expr {$x + 1.50}] 2.00
+    }
+
+    layout::tag tail   m3 355.50  77.14 357.50  78.74
+    layout::tag drainp m3 290.00 111.00 291.50 112.50
+    layout::tag drainn m3 314.00 114.00 315.50 115.50
+    layout::tag logp   m3 230.00 128.12 232.00 129.62
+    layout::tag logn   m3 230.00 125.92 232.00 127.62
+    layout::tag loadp  m4 394.00 230.00 397.00 232.00
+    layout::tag loadn  m4 211.00 240.00 214.00 242.00
+    layout::tag vcm    m3 240.00 106.77 242.00 108.27
+    layout::tag vbn    m3 240.00  43.58 242.00  45.18
+    layout::tag vbc    m3 240.00  67.94 242.00  69.54
+    layout::tag vbu    m3 421.25  60.00 422.75  62.00
+}
+
+ribmix::draw
