@@ -16,29 +16,18 @@ namespace eval bias {
     # Helpers
     # ====================================================================
 
-    namespace import ::layout::um ::layout::rect
+    namespace import ::layout::um ::layout::rect ::layout::lower ::layout::upper \
+        ::layout::above ::layout::ring_width ::layout::strip_vias
 
     proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
     proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
-
-    proc lower {span} {return [lindex $span 0]}
-    proc upper {span} {return [lindex $span 1]}
-
-    # Span moved up by y
-    proc above {y span} {
-        return [list [expr {$y + [lower $span]}] [expr {$y + [upper $span]}]]
-    }
 
     # Span shrunk by 0.1 um at both ends, for a via pad
     proc inside {span} {
         return [list [expr {[lower $span] + 0.10}] [expr {[upper $span] - 0.10}]]
     }
 
-    # Ring size, centre line to centre line
-    proc ring_width {l nf} {
-        return [expr {$nf * ($l + 0.38) + 1.02}]
-    }
-
+    # Ring height, centre line to centre line
     proc ring_height {w} {
         return [expr {$w + 1.18}]
     }
@@ -61,17 +50,6 @@ namespace eval bias {
         rect m1 [expr {$x - 0.08}] [expr {$y - 0.08}] \
                 [expr {$x + [ring_width $l 2] + 0.08}] \
                 [expr {$y + [ring_height $w] + 0.08}]
-    }
-
-    # Via1 on every drain strip (parity 0) or source strip (parity 1)
-    proc strip_vias {x l nf parity span} {
-        for {set k $parity} {$k <= $nf} {incr k 2} {
-            set centre [strip $x $l $k]
-            rect m1 [expr {$centre - 0.13}] [lower $span] \
-                    [expr {$centre + 0.13}] [upper $span]
-            rect via1 [expr {$centre - 0.1}] [expr {[lower $span] + 0.1}] \
-                      [expr {$centre + 0.1}] [expr {[upper $span] - 0.1}]
-        }
     }
 
     # Metal2 across a device's strips
@@ -134,8 +112,10 @@ namespace eval bias {
         # Resistor column
         # ================================================================
         # Xrin is five segments of 38.6 um (193 um) and Xrrep two of 29 um
-        # (58 um). Each extra segment adds its two heads, 70 ohm, so the
-        # chains come out 0.6 and 0.5 percent above the single resistors.
+        # (58 um). Every extra segment adds two heads of 35 ohm, so in the
+        # kit's typical model the chains come out 0.6 and 0.5 percent above
+        # the single resistors (49.94 against 49.66 kohm, 15.04 against
+        # 14.97 kohm at 27 C).
 
         set column_x     3.00
         set column_pitch 2.12
@@ -203,7 +183,7 @@ namespace eval bias {
         # sources to the right dummy
         set source [above $y $low_strap]
         foreach {x l nf} [list $x_sink_left 1 1 $x_ref 1 2 $x_sink_right 1 1 $x_udiode 2 2] {
-            strip_vias $x $l $nf 1 $source
+            strip_vias $x $l $nf 0 1 $source
         }
         set x2 [expr {$x_dummy_right + 2.00}]
         rect m2 [expr {[strip $x_sink_left 1 0] - 0.26}] [lower $source] $x2 [upper $source]
@@ -214,7 +194,7 @@ namespace eval bias {
         set gate  [above $y $high_gate]
         foreach {x l nf diode} [list $x_sink_left 1 1 0 $x_ref 1 2 1 \
                                      $x_sink_right 1 1 0 $x_udiode 2 2 1] {
-            strip_vias $x $l $nf 0 $drain
+            strip_vias $x $l $nf 0 0 $drain
             strap $x $l $nf [lower $drain] [expr {$diode ? [upper $gate] : [upper $drain]}]
         }
 
@@ -239,8 +219,8 @@ namespace eval bias {
         # 3 um. Its lone lower gate bar is widened for M2.d.
         set rep_drain [above $y {5.50 7.00}]
         set rep_gate  [above $y {7.665 7.955}]
-        strip_vias $x_rep 0.45 1 0 $rep_drain
-        strip_vias $x_rep 0.45 1 1 $source
+        strip_vias $x_rep 0.45 1 0 0 $rep_drain
+        strip_vias $x_rep 0.45 1 0 1 $source
         strap $x_rep 0.45 1 [lower $rep_drain] [upper $rep_gate]
         strap $x_rep 0.45 1 {*}[above $y $low_gate]
 
@@ -267,13 +247,13 @@ namespace eval bias {
 
         # cascode source down to sinkd
         set source [above $y $low_strap]
-        strip_vias $x_sinkc 1 2 1 $source
+        strip_vias $x_sinkc 1 2 0 1 $source
         set centre [strip $x_sinkc 1 1]
         riser [expr {$centre - 0.40}] [expr {$centre + 0.40}] $source $sinkd_track
 
         # cascode drain up to pgate
         set drain [above $y $high_strap]
-        strip_vias $x_sinkc 1 2 0 $drain
+        strip_vias $x_sinkc 1 2 0 0 $drain
         strap $x_sinkc 1 2 {*}$drain
         set x1 [expr {[strip $x_sinkc 1 0] + 0.19}]
         riser $x1 [expr {$x1 + 0.70}] [inside $drain] $pgate_track
@@ -289,8 +269,8 @@ namespace eval bias {
         set strip_span [above $y {0.76 1.92}]
         set x_drain [strip $x_cdiode 1 0]
         set x_source [strip $x_cdiode 1 1]
-        strip_vias $x_cdiode 1 1 0 $strip_span
-        strip_vias $x_cdiode 1 1 1 $strip_span
+        strip_vias $x_cdiode 1 1 0 0 $strip_span
+        strip_vias $x_cdiode 1 1 0 1 $strip_span
         rect m2 [expr {$x_cdiode - 0.45}] [lower $strip_span] \
                 [expr {$x_drain + 0.13}] [upper $strip_span]
         rect m2 [expr {$x_drain - 0.13}] [lower $strip_span] \
@@ -353,12 +333,12 @@ namespace eval bias {
             prep_right $x_prep_right 3 $y10 0 \
             pdac       $x_pdac       2 $y11 0]
         foreach {name x nf y diode} $devices {
-            strip_vias $x 2 $nf 1 $source
+            strip_vias $x 2 $nf 0 1 $source
 
             # drain strap, joined to the lower gate bar for the diode
             set drain [above $y $low_strap]
             set drain_pad($name) [inside $drain]
-            strip_vias $x 2 $nf 0 $drain
+            strip_vias $x 2 $nf 0 0 $drain
             strap $x 2 $nf [expr {$diode ? $y + [lower $low_gate] : [lower $drain]}] [upper $drain]
 
             # gate down to pgate

@@ -1,13 +1,12 @@
 # ------------------------------------------------------------------------
 # lo_buffer.tcl  Two-stage CML limiter for the LO
 # ------------------------------------------------------------------------
-# Rows from the bottom: the tail row (the cascode mirror's foot, the
-# replica sink and both stages' tails, l 1), the cascode row (the mirror's
-# top, the replica cascode and both stages' cascodes) and the pair row
-# (the replica gate, then each stage as dummy, input pair A B B A,
-# cross-coupled pair A B B A, dummy). Stage 2 repeats stage 1 86 um to the
-# right, so both stages have the same wiring. Above the pairs are the
-# loads and, on the left, the bank of long resistors in series segments.
+# Three NMOS rows from the bottom: tails, cascodes and pairs. The cascode
+# mirror and the replica stand at the left end of the rows, and stage 2
+# repeats stage 1 86 um to the right with the same wiring. Each stage's
+# pair row is dummy, input pair A B B A, cross-coupled pair A B B A,
+# dummy. The loads stand above the pairs, and the long resistors in
+# series segments form a bank at the top left.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -17,38 +16,12 @@ namespace eval lo_buffer {
     # Helpers
     # ====================================================================
 
-    namespace import ::layout::um ::layout::rect
+    namespace import ::layout::um ::layout::rect ::layout::lower ::layout::upper \
+        ::layout::ring_width ::layout::nmos ::layout::dummy ::layout::strip_vias
 
     proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
     proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
     proc via3 {x1 y1 x2 y2} {layout::via via3 m3 m4 $x1 $y1 $x2 $y2}
-
-    proc lower {span} {return [lindex $span 0]}
-    proc upper {span} {return [lindex $span 1]}
-
-    # Ring width, centre line to centre line
-    proc ring_width {l nf} {
-        return [expr {$nf * ($l + 0.38) + 1.02}]
-    }
-
-    # NMOS with its ring's lower left centre at x y, flipped in place if
-    # mirrored
-    proc nmos {name x y mirror args} {
-        box values [um $x] [um $y] [um $x] [um $y]
-        magic::gencell sg13g2::sg13_hv_nmos $name guard 1 conn_gates 1 {*}$args
-        if {$mirror} {
-            select cell $name
-            sideways
-            select clear
-        }
-    }
-
-    # Dummy of w 10 with every terminal on its ring
-    proc dummy {name x y l} {
-        nmos $name $x $y 0 w 10 l $l nf 2 viagate 0 viasrc 0 viadrn 0
-        rect m1 [expr {$x - 0.08}] [expr {$y - 0.08}] \
-                [expr {$x + [ring_width $l 2] + 0.08}] [expr {$y + 11.26}]
-    }
 
     # Strap spans above a ring bottom for a finger width w
     proc source_span {y} {
@@ -58,22 +31,14 @@ namespace eval lo_buffer {
         return [list [expr {$y + $w - 1.6}] [expr {$y + $w}]]
     }
 
-    # Via1 on every drain strip (parity 0) or source strip (parity 1),
-    # joined by a Metal2 strap across the device
+    # Strip vias joined by a Metal2 strap across the device
     proc strap {x l nf mirror parity span} {
-        set width [ring_width $l $nf]
-        for {set k $parity} {$k <= $nf} {incr k 2} {
-            set offset [expr {0.51 + $k * ($l + 0.38)}]
-            set centre [expr {$mirror ? $x + $width - $offset : $x + $offset}]
-            rect m1 [expr {$centre - 0.13}] [lower $span] \
-                    [expr {$centre + 0.13}] [upper $span]
-            rect via1 [expr {$centre - 0.1}] [expr {[lower $span] + 0.1}] \
-                      [expr {$centre + 0.1}] [expr {[upper $span] - 0.1}]
-        }
-        rect m2 [expr {$x + 0.30}] [lower $span] [expr {$x + $width - 0.30}] [upper $span]
+        strip_vias $x $l $nf $mirror $parity $span
+        rect m2 [expr {$x + 0.30}] [lower $span] \
+                [expr {$x + [ring_width $l $nf] - 0.30}] [upper $span]
     }
 
-    # Metal3 drop of width 1.5 at x, landed on every listed span
+    # Metal3 drop at x, 1.5 um wide unless told, landed on every listed span
     proc drop {x bottom top landings {half 0.75}} {
         set x1 [expr {$x - $half}]
         set x2 [expr {$x + $half}]
@@ -161,7 +126,7 @@ namespace eval lo_buffer {
         set cross_high    95.75
         set cross_low     98.75
 
-        # Pair halves and cross-coupled halves
+        # Ring widths
         set pair_l        0.45
         set tail_l        1.00
         set half_width    [ring_width $pair_l 15]
@@ -205,11 +170,11 @@ namespace eval lo_buffer {
         set left_cas   [expr {$x_mrepcas + $cc_width}]
 
         dummy lob_dummy_tail_left 2.00 $tail_y $tail_l
-        nmos lob_mcasbot $x_mcasbot $tail_y 0 w 10 l $tail_l nf 1 viasrc 0 viadrn 0
-        nmos lob_mrep $x_mrep $tail_y 0 w 10 l $tail_l nf 1 viasrc 0 viadrn 0
+        nmos lob_mcasbot $x_mcasbot $tail_y 0 l $tail_l nf 1 viasrc 0 viadrn 0
+        nmos lob_mrep $x_mrep $tail_y 0 l $tail_l nf 1 viasrc 0 viadrn 0
         dummy lob_dummy_cas_left 2.00 $cascode_y $pair_l
-        nmos lob_mcastop $x_mcastop $cascode_y 0 w 10 l $pair_l nf 4 viasrc 0 viadrn 0
-        nmos lob_mrepcas $x_mrepcas $cascode_y 0 w 10 l $pair_l nf 1 viasrc 0 viadrn 0
+        nmos lob_mcastop $x_mcastop $cascode_y 0 l $pair_l nf 4 viasrc 0 viadrn 0
+        nmos lob_mrepcas $x_mrepcas $cascode_y 0 l $pair_l nf 1 viasrc 0 viadrn 0
         nmos lob_mrepgate $x_mrepgate $pair_y 0 w 13.3 l $pair_l nf 1 viasrc 0 viadrn 0
 
         foreach {x l nf y w} [list \
@@ -232,8 +197,8 @@ namespace eval lo_buffer {
         }
 
         # vcasmid, repsrcc and repsrc
-        drop [expr {$x_mcasbot + 1.00}] [lower [drain_span $tail_y 10]] [upper $cas_source] \
-            [list [drain_span $tail_y 10] $cas_source] 0.45
+        drop [expr {$x_mcasbot + 1.00}] [lower $tail_drain] [upper $cas_source] \
+            [list $tail_drain $cas_source] 0.45
         drop [expr {$x_mrep + 1.60}] [lower $tail_drain] [upper $cas_source] \
             [list $tail_drain $cas_source] 0.40
         drop [expr {$x_mrepgate + 0.925}] [lower $cas_drain] [upper $pair_source] \
@@ -275,14 +240,14 @@ namespace eval lo_buffer {
 
             dummy lob_dummy_pair${s}_left $pair_left $pair_y $pair_l
             foreach {name x mirror} $halves {
-                nmos $name $x $pair_y $mirror w 10 l $pair_l nf 15 viasrc 0 viadrn 0
+                nmos $name $x $pair_y $mirror l $pair_l nf 15 viasrc 0 viadrn 0
                 strap $x $pair_l 15 $mirror 0 $pair_drain
                 strap $x $pair_l 15 $mirror 1 $pair_source
             }
             rect m2 [expr {$a1 + 0.30}] [lower $pair_source] \
                     [expr {$a2 + $half_width - 0.30}] [upper $pair_source]
             foreach {name x mirror side} $cc_halves {
-                nmos $name $x $pair_y $mirror w 10 l $pair_l nf 1 viasrc 0 viadrn 0
+                nmos $name $x $pair_y $mirror l $pair_l nf 1 viasrc 0 viadrn 0
                 strap $x $pair_l 1 $mirror 0 $pair_drain
                 strap $x $pair_l 1 $mirror 1 $pair_source
             }
@@ -342,8 +307,8 @@ namespace eval lo_buffer {
             # cascode row
             set mcas_x [expr {$centre - $mcas_width / 2.0}]
             set cc_cas_x [expr {$centre + 28.00}]
-            nmos lob_mcas$s $mcas_x $cascode_y 0 w 10 l $pair_l nf 46 viasrc 0 viadrn 0
-            nmos lob_mcccas$s $cc_cas_x $cascode_y 0 w 10 l $pair_l nf 12 viasrc 0 viadrn 0
+            nmos lob_mcas$s $mcas_x $cascode_y 0 l $pair_l nf 46 viasrc 0 viadrn 0
+            nmos lob_mcccas$s $cc_cas_x $cascode_y 0 l $pair_l nf 12 viasrc 0 viadrn 0
             foreach {x nf} [list $mcas_x 46 $cc_cas_x 12] {
                 strap $x $pair_l $nf 0 0 $cas_drain
                 strap $x $pair_l $nf 0 1 $cas_source
@@ -352,8 +317,8 @@ namespace eval lo_buffer {
             # tail row
             set mtail_x [expr {$centre - $mtail_width / 2.0}]
             set cc_tail_x [expr {$mtail_x + $mtail_width}]
-            nmos lob_mtail$s $mtail_x $tail_y 0 w 10 l $tail_l nf 46 viasrc 0 viadrn 0
-            nmos lob_mcctail$s $cc_tail_x $tail_y 0 w 10 l $tail_l nf 12 viasrc 0 viadrn 0
+            nmos lob_mtail$s $mtail_x $tail_y 0 l $tail_l nf 46 viasrc 0 viadrn 0
+            nmos lob_mcctail$s $cc_tail_x $tail_y 0 l $tail_l nf 12 viasrc 0 viadrn 0
             foreach {x nf} [list $mtail_x 46 $cc_tail_x 12] {
                 strap $x $tail_l $nf 0 0 $tail_drain
                 strap $x $tail_l $nf 0 1 $tail_source
@@ -434,15 +399,15 @@ namespace eval lo_buffer {
                 rect m1 $x1 [expr {$y + $mid - 0.15}] $x2 [expr {$y + $mid + 0.15}]
             }
 
-            set stage_rails($s) [list $centre $a1 $pair_right $mcas_x $cc_cas_x $mtail_x $cc_tail_x]
+            set stage_x($s) [list $centre $a1 $pair_right $mcas_x $cc_cas_x $mtail_x $cc_tail_x]
         }
 
         # ----------------------------------------------------------------
         # Rails between and beside the stages
         # ----------------------------------------------------------------
 
-        lassign $stage_rails(1) c1 a1_1 pr_1 mcas_1 cccas_1 mtail_1 cctail_1
-        lassign $stage_rails(2) c2 a1_2 pr_2 mcas_2 cccas_2 mtail_2 cctail_2
+        lassign $stage_x(1) c1 a1_1 pr_1 mcas_1 cccas_1 mtail_1 cctail_1
+        lassign $stage_x(2) c2 a1_2 pr_2 mcas_2 cccas_2 mtail_2 cctail_2
         set a_drop [expr {1.5 * $half_width}]
 
         # stage 1 drains (midn on rail a, midp on rail b) over to the crossing

@@ -14,7 +14,7 @@
 * Every VBN mirror is cascoded, because the tail nodes follow VDD and a
 * bare 1 um mirror gains about 10 percent from 3.0 to 3.6 V.
 Xrcas      vdd      vcas     vss      rppd         w=0.5u l=340u  b=0      $ about 10 uA, feed current is not critical
-Xmcastop   vcas     vcas     vcasmid  vss  sg13_hv_nmos w=40u  l=0.45u ng=4 $ wide, keeps mirror drains near VBN; four fingers to fit the 10 um rows
+Xmcastop   vcas     vcas     vcasmid  vss  sg13_hv_nmos w=40u  l=0.45u ng=4 $ wide, keeps mirror drains near VBN, four fingers to fit the 10 um rows
 Xmcasbot   vcasmid  vcasmid  vss      vss  sg13_hv_nmos w=10u  l=1u    ng=1 $ copy of one tail unit
 
 * ------------------------------------------------------------------------
