@@ -54,7 +54,7 @@ proc code_offsets {lines name codes} {
                 lappend commands "alter vtrim$pin dc = [expr {$level * $supply}]"
             }
             set raw [file join $folder ${name}_$code.raw]
-            lappend commands "tran 0.1n 0.54u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
+            lappend commands "tran 0.1n 0.34u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
             ngspice::command $session {*}$commands
             dict set offsets $code [post::offset [rawfile::read $raw]]
         }
@@ -134,7 +134,7 @@ proc run_transistors {} {
         # 4. Transient at the comparison point
         ngspice::command $session \
             "alter vlo dc = 0" \
-            "tran 0.1n 2.4u 0 0.1n" \
+            "tran 0.1n 1.3u 0 0.1n" \
             "let emf = v(rfa) - v(rfb)" \
             "let ifdiff = v(ifp) - v(ifn)" \
             "let lopins = v(lop) - v(lon)" \
@@ -284,7 +284,7 @@ proc run_model {card} {
     puts $channel ".control"
     puts $channel "pre_osdi $osdi"
     puts $channel "set num_threads=1"
-    puts $channel "tran 0.1n 2.4u 0 0.1n"
+    puts $channel "tran 0.1n 1.3u 0 0.1n"
     puts $channel "let emf = v(rfa) - v(rfb)"
     puts $channel "let ifdiff = v(ifp) - v(ifn)"
     puts $channel "write [file join $folder model_tran.raw] emf ifdiff"

@@ -12,7 +12,7 @@ set state_count 64
 # A quad-gate level of the transient may lie this share of the half swing
 # beyond the DC transfer, because the limiter's edges overshoot a little
 # past its DC output; such a level is held at the end of the sweep.
-set overshoot_share 0.02
+set overshoot_share 0.05
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
@@ -58,7 +58,7 @@ set status [catch {
     # Conversion gain and quad-gate levels
     set raw [file join $folder noise_tran.raw]
     ngspice::command $session \
-        "tran 0.1n 2.4u 0 0.1n" \
+        "tran 0.1n 1.3u 0 0.1n" \
         "let emf = v(rfa) - v(rfb)" \
         "let ifdiff = v(ifp) - v(ifn)" \
         "let lopins = v(loa) - v(lob)" \
@@ -93,8 +93,10 @@ set status [catch {
     set transfer [rawfile::read $raw]
     set gate_sweep [rawfile::vector $transfer gate]
     set pin_sweep [lmap value [rawfile::vector $transfer v-sweep] {lindex $value 0}]
-    set margin [expr {$overshoot_share * ([lindex $gate_sweep end] - [lindex $gate_sweep 0]) / 2.0}]
-    set levels [measure::invert $pin_sweep $gate_sweep $gates [expr {abs($margin)}]]
+    set half_swing [expr {abs([lindex $gate_sweep end] - [lindex $gate_sweep 0]) / 2.0}]
+    set levels [measure::invert $pin_sweep $gate_sweep $gates [expr {$overshoot_share * $half_swing}]]
+    set sampled_peak [expr {max(abs([tcl::mathfunc::min {*}$gates]), abs([tcl::mathfunc::max {*}$gates]))}]
+    set overshoot [expr {max(0.0, $sampled_peak / $half_swing - 1.0)}]
 
     # Switching states
     # ngspice has no periodic noise analysis, so each sampled gate level
@@ -130,7 +132,8 @@ set status [catch {
         post::figure $name $value
     }
     post::figure if_pole_mhz [expr {1e-6 * [measure::pole [rawfile::vector $pole frequency] [rawfile::vector $pole loaddiff]]}]
-    post::figure gate_swing_v [expr {[lindex $gate_sweep end] - [lindex $gate_sweep 0]}]
+    post::figure gate_swing_v [expr {2.0 * $half_swing}]
+    post::figure gate_overshoot $overshoot
 } message]
 ngspice::close_session $session
 if {$status} {

@@ -46,7 +46,7 @@ proc measure_offset {code} {
     }
     incr runs
     set raw [file join $folder trim_$runs.raw]
-    lappend commands "tran 0.1n 0.54u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
+    lappend commands "tran 0.1n 0.34u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
     ngspice::command $session {*}$commands
     return [post::offset [rawfile::read $raw]]
 }

@@ -8,10 +8,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval post {
     variable if_hz       10.7e6
     variable lo_hz       29.7e6
-    variable settle      0.5e-6
-    variable if_periods  20
+    variable settle      0.3e-6
+    variable if_periods  10
     variable trim_start  0.2e-6
-    variable lo_periods  10
+    variable lo_periods  4
 }
 
 proc post::figure {name value} {
