@@ -137,13 +137,27 @@ test: $(MODEL_OSDI)
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/, whole, after the Tcl tests and the own
-# rule script
+# rule script. The drawn blocks' configurations run one after another on
+# two cores beside the whole IP's, which takes all eight, so that no core
+# idles while its longest benches finish. Each block's log is printed
+# whole once both lanes end.
+LANE := $(filter-out $(CONFIG),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 check: test rules model
-	@status=0; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    start=$$(date +%s); \
-	    signoff run $$config || status=1; \
-	    echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/check; rm -f build/check/*; \
+	( for config in $(LANE); do \
+	    name=$$(basename $$config .toml); start=$$(date +%s); \
+	    signoff run $$config -j 2 > build/check/$$name.log 2>&1 || touch build/check/$$name.failed; \
+	    echo "$$config took $$(( $$(date +%s) - start )) s" >> build/check/$$name.log; \
+	  done ) & lane=$$!; \
+	status=0; start=$$(date +%s); \
+	signoff run $(CONFIG) -j 8 || status=1; \
+	echo "$(CONFIG) took $$(( $$(date +%s) - start )) s"; \
+	wait $$lane; \
+	for config in $(LANE); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/check/$$name.log; \
+	    test ! -e build/check/$$name.failed || status=1; \
 	done; \
 	exit $$status
 
