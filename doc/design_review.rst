@@ -186,7 +186,57 @@ The first cut, every block as transistors on the schematic, was read against the
      - 16 fingers of 9 um (w 144u), drawn as two 8-finger halves a device in one row, A B C D D C B A, with dummies at both ends. The gate load falls by 4 percent.
      - LVS of the drawn core; lo_edge and conversion_gain at every corner.
 
-6 Planted faults
+6 Review of the drawn core
+--------------------------
+
+The IP with its Gilbert core drawn and extracted was read against the requirements, with the raw files of a sign-off run and the crossings rerun on the extracted core. The layout held up, and the following table lists the cases that it found in the benches, the model and the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The noise bench held the LO pins at 32 DC levels of the 120 mV sine. The LO buffer limits within about 11 mV, so even the level nearest a crossing switched the quad fully, and the estimate never held the states in which both devices of a half conduct, where the pair's and the quad's noise reaches the loads.
+     - minor
+     - The noise bench holds the quad gates instead. It samples 64 levels of v(logp) - v(logn) evenly over one LO period of its own transient, maps each to an LO pin level through a DC sweep of the LO source to twice the LO peak, and averages .noise over those states. A level up to 5 percent of the half swing beyond the DC transfer is held at its end, and the bench prints that overshoot.
+     - Row noise_figure at every corner; make crossings at ff_hot_3v0 with a 120 and a 400 mV LO. Tcl tests "phase samples of a known sine", "inverse of a known limiter", "inverse holds a small overshoot at the end", "inverse of a transfer that turns back fails" and "inverse beyond a truncated transfer fails".
+   * - L2
+     - The model's pins were rfp, rfn, lop, lon, ifp, ifn, vdd and vss, with no IREF and no TRIM0 to TRIM5, and its offset was the few microvolts of the nominal circuit. A chip-level simulation with the model in place of the IP could not connect the code pins, run the trim or check the IF amplifier's headroom before trim.
+     - minor
+     - The model has the IP's pins in the IP's order. Each trim pin is read against VDD/2, the signed code is scaled by one step for positive and one for negative codes, both fitted at the corner from IF offsets at codes 0, +31 and -31 on transistors, and the offset at code 0 is the parameter voff, which a user can set to a die's value.
+     - model bench at every corner: model.offset_error_mv, the largest IF offset error at codes 0, +16 and -16, printed beside model.cg_error_db. Tcl tests "model trim code raises the IF offset with its sign", "trim steps of each sign" and "trim steps of an inverted sign fail".
+   * - L3
+     - The plan budgeted the untrimmed offset at 2.5 mV sigma and claimed that the DAC range covers 19 sigma. The trim runs on the extracted core measured 6.9 mV RMS at tt and 5.5 mV at ss over 8 samples, so the 31 LSB range (47 mV at tt) covers about 7 sigma.
+     - minor
+     - Budget restated from the measurement. Seven sigma of range still leaves the yield loss to out-of-range dies far below the samples that CI can draw.
+     - Row offset_untrimmed, printed for 8 samples at tt, ss and ff, and rows offset_trimmed and offset_held for every sample.
+
+7 Review of the plan for the whole IP
+-------------------------------------
+
+The plan to draw the whole IP and to add the quadrature pair was read with the landed netlists, by hand calculation. The case below concerns the single mixer. The quadrature pair's own cases are covered with that variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The IF followers drew 1.75 mA each, 3.5 mA of the 6.06 mA at tt. A quadrature pair with two cores and two such IF buffers would draw about 13 mA against the 9 mA that the specification allows at typical.
+     - serious
+     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept.
+     - Row supply_current; rows function and conversion_gain at every corner; iip3 and the IF output common mode at ss_cold.
+
+8 Planted faults
 ----------------
 
 Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after. The roll-off capacitor figures are from ``signoff sim signoff/ribmix.toml model --corner ss`` and ``signoff sim signoff/ribmix.toml mixer --corner ss`` on the patched copy (``--samples 0``), against the model bench at ss of ``signoff run signoff/ribmix.toml`` on the project as it stands, both with the core extracted.

@@ -10,7 +10,7 @@ set key outside right
 data = "build/plots/"
 
 set output "doc/plots/gain_band.png"
-set title "Conversion gain over the band, extracted core, LO 10.7 MHz above\n(make check: signoff run signoff/ribmix.toml, gain bench)"
+set title "Conversion gain over the band, whole extracted IP, LO 10.7 MHz above\n(make check: signoff run signoff/ribmix.toml, gain bench)"
 set xlabel "RF (MHz)"
 set ylabel "Conversion gain (dB)"
 set yrange [9:19]
@@ -23,7 +23,7 @@ unset arrow 2
 set yrange [*:*]
 
 set output "doc/plots/noise.png"
-set title "DSB noise figure at 10.7 MHz, .noise estimate over 32 LO phases, extracted core\n(make check: signoff run signoff/ribmix.toml, noise bench)"
+set title "DSB noise figure at 10.7 MHz, .noise estimate over 64 quad-gate states, whole extracted IP\n(make check: signoff run signoff/ribmix.toml, noise bench)"
 set xlabel "Corner"
 set ylabel "Noise figure (dB)"
 set yrange [0:17]
@@ -39,13 +39,13 @@ set yrange [*:*]
 unset boxwidth
 
 set output "doc/plots/trim.png"
-set title "Trim transfer: IF offset against signed code, extracted core, no mismatch\n(make check: signoff run signoff/ribmix.toml, dac bench)"
+set title "Trim transfer: IF offset against signed code, whole extracted IP, no mismatch\n(make check: signoff run signoff/ribmix.toml, dac bench)"
 set xlabel "Trim code"
 set ylabel "V(IFP) - V(IFN) (mV)"
 plot for [i=2:5] data."trim.dat" using 1:i with linespoints title word("tt ss ss_cold ff", i-1)
 
 set output "doc/plots/iip3_lo.png"
-set title "IIP3 against LO level, transistors with the extracted core\n(make iip3-lo: signoff sim signoff/ribmix.toml iip3)"
+set title "IIP3 against LO level, whole extracted IP\n(make iip3-lo: signoff sim signoff/ribmix.toml iip3)"
 set xlabel "LO (mV peak differential)"
 set ylabel "IIP3 (mV peak differential a tone)"
 set yrange [0:*]
@@ -58,7 +58,7 @@ unset arrow 2
 set yrange [*:*]
 
 set output "doc/plots/compression.png"
-set title "Conversion gain against RF level at ss\\_cold, transistors with the extracted core\n(make compression: signoff sim signoff/ribmix.toml mixer)"
+set title "Conversion gain against RF level at ss\\_cold, whole extracted IP\n(make compression: signoff sim signoff/ribmix.toml mixer)"
 set xlabel "RF (mV peak differential)"
 set ylabel "Conversion gain (dB)"
 set logscale x
