@@ -15,11 +15,9 @@ set lo_hz 29.7e6
 set fit_codes     {0 31 -31}
 set compare_codes {0 16 -16}
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "model: $name is not set"
-        exit 2
-    }
+if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
+    puts stderr "model: $message"
+    exit 2
 }
 if {![file readable $osdi]} {
     puts stderr "model: $osdi is missing; make model builds it"
@@ -33,29 +31,20 @@ proc raw {name} {
     return [rawfile::read [file join $folder $name]]
 }
 
-# IF offsets at signed codes, RF off, in one session of a deck whose first
-# lines are given; each code is one transient of the DAC bench's length
-proc code_offsets {lines name codes} {
+# IF offsets at signed codes, RF off, in one session of a deck of the
+# given title and lines; each code is one run of the trim bench's length
+proc code_offsets {title lines name codes} {
     global folder supply
     set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel [join $lines \n]
-    puts $channel ".param rf_amp = 0"
-    puts $channel ".end"
-    close $channel
+    ngspice::deck $deck $title [concat $lines {".param rf_amp = 0"}]
 
     set session [ngspice::open_session $deck [file join $folder $name.log]]
     set status [catch {
         ngspice::command $session "set num_threads=1"
         set offsets [dict create]
         foreach code $codes {
-            set commands {}
-            foreach level [trim::bits $code] pin {0 1 2 3 4 5} {
-                lappend commands "alter vtrim$pin dc = [expr {$level * $supply}]"
-            }
             set raw [file join $folder ${name}_$code.raw]
-            lappend commands "tran 0.1n 0.34u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
-            ngspice::command $session {*}$commands
+            ngspice::command $session {*}[trim::run_commands $code $supply $raw]
             dict set offsets $code [post::offset [rawfile::read $raw]]
         }
     } message]
@@ -73,14 +62,8 @@ proc code_offsets {lines name codes} {
 proc run_transistors {} {
     global env root folder
     set deck [file join $folder fit.sp]
-    set channel [open $deck w]
-    puts $channel "* RIBMIX model fit on transistors"
-    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $channel ".include \"[file join $root bench fixture.spice]\""
-    puts $channel ".include \"[file join $root bench model_fit.spice]\""
-    puts $channel ".end"
-    close $channel
+    ngspice::deck $deck "RIBMIX model fit on transistors" \
+        [concat [ngspice::fixture $root] [list ".include \"[file join $root bench model_fit.spice]\""]]
 
     set session [ngspice::open_session $deck [file join $folder fit.log]]
     set status [catch {
@@ -148,12 +131,8 @@ proc run_transistors {} {
 
     # Trim codes
     global fit_codes compare_codes transistor_offsets
-    set transistor_offsets [code_offsets [list \
-        "* RIBMIX trim codes on transistors" \
-        ".include \"$env(SIGNOFF_HEADER)\"" \
-        ".include \"$env(SIGNOFF_NETLIST)\"" \
-        ".include \"[file join $root bench fixture.spice]\""] \
-        fit_dac [lsort -unique -integer [concat $fit_codes $compare_codes]]]
+    set transistor_offsets [code_offsets "RIBMIX trim codes on transistors" \
+        [ngspice::fixture $root] fit_dac [lsort -unique -integer [concat $fit_codes $compare_codes]]]
 }
 
 # ------------------------------------------------------------------------
@@ -273,24 +252,27 @@ proc write_card {p path} {
     close $channel
 }
 
+# The model with its fitted card between the bench's sources and IF load
+proc model_lines {card} {
+    global env root
+    return [list \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$card\"" \
+        ".include \"[file join $root bench model.sp]\""]
+}
+
 proc run_model {card} {
-    global env root folder osdi
+    global env folder osdi
     set deck [file join $folder model_run.sp]
-    set channel [open $deck w]
-    puts $channel "* RIBMIX model at corner $env(SIGNOFF_CORNER)"
-    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$card\""
-    puts $channel ".include \"[file join $root bench model.sp]\""
-    puts $channel ".control"
-    puts $channel "pre_osdi $osdi"
-    puts $channel "set num_threads=1"
-    puts $channel "tran 0.1n 1.3u 0 0.1n"
-    puts $channel "let emf = v(rfa) - v(rfb)"
-    puts $channel "let ifdiff = v(ifp) - v(ifn)"
-    puts $channel "write [file join $folder model_tran.raw] emf ifdiff"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
+    ngspice::deck $deck "RIBMIX model at corner $env(SIGNOFF_CORNER)" [concat [model_lines $card] [list \
+        ".control" \
+        "pre_osdi $osdi" \
+        "set num_threads=1" \
+        "tran 0.1n 1.3u 0 0.1n" \
+        "let emf = v(rfa) - v(rfb)" \
+        "let ifdiff = v(ifp) - v(ifn)" \
+        "write [file join $folder model_tran.raw] emf ifdiff" \
+        ".endc"]]
     ngspice::batch $deck [file join $folder model_run.log]
     return [post::conversion_gain [raw model_tran.raw]]
 }
@@ -298,13 +280,9 @@ proc run_model {card} {
 # Largest IF offset error of the model against the transistors, at the
 # codes compared
 proc model_offset_error {card} {
-    global env root osdi compare_codes transistor_offsets
-    set model_offsets [code_offsets [list \
-        "* RIBMIX trim codes on the model" \
-        ".include \"$env(SIGNOFF_HEADER)\"" \
-        ".include \"$card\"" \
-        ".include \"[file join $root bench model.sp]\"" \
-        ".control" "pre_osdi $osdi" ".endc"] \
+    global osdi compare_codes transistor_offsets
+    set model_offsets [code_offsets "RIBMIX trim codes on the model" \
+        [concat [model_lines $card] [list ".control" "pre_osdi $osdi" ".endc"]] \
         model_dac $compare_codes]
     set errors {}
     foreach code $compare_codes {

@@ -14,11 +14,9 @@ set state_count 64
 # past its DC output; such a level is held at the end of the sweep.
 set overshoot_share 0.05
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "noise: $name is not set"
-        exit 2
-    }
+if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} message]} {
+    puts stderr "noise: $message"
+    exit 2
 }
 set folder $env(SIGNOFF_DIR)
 
@@ -26,17 +24,12 @@ set folder $env(SIGNOFF_DIR)
 # Session deck
 # ------------------------------------------------------------------------
 
-set deck [file join $folder noise.sp]
-set channel [open $deck w]
-puts $channel "* RIBMIX noise session"
-puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-puts $channel ".include \"[file join $root bench fixture.spice]\""
+set lines [ngspice::fixture $root]
 if {[info exists env(SIGNOFF_LO_AMP)]} {
-    puts $channel ".param lo_amp = $env(SIGNOFF_LO_AMP)"
+    lappend lines ".param lo_amp = $env(SIGNOFF_LO_AMP)"
 }
-puts $channel ".end"
-close $channel
+set deck [file join $folder noise.sp]
+ngspice::deck $deck "RIBMIX noise session" $lines
 
 # Value echoed under a tag
 proc echoed {lines tag} {

@@ -12,42 +12,27 @@ source [file join $root tcl ngspice.tcl]
 set smallest_lsb 1.0e-3
 set hold_temperatures {-20 85}
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "trim: $name is not set"
-        exit 2
-    }
+if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}} message]} {
+    puts stderr "trim: $message"
+    exit 2
 }
 set folder $env(SIGNOFF_DIR)
 set supply $env(SIGNOFF_VDD)
 
-# Session deck
 set deck [file join $folder trim.sp]
-set channel [open $deck w]
-puts $channel "* RIBMIX trim session"
-puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-puts $channel ".include \"[file join $root bench fixture.spice]\""
-puts $channel ".param rf_amp = 0"
-puts $channel ".end"
-close $channel
+ngspice::deck $deck "RIBMIX trim session" [concat [ngspice::fixture $root] {".param rf_amp = 0"}]
 
 set session [ngspice::open_session $deck [file join $folder session.log]]
 set runs 0
 
 # One offset measurement
-# The pins are stepped by alter and the temperature by option, so the
-# circuit is never parsed again and keeps its mismatch draw.
+# The temperature is set by option, so the circuit is never parsed again
+# and keeps its mismatch draw.
 proc measure_offset {code} {
     global session runs supply folder
-    set commands {}
-    foreach level [trim::bits $code] pin {0 1 2 3 4 5} {
-        lappend commands "alter vtrim$pin dc = [expr {$level * $supply}]"
-    }
     incr runs
     set raw [file join $folder trim_$runs.raw]
-    lappend commands "tran 0.1n 0.34u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
-    ngspice::command $session {*}$commands
+    ngspice::command $session {*}[trim::run_commands $code $supply $raw]
     return [post::offset [rawfile::read $raw]]
 }
 

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------
 
 namespace eval layout {
-    namespace export um rect straps lower upper above ring_width nmos dummy strip_vias drops
+    namespace export um rect straps lower upper above ring_width nmos dummy strip_vias drops \
+        gate_tabs abba_row
 }
 
 # Coordinate in um on the 5 nm grid
@@ -135,4 +136,42 @@ proc layout::drops {centre half offsets bottom top landings} {
             }
         }
     }
+}
+
+# Gate tabs at centre +- each offset, from a gate bar's edge to a pad
+# beside the ring on Metal2, and from the pad to a rail on Metal3
+proc layout::gate_tabs {centre offsets bar pad rail} {
+    foreach offset $offsets {
+        foreach x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
+            set x1 [expr {$x - 0.50}]
+            set x2 [expr {$x + 0.50}]
+            rect m2 $x1 [expr {min([lower $pad], $bar)}] $x2 [expr {max([upper $pad], $bar)}]
+            rect m3 $x1 [expr {min([lower $pad], [lower $rail])}] \
+                    $x2 [expr {max([upper $pad], [upper $rail])}]
+            via via2 m2 m3 $x1 [lower $pad] $x2 [upper $pad]
+            via via2 m2 m3 $x1 [lower $rail] $x2 [upper $rail]
+        }
+    }
+}
+
+# Row of two devices as dummy A B B A dummy, centred on x, each device in
+# two halves of nf fingers with the right half mirrored. Returns the row's
+# left and right ends and the halves as name, x and mirror.
+proc layout::abba_row {a b dummy_name centre y l nf} {
+    set width [ring_width $l $nf]
+    set dummy_width [ring_width $l 2]
+    set left  [expr {$centre - 2 * $width - $dummy_width}]
+    set right [expr {$centre + 2 * $width + $dummy_width}]
+    set halves [list \
+        ${a}_left  [expr {$centre - 2 * $width}] 0 \
+        ${b}_left  [expr {$centre - $width}]     0 \
+        ${b}_right $centre                       1 \
+        ${a}_right [expr {$centre + $width}]     1]
+
+    dummy ${dummy_name}_left $left $y $l
+    foreach {name x mirror} $halves {
+        nmos $name $x $y $mirror l $l nf $nf viasrc 0 viadrn 0
+    }
+    dummy ${dummy_name}_right [expr {$right - $dummy_width}] $y $l
+    return [list $left $right $halves]
 }

@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace eval if_buffer {
     namespace import ::layout::rect ::layout::lower ::layout::upper \
         ::layout::above ::layout::ring_width ::layout::nmos ::layout::dummy \
-        ::layout::strip_vias ::layout::drops
+        ::layout::strip_vias ::layout::drops ::layout::gate_tabs ::layout::abba_row
 
     proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
     proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
@@ -105,27 +105,19 @@ proc if_buffer::draw {} {
     # drains up to the output rails
     set low_drain  [above $sink_low $drain_strap]
     set high_drain [above $sink_high $drain_strap]
-    foreach offset $low_drops {
-        drops $centre $drop_half [list $offset] [lower $low_drain] [upper $outp_rail] {}
-        via2 [expr {$centre - $offset - $drop_half}] [lower $low_drain] \
-             [expr {$centre - $offset + $drop_half}] [upper $low_drain]
-        via2 [expr {$centre - $offset - $drop_half}] [lower $outp_rail] \
-             [expr {$centre - $offset + $drop_half}] [upper $outp_rail]
-        via2 [expr {$centre + $offset - $drop_half}] [lower $low_drain] \
-             [expr {$centre + $offset + $drop_half}] [upper $low_drain]
-        via2 [expr {$centre + $offset - $drop_half}] [lower $outn_rail] \
-             [expr {$centre + $offset + $drop_half}] [upper $outn_rail]
-    }
-    foreach offset $high_drops {
-        drops $centre $drop_half [list $offset] [lower $high_drain] [upper $outp_rail] {}
-        via2 [expr {$centre - $offset - $drop_half}] [lower $high_drain] \
-             [expr {$centre - $offset + $drop_half}] [upper $high_drain]
-        via2 [expr {$centre - $offset - $drop_half}] [lower $outn_rail] \
-             [expr {$centre - $offset + $drop_half}] [upper $outn_rail]
-        via2 [expr {$centre + $offset - $drop_half}] [lower $high_drain] \
-             [expr {$centre + $offset + $drop_half}] [upper $high_drain]
-        via2 [expr {$centre + $offset - $drop_half}] [lower $outp_rail] \
-             [expr {$centre + $offset + $drop_half}] [upper $outp_rail]
+    # Each drop lands on its row's drain strap and on the rail of the sink
+    # below it, which is A on the left of the lower row and on the right
+    # of the upper one.
+    foreach {drain offsets left right} [list \
+            $low_drain  $low_drops  $outp_rail $outn_rail \
+            $high_drain $high_drops $outn_rail $outp_rail] {
+        foreach offset $offsets {
+            drops $centre $drop_half [list $offset] [lower $drain] [upper $outp_rail] {}
+            foreach {x rail} [list [expr {$centre - $offset}] $left [expr {$centre + $offset}] $right] {
+                via2 [expr {$x - $drop_half}] [lower $drain] [expr {$x + $drop_half}] [upper $drain]
+                via2 [expr {$x - $drop_half}] [lower $rail] [expr {$x + $drop_half}] [upper $rail]
+            }
+        }
     }
 
     # ====================================================================
@@ -134,20 +126,8 @@ proc if_buffer::draw {} {
 
     set follower_width [ring_width $follower_l $follower_nf]
     set follower_dummy [ring_width $follower_l 2]
-    set follower_left  [expr {$centre - 2 * $follower_width - $follower_dummy}]
-    set follower_right [expr {$centre + 2 * $follower_width + $follower_dummy}]
-    set halves [list \
-        ifb_followp_left  [expr {$centre - 2 * $follower_width}] 0 \
-        ifb_follown_left  [expr {$centre - $follower_width}]     0 \
-        ifb_follown_right $centre                                1 \
-        ifb_followp_right [expr {$centre + $follower_width}]     1]
-
-    dummy ifb_follow_dummy_left $follower_left $follower_y $follower_l
-    foreach {name x mirror} $halves {
-        nmos $name $x $follower_y $mirror l $follower_l nf $follower_nf viasrc 0 viadrn 0
-    }
-    dummy ifb_follow_dummy_right [expr {$follower_right - $follower_dummy}] \
-        $follower_y $follower_l
+    lassign [abba_row ifb_followp ifb_follown ifb_follow_dummy $centre $follower_y \
+        $follower_l $follower_nf] follower_left follower_right halves
 
     # drains to vdd across the row, sources a half each
     set drain_span [above $follower_y $drain_strap]
@@ -172,18 +152,9 @@ proc if_buffer::draw {} {
         [list $drain_span]
 
     # gate tabs up to the inp and inn rails
-    foreach {offset rail} [list \
-            [expr {$follower_width + $gate_offset}] $inp_rail \
-            $gate_offset                            $inn_rail] {
-        foreach x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
-            set x1 [expr {$x - 0.50}]
-            set x2 [expr {$x + 0.50}]
-            rect m2 $x1 [expr {$follower_y + $row_height - $bar_top}] $x2 [upper $gate_pad]
-            rect m3 $x1 [lower $gate_pad] $x2 [upper $rail]
-            via2 $x1 [lower $gate_pad] $x2 [upper $gate_pad]
-            via2 $x1 [lower $rail] $x2 [upper $rail]
-        }
-    }
+    set bar [expr {$follower_y + $row_height - $bar_top}]
+    gate_tabs $centre [expr {$follower_width + $gate_offset}] $bar $gate_pad $inp_rail
+    gate_tabs $centre $gate_offset $bar $gate_pad $inn_rail
 
     # ====================================================================
     # Rails

@@ -20,7 +20,7 @@ namespace eval rf_transconductor {
 
     namespace import ::layout::um ::layout::rect ::layout::lower ::layout::upper \
         ::layout::above ::layout::ring_width ::layout::nmos ::layout::dummy \
-        ::layout::strip_vias ::layout::drops
+        ::layout::strip_vias ::layout::drops ::layout::gate_tabs ::layout::abba_row
 
     proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
     proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
@@ -79,19 +79,8 @@ namespace eval rf_transconductor {
 
         set pair_width  [ring_width $pair_l 7]
         set pair_dummy  [ring_width $pair_l 2]
-        set pair_left   [expr {$centre - 2 * $pair_width - $pair_dummy}]
-        set pair_right  [expr {$centre + 2 * $pair_width + $pair_dummy}]
-        set halves [list \
-            pairp_left  [expr {$centre - 2 * $pair_width}] 0 \
-            pairn_left  [expr {$centre - $pair_width}]     0 \
-            pairn_right $centre                            1 \
-            pairp_right [expr {$centre + $pair_width}]     1]
-
-        dummy pair_dummy_left $pair_left $pair_y $pair_l
-        foreach {name x mirror} $halves {
-            nmos $name $x $pair_y $mirror l $pair_l nf 7 viasrc 0 viadrn 0
-        }
-        dummy pair_dummy_right [expr {$pair_right - $pair_dummy}] $pair_y $pair_l
+        lassign [abba_row pairp pairn pair_dummy $centre $pair_y $pair_l 7] \
+            pair_left pair_right halves
 
         # tail strap across all four
         set span [above $pair_y $source_strap]
@@ -127,18 +116,9 @@ namespace eval rf_transconductor {
         set pad_span [above $pair_y $gate_pad]
         set inp_span [above $pair_y $inp_rail]
         set inn_span [above $pair_y $inn_rail]
-        foreach {offset rail} [list \
-                [expr {$pair_width + $gate_offset}] $inp_span \
-                $gate_offset                        $inn_span] {
-            foreach x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
-                set x1 [expr {$x - 0.50}]
-                set x2 [expr {$x + 0.50}]
-                rect m2 $x1 [lower $pad_span] $x2 [expr {$pair_y + $bar_top}]
-                rect m3 $x1 [lower $rail] $x2 [upper $pad_span]
-                via2 $x1 [lower $pad_span] $x2 [upper $pad_span]
-                via2 $x1 [lower $rail] $x2 [upper $rail]
-            }
-        }
+        set bar [expr {$pair_y + $bar_top}]
+        gate_tabs $centre [expr {$pair_width + $gate_offset}] $bar $pad_span $inp_span
+        gate_tabs $centre $gate_offset $bar $pad_span $inn_span
 
         # ====================================================================
         # Tail rows

@@ -82,3 +82,34 @@ proc ngspice::batch {deck log} {
         error "ngspice: $message (see $log)"
     }
 }
+
+# ------------------------------------------------------------------------
+# Command benches
+# ------------------------------------------------------------------------
+
+# Variables that signoff sets for a command bench
+proc ngspice::require {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+# Deck of a title line, the given lines and .end
+proc ngspice::deck {path title lines} {
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel [join $lines \n]
+    puts $channel ".end"
+    close $channel
+}
+
+# Lines that include the corner's header, the IP as signoff gives it, and
+# the fixture of sources and IF load around it
+proc ngspice::fixture {root} {
+    return [list \
+        ".include \"$::env(SIGNOFF_HEADER)\"" \
+        ".include \"$::env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $root bench fixture.spice]\""]
+}

@@ -72,3 +72,14 @@ proc trim::bits {code} {
     lappend levels [expr {$code < 0}]
     return $levels
 }
+
+# Commands of one offset run at a signed code: the TRIM sources are
+# stepped by alter, so the circuit and its mismatch draw stay as parsed
+proc trim::run_commands {code supply raw} {
+    set commands {}
+    foreach level [bits $code] pin {0 1 2 3 4 5} {
+        lappend commands "alter vtrim$pin dc = [expr {$level * $supply}]"
+    }
+    lappend commands "tran 0.1n 0.34u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
+    return $commands
+}
