@@ -197,11 +197,14 @@ proc fit_parameters {} {
     dict set p r_load $r_load
     dict set p viref [expr {[fit::interpolate $vin [rawfile::vector $rf vref] 0.0] - 20e-6 * 50e3}]
 
-    # Trim steps, open circuit like the offset
+    # Offset at code 0 and trim steps, RF off, open circuit
     global transistor_offsets
     lassign [fit::trim_steps $transistor_offsets] lsb_pos lsb_neg
     dict set p lsb_pos [expr {$lsb_pos * $open}]
     dict set p lsb_neg [expr {$lsb_neg * $open}]
+    set offset [dict get $transistor_offsets 0]
+    dict set p voff [expr {$offset * $open}]
+    dict set p offset $offset
 
     # LO buffer and quad
     set lo [raw fit_lo.raw]
@@ -218,7 +221,7 @@ proc fit_parameters {} {
     dict set p rlo [expr {abs([lindex [fit::line [rawfile::vector $lo ilo] $vlo] 0])}]
     dict set p vcm_lo [fit::interpolate $vlo [rawfile::vector $lo locm] 0.0]
 
-    # LO pole and IF offset from the transient
+    # LO pole from the transient
     set tran [raw fit_tran.raw]
     set times [rawfile::vector $tran time]
     set start $post::settle
@@ -228,9 +231,6 @@ proc fit_parameters {} {
     set amplitude [post::sine_peak $times [rawfile::vector $tran lopins] $start $stop]
     dict set p lo_edge $edge
     dict set p taulo [fit::lo_pole $edge $lo_hz $amplitude [dict get $p vwb]]
-    set offset [measure::mean $times [rawfile::vector $tran ifdiff] $start $post::if_periods [expr {1.0 / $post::if_hz}]]
-    dict set p voff [expr {$offset * $open}]
-    dict set p offset $offset
     dict set p cg_transistors [post::conversion_gain $tran]
     return $p
 }

@@ -75,12 +75,12 @@ set status [catch {
         "alter rrfb dtemp = \$&offset"
 
     # DC transfer from the LO pins to the quad gates
-    # The sweep runs to twice the LO peak, because the limited transient
-    # swings a little wider than the DC output at the sine's peak.
+    # The sweep spans the sine at the pins and no more, because the
+    # limiter's DC transfer turns back beyond about twice a 400 mV peak.
     set raw [file join $folder noise_transfer.raw]
     set step [expr {$lo_peak / 1000.0}]
     ngspice::command $session \
-        "dc vlo [expr {-2.0 * $lo_peak}] [expr {2.0 * $lo_peak}] $step" \
+        "dc vlo [expr {-$lo_peak}] $lo_peak $step" \
         "let gate = v(xdut.logp) - v(xdut.logn)" \
         "write $raw gate"
     set transfer [rawfile::read $raw]

@@ -1,15 +1,17 @@
 # RIBMIX
 
-RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The Gilbert core is drawn and every row of the specification runs on its extracted netlist. The datasheet is doc/datasheet.rst.
+RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The whole IP is drawn as one macro, ribmix, with its LEF abstract, and every row of the specification runs on the macro's extracted netlist, top-level wiring included. The datasheet is doc/datasheet.rst.
 
 ```
-            +--------------------- gilbert_core (drawn) ----------------------+
- RFP/RFN -->| rf_transconductor --> switching_quad --> load (rppd || cap_cmim) |--> if_buffer --> IFP/IFN
-            |                             ^              ^                     |
-            |                             |          trim_dac <-- TRIM0..5     |
-            +-----------------------------|------------------------------------+
- LOP/LON ----------------------------> lo_buffer
- IREF ----> bias --> VBN, VBC, VCM, VBU to every block
+ +------------------------------ ribmix (drawn, 470 x 281 um) --------------------------------+
+ |           +------------------ gilbert_core (drawn) -----------------------+                |
+ | RFP/RFN ->| rf_transconductor --> switching_quad --> load (rppd || cap_cmim)|--> if_buffer --|--> IFP/IFN
+ |           |                             ^              ^                    |    (drawn)     |
+ |           |                             |          trim_dac <-- TRIM0..5    |                |
+ |           +-----------------------------|-----------------------------------+                |
+ | LOP/LON ------------------------> lo_buffer (drawn)                                          |
+ | IREF -----> bias (drawn) --> VBN, VBC, VCM, VBU to every block                               |
+ +--------------------------------------------------------------------------------------------+
 ```
 
 The trim is ratiometric. The DAC's unit current is mirrored from the same IREF tree as the RF tail and flows in the same rppd loads, so a code found at 27 C keeps its correction over temperature and supply. The RF input common mode comes from an open-loop replica on the VSS side, while the load nodes and the LO high level (VDD - 0.7 V) hang from VDD, so the quad keeps its headroom as VDD moves.
@@ -47,12 +49,12 @@ The targets below cover the work.
 
 | Command | Action |
 |---|---|
-| `make layout` | draws the Gilbert core, writes build/gds/gilbert_core.gds and extracts it |
+| `make layout` | draws every block and the macro, writes build/gds/*.gds and build/lef/ribmix.lef, and extracts each |
 | `make model` | compiles model/ribmix.va into build/model/ribmix.osdi |
-| `make check` | the Tcl tests, the own rule script, then `signoff run` on each configuration in signoff/ |
+| `make check` | the Tcl tests, the own rule script on the macro, then `signoff run` on each configuration in signoff/, printing each one's time |
 | `make test` | the Tcl tests alone, ending with a line 'N passed, N failed' |
 | `make sim CORNER=tt TEMP=27` | every bench at one corner on the schematic (VDD= and TEMP= override the corner) |
-| `make post CORNER=ff` | every bench at one corner on the extracted core |
+| `make post CORNER=ff` | every bench at one corner on the whole extracted IP |
 | `make mc SEED=1 CORNER=tt` | eight fixed-seed mismatch samples of the mixer bench |
 | `make trim SEED=4` | the production trim at 27 C at tt, ss and ff |
 | `make crossings` | the shortest bench of each block at the four crossings of the ranges |
@@ -68,10 +70,10 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents gilbert_core and ribmix |
-| layout/ | Magic Tcl scripts of the core, one a sub-block, the finger merge of the extraction, the own rule script and the layout renderer |
+| layout/ | Magic Tcl scripts of each drawn block and sub-block and of the macro, the finger merge of the extraction, the own rule script and the layout renderer |
 | model/ | Verilog-A model of the whole IP |
-| bench/ | ngspice decks of the benches, their shared fixture and sources, and the trim and model command benches |
-| tcl/ | raw-file reader, measurements, fits, trim search, the benches' post-processing, and the record and plot scripts |
+| bench/ | ngspice decks of the benches, their shared fixture and sources, and the noise, trim and model command benches |
+| tcl/ | raw-file reader, measurements, fits, trim search, the benches' post-processing, the record and plot scripts, and the window and bench-time scripts |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | corners/ | the crossing corners of `make crossings` |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

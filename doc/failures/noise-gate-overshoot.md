@@ -10,4 +10,4 @@ With a 120 mV peak LO the limiter is saturated at the sine's peak, and the trans
 
 ## Fix
 
-The DC sweep runs to twice the LO peak, and a sampled level up to 5 percent of the half swing beyond the ends of the transfer is held at the end. A level farther out fails the run, as does a transfer that is not monotonic, both covered by Tcl tests. The bench prints the overshoot as gate_overshoot. On the whole extracted IP at tt the sampled levels reached 0.5765 V against 0.5682 V at the end of the wider sweep, an overshoot of 1.5 percent, and the estimate read 6.22 dB with 64 states (``signoff sim signoff/ribmix.toml noise --corner tt``).
+A sampled level up to 5 percent of the half swing beyond the ends of the transfer is held at the end. A level farther out fails the run, as does a transfer that is not monotonic, both covered by Tcl tests, and the bench prints the overshoot as gate_overshoot. A sweep to twice the LO peak was tried first. On the whole extracted IP at tt it ended at 0.5682 V against sampled levels of up to 0.5765 V, an overshoot of 1.5 percent, so it did not remove the hold (``signoff sim signoff/ribmix.toml noise --corner tt``, 6.22 dB with 64 states). With a 400 mV LO at ff_hot_3v0 the wider sweep turned back near -0.8 V and the bench failed as not monotonic (``make crossings``), because the LO buffer's DC transfer falls again at such large inputs. The sweep therefore spans the sine at the pins, from minus to plus the LO peak.
