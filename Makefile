@@ -71,9 +71,12 @@ iip3-lo: layout
 
 layout: $(GDS) $(MERGED) $(TOP_LEF)
 
+# Magic exits 0 when its script fails, so its log is read for the error,
+# and the old GDS is removed first so that it never stands in for a new one
 build/gds/%.gds: layout/*.tcl layout/extblock.py
-	rm -rf build/mag/$* && mkdir -p build/mag/$* build/gds build/lef
+	rm -rf build/mag/$* $@ && mkdir -p build/mag/$* build/gds build/lef
 	cd build/mag/$* && CELL=$* $(MAGIC) ../../../layout/write_gds.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	! grep -B5 '^Error' build/mag/$*/magic.log
 	$(PYTHON_EXE) layout/extblock.py $@
 
 $(TOP_LEF): $(TOP_GDS)

@@ -4,42 +4,48 @@ RIBMIX datasheet
 1 Description
 -------------
 
-RIBMIX is a double-balanced Gilbert-cell downconversion mixer for 8 to 30 MHz RF and a 10.7 MHz IF, built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2. An NMOS differential pair on a cascoded tail drives a quad of four NMOS switches, whose rppd loads are rolled off by cap_cmim capacitors near 32 MHz. A two-stage CML limiter turns a 120 to 400 mV peak LO sine into a square wave at the quad gates, with its high level at VDD - 0.7 V. Differential source followers drive the DC-coupled IF amplifier, whose input is 1 kohm differential with 2 pF on each side. A 6-bit sign-magnitude current DAC sinks a trimmed current from one load or the other to cancel the IF output offset. Its unit current is mirrored from the same IREF tree as the RF tail and flows in the same loads, so a code found at 27 C keeps its correction over temperature and supply.
+RIBMIX is a double-balanced Gilbert-cell downconversion mixer for 8 to 30 MHz RF and a 10.7 MHz IF, built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2. An NMOS differential pair on a cascoded tail drives a quad of four NMOS switches, whose rppd loads are rolled off by cap_cmim capacitors near 30 MHz. A two-stage CML limiter turns a 120 to 400 mV peak LO sine into a square wave at the quad gates, with its high level at VDD - 0.7 V. Differential source followers of 0.8 mA each drive the DC-coupled IF amplifier, whose input is 1 kohm differential with 2 pF on each side. A 6-bit sign-magnitude current DAC sinks a trimmed current from one load or the other to cancel the IF output offset. Its unit current is mirrored from the same IREF tree as the RF tail and flows in the same loads, so a code found at 27 C keeps its correction over temperature and supply.
 
-The Gilbert core (RF pair with its tail, quad, loads with their capacitors, and trim DAC) is drawn from the PDK's generators and signed off on its extracted netlist. The LO buffer, IF buffer and bias are schematic.
+The whole IP is drawn from the PDK's generators as one macro, ribmix, of 470 by 281 um, and is delivered with its GDS and LEF abstract. Every row in this datasheet is taken on the macro's extracted netlist, top-level wiring included, unless the row names another view.
 
 2 Block diagram
 ---------------
 
-The diagram shows the blocks and the signal flow. Blocks inside the dashed box are drawn and simulated as extracted, and the others are simulated from their schematics.
+The diagram shows the blocks and the signal flow. Every block is drawn, and the macro's extraction holds them all.
 
 ::
 
-                  +- - - - - - - - gilbert_core (drawn) - - - - - - - - - -+
-   RFP/RFN ------>| rf_transconductor --> switching_quad --> load          |---> if_buffer ---> IFP/IFN
-                  |   (pair, tail)              ^          (rppd, cap_cmim)|
-                  |                             |             ^            |
-                  |                             |          trim_dac <------+---- TRIM0..TRIM5
-                  +- - - - - - - - - - - - - - -|- - - - - - - - - - - - - +
-   LOP/LON ------------------------------> lo_buffer
-   IREF    -----> bias ---> VBN, VBC, VCM, VBU to every block
+   +------------------------------- ribmix (drawn) ---------------------------------------+
+   |              +------------------ gilbert_core ------------------+                    |
+   | RFP/RFN ---->| rf_transconductor --> switching_quad --> load    |---> if_buffer ---->|---> IFP/IFN
+   |              |   (pair, tail)              ^       (rppd, MIM)  |                    |
+   |              |                             |           ^        |                    |
+   |              |                             |        trim_dac <--|-------------------<|--- TRIM0..TRIM5
+   |              +-----------------------------|--------------------+                    |
+   | LOP/LON ---------------------------> lo_buffer                                       |
+   | IREF    ----> bias ---> VBN, VBC, VCM, VBU to every block                            |
+   +--------------------------------------------------------------------------------------+
 
 3 Pins
 ------
 
-The IP has the following pins. Positive trim codes raise V(IFP) - V(IFN).
+The IP has the following pins, each on the edge of the macro named in the last column. Positive trim codes raise V(IFP) - V(IFN).
 
-============  =========  ============================================  ==============================================
-Pin           Direction  Level                                         Function
-============  =========  ============================================  ==============================================
-VDD, VSS      supply     3.0 to 3.6 V                                  single supply
-IREF          input      20 uA into the pin, from VDD                  bias reference
-RFP, RFN      input      self-biased near 1.3 to 1.5 V through 5 kohm  RF from a floating 200 ohm differential source
-LOP, LON      input      self-biased, 120 to 400 mV peak differential  LO from a floating 100 ohm differential source
-IFP, IFN      output     common mode 0.6 to 1.7 V                      into 1 kohm differential and 2 pF a side
-TRIM0..TRIM4  input      CMOS, VSS or VDD                              trim magnitude, TRIM0 is the LSB
-TRIM5         input      CMOS, VSS or VDD                              trim sign, high for negative codes
-============  =========  ============================================  ==============================================
+============  =========  ============================================  ==============================================  ===============
+Pin           Direction  Level                                         Function                                        Metal, edge
+============  =========  ============================================  ==============================================  ===============
+VDD           supply     3.0 to 3.6 V                                  supply, 6 um strap along the top edge           Metal5, top
+VSS           supply     0 V                                           ground, 6 um strap along the bottom edge        Metal3, bottom
+IREF          input      20 uA into the pin, from VDD                  bias reference                                  Metal3, left
+RFP, RFN      input      self-biased near 1.2 to 1.5 V through 5 kohm  RF from a floating 200 ohm differential source  Metal4, bottom
+LOP, LON      input      self-biased, 120 to 400 mV peak differential  LO from a floating 100 ohm differential source  Metal3, left
+IFP           output     common mode 0.6 to 1.7 V                      into 1 kohm differential and 2 pF a side        Metal3, right
+IFN           output     common mode 0.6 to 1.7 V                      into 1 kohm differential and 2 pF a side        Metal3, left
+TRIM0..TRIM4  input      CMOS, VSS or VDD                              trim magnitude, TRIM0 is the LSB                Metal4, bottom
+TRIM5         input      CMOS, VSS or VDD                              trim sign, high for negative codes              Metal4, bottom
+============  =========  ============================================  ==============================================  ===============
+
+The pin shapes and every other metal of the macro, as obstruction, are in build/lef/ribmix.lef, which Magic writes from the drawn cell (``make layout``).
 
 4 Ranges and operating conditions
 ---------------------------------

@@ -108,12 +108,12 @@ proc if_buffer::draw {} {
     # Each drop lands on its row's drain strap and on the rail of the sink
     # below it, which is A on the left of the lower row and on the right
     # of the upper one.
-    foreach {drain offsets left right} [list \
+    foreach {drain offsets left_rail right_rail} [list \
             $low_drain  $low_drops  $outp_rail $outn_rail \
             $high_drain $high_drops $outn_rail $outp_rail] {
         foreach offset $offsets {
             drops $centre $drop_half [list $offset] [lower $drain] [upper $outp_rail] {}
-            foreach {x rail} [list [expr {$centre - $offset}] $left [expr {$centre + $offset}] $right] {
+            foreach {x rail} [list [expr {$centre - $offset}] $left_rail [expr {$centre + $offset}] $right_rail] {
                 via2 [expr {$x - $drop_half}] [lower $drain] [expr {$x + $drop_half}] [upper $drain]
                 via2 [expr {$x - $drop_half}] [lower $rail] [expr {$x + $drop_half}] [upper $rail]
             }
