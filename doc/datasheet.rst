@@ -39,8 +39,8 @@ VSS           supply     0 V                                           ground, 6
 IREF          input      20 uA into the pin, from VDD                  bias reference                                  Metal3, left
 RFP, RFN      input      self-biased near 1.2 to 1.5 V through 5 kohm  RF from a floating 200 ohm differential source  Metal4, bottom
 LOP, LON      input      self-biased, 120 to 400 mV peak differential  LO from a floating 100 ohm differential source  Metal3, left
-IFP           output     common mode 0.6 to 1.7 V                      into 1 kohm differential and 2 pF a side        Metal3, right
-IFN           output     common mode 0.6 to 1.7 V                      into 1 kohm differential and 2 pF a side        Metal3, left
+IFP           output     common mode 0.8 to 1.8 V                      into 1 kohm differential and 2 pF a side        Metal3, right
+IFN           output     common mode 0.8 to 1.8 V                      into 1 kohm differential and 2 pF a side        Metal3, left
 TRIM0..TRIM4  input      CMOS, VSS or VDD                              trim magnitude, TRIM0 is the LSB                Metal4, bottom
 TRIM5         input      CMOS, VSS or VDD                              trim sign, high for negative codes              Metal4, bottom
 ============  =========  ============================================  ==============================================  ===============
@@ -128,7 +128,7 @@ The IF pole is from the noise bench, which measures the differential response of
 6 Corner crossings
 ------------------
 
-The four sign-off corners pair slow devices with a low supply and fast devices with a high one. ``make crossings`` runs the shortest bench of each block (the mixer bench for the signal path and the LO buffer, the dac bench for the trim DAC) once at each of the four crossings of the ranges below, with 8 fixed-seed mismatch samples beside the nominal run. Every figure is from the extracted core, printed by ``signoff sim corners/crossings.toml mixer dac --corner CORNER``. Every row of the specification that these benches check is met at each crossing, so no crossing is kept as a row or listed as pending.
+The four sign-off corners pair slow devices with a low supply and fast devices with a high one. ``make crossings`` runs the shortest bench of each block (the mixer bench for the signal path and the LO buffer, the dac bench for the trim DAC) once at each of the four crossings of the ranges below, with 8 fixed-seed mismatch samples beside the nominal run, on the whole extracted IP. Every figure is printed by ``signoff sim corners/crossings.toml mixer dac --corner CORNER``. Every row of the specification that these benches check is met at each crossing, so no crossing is kept as a row or listed as pending.
 
 ================  =======  ======  =====  ====  ====
 Crossing          Process  Supply  Temp   rppd  cap
@@ -141,36 +141,38 @@ ff_cold_res_bcs   ff       3.6 V   -20 C  bcs   bcs
 
 The figures at the crossings are listed below. The LO runs at 29.7 MHz and 120 mV peak, and the RF at 19 MHz and 10 mV peak.
 
-=============================================  ============  ===========  ==============  ===============
-Figure                                         ss_cold_3v6   ff_hot_3v0   ss_hot_res_wcs  ff_cold_res_bcs
-=============================================  ============  ===========  ==============  ===============
-Conversion gain, nominal (dB)                  15.39         12.69        13.55           14.54
-Conversion gain, 8 samples (dB)                15.38-15.60   12.69-12.88  13.55-13.71     14.53-14.77
-Supply current (mA)                            6.06          6.07                         6.25
-Smallest pair drain-source voltage (V)         1.013         0.861        0.502           1.379
-Smallest quad drain-source voltage (V)         0.645         0.478        0.512
-IF output common mode (V)                      1.347         1.082        0.784           1.639
-LO swing at the quad gates (V pp)              1.264         1.051        1.272           1.046
-LO swing, 8 samples (V pp)                     1.258-1.307   1.048-1.083  1.268-1.310     1.041-1.083
-LO edge at the quad gates (ns)                 2.14          2.77         2.69            2.10
-Trim LSB at the IF output (mV)                 1.685         1.361        1.636           1.400
-=============================================  ============  ===========  ==============  ===============
+=============================================  =============  =============  ==============  ===============
+Figure                                         ss_cold_3v6    ff_hot_3v0     ss_hot_res_wcs  ff_cold_res_bcs
+=============================================  =============  =============  ==============  ===============
+Conversion gain, nominal (dB)                  15.150         12.373         13.241          14.302
+Conversion gain, 8 samples (dB)                14.90 - 15.37  12.15 - 12.58  13.05 - 13.42   14.03 - 14.53
+Supply current (mA)                            4.12           4.16           4.07            4.23
+Smallest pair drain-source voltage (V)         1.010          0.858          0.500           1.376
+Smallest quad drain-source voltage (V)         0.645          0.478          0.512           0.590
+IF output common mode (V)                      1.434          1.184          0.887           1.725
+IF output common mode, 8 samples (V)           1.39 - 1.48    1.15 - 1.22    0.85 - 0.93     1.69 - 1.77
+LO swing at the quad gates (V pp)              1.260          1.047          1.269           1.042
+LO swing, 8 samples (V pp)                     1.22 - 1.30    1.02 - 1.08    1.24 - 1.30     1.01 - 1.08
+LO edge at the quad gates (ns)                 2.13           2.81           2.71            2.12
+Trim LSB at the IF output (mV)                 1.664          1.328          1.605           1.376
+Worst trim bit weight error (LSB)              0.0105         0.0121         0.0167          0.0084
+=============================================  =============  =============  ==============  ===============
 
-Blank cells were not written down from the runs. The trim DAC's worst bit weight error at ss_cold_3v6 is 0.0096 LSB.
+With the followers at 0.8 mA their gate-source voltage is lower than in the first cut, so the IF output common mode reaches 1.77 V in the worst sample at ff_cold_res_bcs, which is why section 3 gives 0.8 to 1.8 V.
 
-At ff_hot_3v0 the LO edge at the quad gates is 2.77 ns with the LO at 29.7 MHz, above the 2.5 ns that the lo_edge row checks at 40.7 MHz. The limiter's stage gain is lowest there, with hot devices and the rppd loads at their low corner, so a 120 mV sine is squared least. What costs gain and noise is not the edge time but the share of the LO period during which both devices of a half conduct, and that share is largest at 40.7 MHz, where lo_edge holds at every sign-off corner. ``signoff sim corners/crossings.toml gain --corner ff_hot_3v0`` and ``signoff sim corners/crossings.toml noise --corner ff_hot_3v0 --at lo_amp=0.12,0.4`` measured the cost directly against a 400 mV LO, whose edges are fast.
+At ff_hot_3v0 the LO edge at the quad gates is 2.81 ns with the LO at 29.7 MHz, above the 2.5 ns that the lo_edge row checks at 40.7 MHz. The limiter's stage gain is lowest there, with hot devices and the rppd loads at their low corner, so a 120 mV sine is squared least. ``signoff sim corners/crossings.toml gain --corner ff_hot_3v0`` and ``signoff sim corners/crossings.toml noise --corner ff_hot_3v0 --at lo_amp=0.12,0.4`` measured what the edge costs against a 400 mV LO, whose edges are fast. The noise bench holds the quad gates at 64 levels sampled from its own transient, so the states in which both devices of a half conduct are in the estimate in proportion to the time that the slow edge spends in them.
 
 ===========  ==================  =================  ==================  ==================
-LO (MHz)     Gain, 120 mV (dB)   Gain, 400 mV (dB)  Edge, 120 mV (ns)   Edge, 400 mV (ns)
+RF (MHz)     Gain, 120 mV (dB)   Gain, 400 mV (dB)  Edge, 120 mV (ns)   Edge, 400 mV (ns)
 ===========  ==================  =================  ==================  ==================
-18.7         12.752              12.788             3.72                1.94
-29.7         12.687              12.748             2.77                1.65
-40.7         12.633              12.709             2.34                1.52
+8            12.440              12.479             3.77                1.95
+19           12.373              12.439             2.81                1.65
+30           12.321              12.401             2.37                1.52
 ===========  ==================  =================  ==================  ==================
 
-The slow edge costs at most 0.076 dB of gain. At 29.7 MHz the noise figure estimate is 7.174 dB with a 120 mV LO and 7.129 dB with a 400 mV LO, so the edge costs 0.046 dB of noise figure. Neither needs a change to the LO buffer.
+The slow edge costs at most 0.080 dB of gain. At 29.7 MHz the noise figure estimate is 7.012 dB with a 120 mV LO and 7.032 dB with a 400 mV LO, so the slow edge costs no noise figure that the estimate can resolve. In the crossings both halves of the quad carry the tail current alike, and the pair's and the source's noise reaches both loads alike and cancels in the differential output, while the switched states, in which one device of a half carries the whole current, pass it on. Neither figure needs a change to the LO buffer. The first run of ``make crossings`` failed at the 400 mV noise case, because the noise bench then swept the LO pins to twice the LO peak, where the LO buffer's DC transfer turns back (design failure note "Quad-gate levels beyond the LO buffer's DC transfer"). The noise figures above are from the same command after the sweep was limited to the LO peak.
 
-The LO buffer's cross-coupled pairs run at gm R_L near 0.86 at ff, the closest corner to latching, and have the least headroom at ss_cold. The rows lo_buffer_mismatch_gain and lo_buffer_mismatch_swing of the project's configuration run the mixer bench with 8 fixed-seed mismatch samples at both corners on every sign-off run. In ``signoff run signoff/ribmix.toml`` no sample latches or loses gain on the extracted core: at ff the 8 samples give 16.172 to 16.405 dB and an LO swing of 1.260 to 1.310 V pp, and at ss_cold 15.160 to 15.365 dB and 1.251 to 1.299 V pp.
+The LO buffer's cross-coupled pairs run at gm R_L near 0.86 at ff, the closest corner to latching, and have the least headroom at ss_cold. The rows lo_buffer_mismatch_gain and lo_buffer_mismatch_swing run the mixer bench with 8 fixed-seed mismatch samples at both corners on every sign-off run, and the crossings above add 8 samples at each crossing. No sample latches or loses gain.
 
 7 Typical curves
 ----------------
@@ -212,16 +214,29 @@ IF output spectrum with the RF at 19 MHz and 10 mV peak and the LO at 29.7 MHz a
 8 Offset trim
 -------------
 
-The trim runs at 27 C with the LO at 29.7 MHz and 120 mV peak and the RF input terminated. Each measurement averages V(IFP) - V(IFN) over 10 LO periods after 0.2 us. The sign is taken from code 0, and the five magnitude bits are searched from the MSB. A trial bit is kept while the offset keeps its sign, and every trial must move the offset from the kept code by at least 0.5 mV in the direction of its step, or the trim fails. The result is compared with the next code up, except at magnitude 31, and an offset still above half an LSB at full scale ends as out of range. All runs of one sample are made in one ngspice session with the pins stepped by alter, so the mismatch draw is kept, and code 0 is measured again at the end. The trim fails if the two code 0 offsets differ by more than 10 uV. The code found is then held at -20 and 85 C. ``make trim SEED=4`` runs it for 8 samples at tt, ss and ff.
+The trim runs at 27 C with the LO at 29.7 MHz and 120 mV peak and the RF input terminated. Each measurement averages V(IFP) - V(IFN) over 4 LO periods after 0.2 us. The sign is taken from code 0, and the five magnitude bits are searched from the MSB. A trial bit is kept while the offset keeps its sign, and every trial must move the offset from the kept code by at least 0.5 mV in the direction of its step, or the trim fails. The result is compared with the next code up, except at magnitude 31, and an offset still above half an LSB at full scale ends as out of range. All runs of one sample are made in one ngspice session with the pins stepped by alter, so the mismatch draw is kept, and code 0 is measured again at the end. The trim fails if the two code 0 offsets differ by more than 10 uV. The code found is then held at -20 and 85 C. ``make trim SEED=4`` runs it for 8 samples at tt, ss and ff.
+
+The untrimmed offset was first budgeted at 2.5 mV sigma. The trim runs on the extracted core measured 6.9 mV RMS at tt and 5.5 mV at ss over 8 samples, so the range of 31 LSB (47 mV at tt) covers about 7 sigma, not the 19 sigma of that budget. @@OFFSET_RMS@@ The yield loss to dies beyond full scale is still far below what 8 samples a corner can show.
 
 9 Layout
 --------
 
-The Gilbert core is drawn by Magic Tcl scripts in layout/, one a sub-block, from the PDK's device generators only, and assembled by layout/gilbert_core.tcl with straps typed as coordinate lists. Its area is 46196 um2 (``signoff run signoff/gilbert_core.toml``). The matching is listed in the following table.
+Every block is drawn by its own Magic Tcl script in layout/ from the PDK's device generators only, with straps typed as coordinate lists, and layout/ribmix.tcl places the four drawn blocks in the top cell ribmix and wires them. The macro is 470 by 281 um (132,070 um2, figure ribmix.area_um2 of ``signoff run signoff/ribmix_macro.toml``). The floorplan is given in the following table, in the macro's coordinates.
 
-=================  ===========================================================================================
-Sub-block          Placement
-=================  ===========================================================================================
+=================  ======================  =================  ============================================================
+Block              Lower left (um)         Size (um)          Place
+=================  ======================  =================  ============================================================
+gilbert_core       211.0, 30.0             252.0 x 183.1      bottom right, its axis at x = 304
+if_buffer          229.0, 217.0            150.0 x 52.5       above the core, centred on its axis
+lo_buffer          9.0, 76.2               191.0 x 112.0      left, its outputs level with the quad's gates
+bias               116.0, 10.0             74.0 x 58.5        bottom left, its outputs facing the core
+=================  ======================  =================  ============================================================
+
+The matching of each block is listed below.
+
+=================  ==============================================================================================
+Block or part      Placement
+=================  ==============================================================================================
 RF pair            one row, dummy A B B A dummy, in guard rings that share their contact strips
 Tail               two rows each of the cascode and the current source, each row dummy, 33 fingers, 33 fingers,
                    dummy, mirrored about the pair's axis
@@ -229,18 +244,46 @@ Quad               one row, each switch as two 8-finger halves, A B C D D C B A,
 Loads              one row of rppd, dummy A1 B1 B2 A2 dummy
 Capacitors         eight 18.5 um cap_cmim units in one row, A B B A A B B A, on a shared Metal5 plate
 Trim DAC           unit sinks and cascodes in one row with dummy columns at both ends, on a substrate tie
-=================  ===========================================================================================
+LO buffer          each stage's input pair and cross-coupled pair in one row, dummy A B B A (pair) A B B A
+                   (cross-coupled) dummy; stage 2 repeats stage 1 with the same wiring; the tails and cascodes in
+                   rows below with the cascode mirror, and the replica beside stage 1; each load split in two
+                   halves placed A B S B A around its level-shift resistor
+IF buffer          the followers in one row, dummy A B B A dummy (40-finger halves); the sinks in two rows,
+                   A B over B A (39-finger halves), on one shared ring
+Bias               the reference diode in the middle of one row of its copies (replica, sink halves, DAC diode),
+                   dummy at each end; the PMOS mirror in one row, dummy at each end, the replica's source in
+                   halves on both sides of the diode
+=================  ==============================================================================================
 
-Every port is labelled on metal in the top cell with the schematic's names, and tail, drainp and drainn are labelled too, so that the benches probe the same names in both views. The core ends SIGNOFF PASS in ``signoff run signoff/gilbert_core.toml`` with zero DRC errors, an LVS match, extraction, and core_conversion_gain at every corner (tt 14.262, ss 11.965, ss_cold 15.165 and ff 16.183 dB against 10 to 18 dB). The project's own rule script (layout/rules.py, run by ``make check``) measures LU.b and the wide-metal spacing on the GDS. Its worst LU.b distance is 9.756 um against 20 um.
+The top cell routes the LO pair as two parallel Metal3 lines of equal length (62 um) from the LO buffer to the quad gates, with a grounded Metal3 shield on each side. The shields keep the LO away from the RF lines, which arrive on Metal2 and Metal4 from the bottom edge, and from the load nodes above. The load nodes rise to the IF buffer on two Metal4 lines placed symmetrically about the core's axis. A Metal2 trunk in the channel between the left blocks and the core carries VBN to every block, and VBU runs under the core to the trim DAC. VDD is a 6 um Metal5 strap along the top edge, and VSS a 6 um Metal3 strap along the bottom edge with a Metal4 riser in the channel. The nets that the benches probe (tail, drainp, drainn, loadp, loadn, logp, logn, vcm, vbn, vbc and vbu) are labelled in the top cell. tail, drainp and drainn are ports of gilbert_core for that reason, so that the schematic and the extraction give them the same names.
+
+Each drawn block has a configuration of its own that lists it alone with its layout and runs the whole circuit with that block extracted and the others from their schematics, and the macro has one with its layout and its LEF. Their results, from the sign-off runs of the CI run named in section 11, are listed below.
+
+@@LAYOUT_TABLE@@
+
+The project's own rule script (layout/rules.py, run by ``make check`` on build/gds/ribmix.gds) measures LU.b and the wide-metal spacing on the whole macro. Its worst LU.b distance is 9.756 um against 20 um, and the nearest spaces beside wide metal are 0.300, 0.290 and 0.300 um on Metal1, Metal2 and Metal3 against 0.22, 0.24 and 0.24 um.
 
 .. image:: plots/layout.png
 
-The layout picture is rendered from build/gds/gilbert_core.gds by layout/render.py (``make png``).
+The layout picture is rendered from build/gds/ribmix.gds by layout/render.py (``make png``).
 
 10 Model
 --------
 
-model/ribmix.va is a behavioural model of the whole IP, compiled by OpenVAF (``make model``) and run in ngspice through OSDI. It is continuous-time only. Its equations are listed below, with x the differential RF voltage at the pins.
+model/ribmix.va is a behavioural model of the whole IP, compiled by OpenVAF (``make model``) and run in ngspice through OSDI, so that it can stand in for the IP in a chip-level simulation. It is continuous-time only. Its module ribmix_model has the IP's pins in the IP's order, listed below.
+
+==========================================  =========  ===========================================================
+Pins                                        Direction  Model
+==========================================  =========  ===========================================================
+vdd, vss                                    supply     output common mode hangs from vdd
+iref                                        input      (V(iref) - viref) / riref, fitted at 20 uA
+rfp, rfn                                    input      rin differential, each pin to vcm_rf through rin/2
+lop, lon                                    input      rlo differential, each pin to vcm_lo through rlo/2
+ifp, ifn                                    output     vo/2 about the output common mode, each behind rof/2
+trim0..trim4, trim5                         input      bits read against vdd/2 over vlogic (50 mV), no current
+==========================================  =========  ===========================================================
+
+Its equations are listed below, with x the differential RF voltage at the pins.
 
 =============  ==============================================================================================
 Part           Equation
@@ -250,56 +293,43 @@ RF pair        di = a1 x sqrt(1 - x^2/v0^2) with v0^2 = -a1/(2 a3), held at its 
 LO buffer      g + taulo dg/dt = vs tanh(vlo/vwb)
 Quad           s = tanh(g/vq)
 Loads          q/rd + cd dq/dt = -s di/2, with vd = 2q
-Followers      vo = gf vd + g3f vd^3 + voff, behind rof
+Trim           code = (1 - 2 b5) (b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4), trim = code lsb_pos above zero and
+               code lsb_neg below, each bit b = (1 + tanh((V(trimk) - V(vdd)/2) / vlogic)) / 2
+Followers      vo = gf vd + g3f vd^3 + voff + trim, behind rof
 =============  ==============================================================================================
 
-The bounded pair law gives an IIP3 that depends on the LO only through the quad, and it is about 3 dB less optimistic than a tanh LO multiplied by a plain cubic. The model bench (``model`` in signoff/ribmix.toml, bench/model.tcl) fits every parameter at the corner of its run from simulations of the whole IP with the drawn core as extracted. a1 and a3 come from a DC sweep of the RF input with the LO held, rd and cd from the differential impedance of the load nodes with the followers and the DAC on them, the switching width from a DC sweep of the LO, the followers' gain and a3 from the same RF sweep, and the output offset from the untrimmed IF offset of the transient. The bench then runs the model and the transistors between the same sources and IF load, with RF 19 MHz at 10 mV peak and LO 29.7 MHz at 120 mV peak, and prints model.cg_error_db. The fitting code has its own tests with known answers (tests/test_fit.tcl).
+voff is the IF offset at code 0 of the corner's nominal circuit, a few microvolts. It is a parameter, so that a user can give the model a die's untrimmed offset (section 5 gives their spread) and run the trim, or check the IF amplifier's headroom before trim, on the model.
 
-The fitted parameters and the agreement at each corner are listed below, as printed by the model bench in ``signoff run signoff/ribmix.toml``. The transistor figures are from the whole IP with the extracted core.
+The bounded pair law gives an IIP3 that depends on the LO only through the quad, and it is about 3 dB less optimistic than a tanh LO multiplied by a plain cubic. The model bench (``model`` in signoff/ribmix.toml, bench/model.tcl) fits every parameter at the corner of its run from simulations of the whole extracted IP. a1 and a3 come from a DC sweep of the RF input with the LO held, rd and cd from the differential impedance of the load nodes with the followers and the DAC on them, the switching width from a DC sweep of the LO, and the followers' gain and a3 from the same RF sweep. voff and each sign's trim step come from the IF offset at codes 0, +31 and -31 with the RF off, measured as the trim bench measures it. The bench then runs the model and the transistors between the same sources and IF load, with RF 19 MHz at 10 mV peak and LO 29.7 MHz at 120 mV peak, and prints model.cg_error_db. It also runs both at codes 0, +16 and -16 with the RF off and prints the largest IF offset error as model.offset_error_mv. The fitting code has its own tests with known answers (tests/test_fit.tcl), and tests/test_model.tcl runs the compiled model at codes 0, +16, -16 and +31 and checks each offset and its sign.
 
-=========================================  =======  =======  =======  =======
-Parameter or figure                        tt       ss       ss_cold  ff
-=========================================  =======  =======  =======  =======
-a1, pair transconductance (mS)             6.076    5.318    6.301    6.790
-a3, pair cubic term (A/V^3)                -0.0289  -0.0182  -0.0348  -0.0504
-itail, tail current (mA)                   1.199    1.209    1.161    1.192
-rd, load resistance a side (kohm)          1.870    1.707    2.037    2.034
-cd, load node capacitance a side (pF)      2.665    2.880    2.876    2.451
-vs, LO half swing at the quad gates (V)    0.572    0.520    0.620    0.626
-vwb, LO buffer limiting width (mV)         10.8     18.5     6.9      6.4
-taulo, LO buffer output pole (ns)          0.919    0.942    0.917    0.905
-vq, quad switching width (mV)              197      217      179      172
-gf, follower gain                          0.849    0.837    0.838    0.858
-rof, follower output, differential (ohm)   91.9     105.1    88.1     81.9
-g3f, follower cubic term (1/V^2)           -0.0036  -0.0052  -0.0036  -0.0026
-vshift, load to output level shift (V)     0.970    0.998    0.991    0.934
-voff, IF output offset (uV)                1.40     1.38     2.94     1.11
-rin, RF input, differential (kohm)         10.01    9.11     10.92    10.92
-Conversion gain, model (dB)                14.288   11.905   15.222   16.280
-Conversion gain, transistors (dB)          14.262   11.965   15.165   16.183
-model.cg_error_db (dB)                     0.026    0.059    0.057    0.098
-=========================================  =======  =======  =======  =======
+@@MODEL_TABLE@@
 
-The sign-off run has no mismatch sample at the model bench's corners, so voff, taken from the untrimmed IF offset of the same run, is only the few microvolts of the nominal circuit. The model meets model_agreement (at most 0.5 dB) at every corner, with 0.098 dB at its worst (ff). cd holds the drawn load capacitors together with the parasitic capacitance that the extraction finds on the load nodes, the quad drains and the followers' gates, since it is fitted from the impedance of those nodes in the whole IP.
+11 Sign-off run time
+--------------------
 
-The model's IIP3 depends on the LO level only through the quad's switching width, and the transistors' IIP3 is nearly independent of LO level too (section 7: 537.9 to 539.2 mV at tt from 120 to 400 mV of LO). The IIP3 against LO level in section 7 is taken on transistors, not from the model.
+CI builds every drawn cell and the model, runs the Tcl tests and the own rule script, and then runs every configuration in signoff/ whole. ``make check`` runs the whole IP's configuration on all 8 cores and, beside it, the five drawn blocks' configurations one after another on 2 cores. Transient benches keep a 0.1 ns maximum step. The gain, mixer, noise and model transients average over 10 IF periods after 0.3 us, and the trim and dac benches over 4 LO periods after 0.2 us. Before the whole IP was drawn these windows were 20 IF periods after 0.5 us and 10 LO periods, and tcl/windows.tcl measured both windows on the same long records: on 25 mixer records (the three drawn blocks' configurations and the macro at their corners, and three IF buffer sizes at four corners) the gain differed by at most 0.0001 dB, and on the 20 trim transients of two tt samples the offset by at most 0.22 uV.
 
-11 Stability, start-up and logic
+The time of each bench in the CI run named below is listed in the following table, from tcl/bench_times.tcl on the run's spec folder. A run's time is the time between the first and the last file that it wrote, so the core-seconds are those of one thread.
+
+@@TIME_TABLE@@
+
+12 Stability, start-up and logic
 --------------------------------
 
 RIBMIX has no feedback amplifier and no self-biased block. Every bias is mirrored from the IREF pin, and the RF common mode comes from an open-loop replica (a mirrored current through a diode-connected copy of the pair on an rppd to VSS), so there is no loop whose stability or start-up could be in doubt, and no row checks either. The LO buffer's cross-coupled pairs are the only positive feedback, held below the latch point at gm R_L near 0.86 and checked under mismatch (section 6).
 
 No logic acts in the IP. The trim code is a set of pins, held static by the chip, so there is no logic bench, reset test or OpenROAD flow, and no planted logic fault.
 
-12 Not met and not built
+13 Not met and not built
 ------------------------
 
-signoff/pending, the list of figures not yet met and parts not yet built, holds no row: every binding row of the specification and every own row is met at every corner on the extracted core, the model meets model_agreement, and every part of the specification is built. ``signoff run signoff/ribmix.toml`` and ``signoff run signoff/gilbert_core.toml`` each end SIGNOFF PASS.
+signoff/pending, the list of figures not yet met and parts not yet built, holds one row: the quadrature pair RIBMIX-IQ is not built yet, and no configuration includes its locked rows. Every binding row of the specification and every own row of the single mixer is met at every corner on the whole extracted IP, and the model meets model_agreement. @@VERDICTS@@
 
 The following are not met or not done, and none of them gates the sign-off.
 
-- offset_untrimmed, a stretch row, is not met at tt, ss or ff: the worst of 8 mismatch samples is 12.53, 9.75 and 15.21 mV against 3 mV. The offset comes from the mismatch of the loads and the quad, and the trim DAC is there to cancel it. The trimmed and held offsets meet their rows.
-- The noise figure is an estimate from .noise over 32 frozen LO phases, since ngspice has no periodic noise analysis and its devices are silent in transient. No periodic noise simulation has been run.
+- offset_untrimmed, a stretch row, is not met at tt, ss or ff: @@OFFSET_WORST@@ against 3 mV. The offset comes from the mismatch of the loads and the quad, and the trim DAC is there to cancel it. The trimmed and held offsets meet their rows.
+- The noise figure is an estimate from .noise over 64 quad-gate states sampled from one LO period, since ngspice has no periodic noise analysis and its devices are silent in transient. No periodic noise simulation has been run.
+- The noise estimate of the per-finger extraction is 0.66 dB lower than that of the merged netlist, which the sign-off uses, because the PDK's model gives one instance of ng fingers more gate resistance noise than ng single fingers (design failure note "Extracted core simulated finger by finger"). Which of the two the silicon has was not measured.
 - No absolute maximum ratings beyond the operating conditions of section 4 have been simulated.
-- The LO buffer, IF buffer and bias are not drawn. Their figures come from their schematics with junction areas and estimated wire loads.
-- The sign-off run's spec/values.csv marks every figure of signoff/ribmix.toml "schematic", and its notes say "met on the schematic", because the LO buffer, IF buffer and bias in each bench are simulated from their schematics. The Gilbert core in the same benches is its extracted netlist, as the run's note on the three schematic blocks says.
+- The LEF of each drawn block is written but is not checked, because the blocks are delivered only inside the macro, whose LEF is checked.
+- The model's gains and widths are fitted at a 20 uA reference and do not follow IREF.
