@@ -78,57 +78,58 @@ ff         ff       3.6 V   -20 C  wcs (high)  bcs (low)
 5 Electrical characteristics
 ----------------------------
 
-Every figure in this section is from ``signoff run signoff/ribmix.toml``, with the Gilbert core as extracted from its layout and the LO buffer, IF buffer and bias from their schematics, unless its row says otherwise. The RF source is 200 ohm differential, the LO source 100 ohm differential, and the IF output drives 1 kohm differential with 2 pF on each side. Unless a row names other conditions, the RF is 19 MHz at 10 mV peak differential and the LO 29.7 MHz at 120 mV peak differential. Rows marked stretch are the specification's stretch rows, printed by the sign-off run and gating nothing. Rows marked own are the project's own rows, added to the specification's.
+Every figure in this section is from ``signoff run signoff/ribmix.toml`` in the clean-clone CI run of commit 4e4fa10 (section 11), on the whole IP as extracted from its layout, top-level wiring included, unless its row says otherwise. The RF source is 200 ohm differential, the LO source 100 ohm differential, and the IF output drives 1 kohm differential with 2 pF on each side. Unless a row names other conditions, the RF is 19 MHz at 10 mV peak differential and the LO 29.7 MHz at 120 mV peak differential. Rows marked stretch are the specification's stretch rows, printed by the sign-off run and gating nothing. Rows marked own are the project's own rows, added to the specification's.
 
 =============================  =============  ======================  ======================  ======================  ======================  ==============================
 Row                            Limit          tt                      ss                      ss_cold                 ff                      Conditions
 =============================  =============  ======================  ======================  ======================  ======================  ==============================
-function_typical (dB)          10 to 18       14.262                                                                                          conversion gain at tt alone
-function (dB)                  10 to 18       14.262                  11.965                  15.165                  16.183                  conversion gain
-conversion_gain (dB)           10 to 18       14.220 to 14.337        11.915 to 12.072        15.131 to 15.222        16.142 to 16.246        RF 8, 19 and 30 MHz, LO 120 and 400 mV peak
-iip3 (mV peak)                 at least 150   537.9                   616.8                   506.8                   478.0                   two tones of 25 mV peak
-iip3_stretch (mV peak)         at least 300   537.9                   616.8                   506.8                   478.0                   stretch, met
-noise_figure (dB)              at most 16     6.365                   7.423                   5.758                   5.504                   estimate from .noise, see below
-noise_figure_stretch (dB)      at most 12     6.365                   7.423                   5.758                   5.504                   stretch, met
-offset_untrimmed (mV)          at most 3      1.65 to 12.53           1.64 to 9.75                                    1.12 to 15.21           stretch, not met; 8 samples, 27 C
-offset_trimmed (mV)            at most 3      0.715                   0.590                                           0.778                   worst of 8 samples, 27 C
-offset_held (mV)               at most 8      0.852                   0.885                                           0.987                   worst of 8 samples, code held at -20 and 85 C
-trim_lsb (mV)                  at most 2      1.524                   1.316                   1.649                   1.743                   IF offset step of one code
-supply_current (mA)            at most 9      6.060                   5.968                   5.844                   6.183                   the row judges tt alone
-model_agreement (dB)           at most 0.5    0.026                   0.059                   0.057                   0.098                   model against transistors
-trim_bit_weight (LSB)          at most 0.5    0.0097                  0.0111                  0.0131                  0.0095                  own; worst bit
-lo_swing (V pp)                at least 1.0   1.158                   1.051                   1.257                   1.266                   own; LO 40.7 MHz at 120 mV peak
-lo_edge (ns)                   at most 2.5    2.046                   2.405                   1.939                   1.906                   own; LO 40.7 MHz at 120 mV peak
-lo_buffer_mismatch_gain (dB)   10 to 18                                                       15.160 to 15.365        16.172 to 16.405        own; 8 mismatch samples
-lo_buffer_mismatch_swing (V)   at least 1.0                                                   1.251 to 1.299          1.260 to 1.310          own; 8 mismatch samples, V pp
+function_typical (dB)          10 to 18       13.993                                                                                          conversion gain at tt alone
+function (dB)                  10 to 18       13.993                  11.651                  14.919                  15.946                  conversion gain
+conversion_gain (dB)           10 to 18       13.953 to 14.070        11.603 to 11.760        14.889 to 14.977        15.907 to 16.010        RF 8, 19 and 30 MHz, LO 120 and 400 mV peak
+iip3 (mV peak)                 at least 150   477.5                   535.1                   457.4                   435.3                   two tones of 25 mV peak
+iip3_stretch (mV peak)         at least 300   477.5                   535.1                   457.4                   435.3                   stretch, met
+noise_figure (dB)              at most 16     6.239                   7.269                   5.660                   5.403                   estimate from .noise, see below
+noise_figure_stretch (dB)      at most 12     6.239                   7.269                   5.660                   5.403                   stretch, met
+offset_untrimmed (mV)          at most 3      0.14 to 9.38            0.63 to 7.53                                    0.09 to 11.17           stretch, not met; 8 samples, 27 C
+offset_trimmed (mV)            at most 3      0.637                   0.715                                           0.942                   worst of 8 samples, 27 C
+offset_held (mV)               at most 8      0.637                   0.715                                           1.097                   worst of 8 samples, code held at -20 and 85 C
+trim_lsb (mV)                  at most 2      1.497                   1.285                   1.628                   1.721                   IF offset step of one code
+supply_current (mA)            at most 9      4.140                   4.102                   4.016                   4.194                   the row judges tt alone
+model_agreement (dB)           at most 0.5    0.032                   0.059                   0.052                   0.095                   model against transistors
+trim_bit_weight (LSB)          at most 0.5    0.0105                  0.0120                  0.0136                  0.0103                  own; worst bit
+lo_swing (V pp)                at least 1.0   1.155                   1.048                   1.254                   1.262                   own; LO 40.7 MHz at 120 mV peak
+lo_edge (ns)                   at most 2.5    2.054                   2.428                   1.921                   1.906                   own; LO 40.7 MHz at 120 mV peak
+lo_buffer_mismatch_gain (dB)   10 to 18                                                       14.680 to 15.130        15.679 to 16.169        own; 8 mismatch samples
+lo_buffer_mismatch_swing (V)   at least 1.0                                                   1.212 to 1.293          1.219 to 1.303          own; 8 mismatch samples, V pp
 =============================  =============  ======================  ======================  ======================  ======================  ==============================
 
 Blank cells are corners at which the row does not run: the specification runs the trim rows at tt, ss and ff, and the project runs the LO buffer's mismatch rows at ff and ss_cold. supply_current, function_typical and every other row print their figures at the corners of their bench, and the table gives the printed figures.
 
-Over the four corners the conversion gain is 11.92 dB at its least (ss, RF 8 MHz) and 16.25 dB at its most (ff). The IIP3 is 478.0 mV peak at its least (ff), and the noise figure estimate 7.423 dB at its most (ss).
+Over the four corners the conversion gain is 11.603 dB at its least (ss, RF 30 MHz) and 16.010 dB at its most (ff), 1.60 dB and 1.99 dB inside the limits. The IIP3 is 435.3 mV peak at its least (ff), and the noise figure estimate 7.269 dB at its most (ss). The supply current at tt is 4.140 mA, of which the two IF followers draw 1.6 mA.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench freezes the LO at 32 DC phases over one period, averages the output noise density at 10.7 MHz over them, and refers it to the input by the conversion gain of a transient run at the same corner. The two RF source resistors are offset by dtemp to 290 K, so that the estimate divides by the source noise that the definition of the noise factor names. The specification asks for the estimate on the schematic at every corner. With the schematic core, ``signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic --out build/records/noise_schematic`` gives 6.359, 7.416, 5.751 and 5.497 dB at tt, ss, ss_cold and ff, within 0.01 dB of the extracted core. Its IF pole is 34.23, 34.52, 28.99 and 34.40 MHz, about 2 MHz above the extracted core's, since the extraction adds the wiring capacitance of the load nodes.
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench (bench/noise.tcl) holds the quad gates at 64 levels of v(logp) - v(logn) sampled evenly over one LO period of its own transient. Each level is reached by the LO pin level that a DC sweep of the LO source maps to it, .noise runs at 10.7 MHz in each of those states, and the average output noise density is referred to the input by the conversion gain of the same transient. The LO buffer's transient swings up to 1.7 percent beyond its DC output at the sine's peak (gate_overshoot 0.0146, 0.0117, 0.0169 and 0.0156 at tt, ss, ss_cold and ff), and such a level is held at the end of the DC transfer. The two RF source resistors are offset by dtemp to 290 K, so that the estimate divides by the source noise that the definition of the noise factor names. The source's own share of the output noise is printed as a check, 1.186 to 1.219 against the pi^2/8 (1.234) of an ideal commutator. The specification asks for the estimate on the schematic at every corner. With every block from its schematic, ``signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic`` gives 6.200, 7.256, 5.629 and 5.377 dB at tt, ss, ss_cold and ff, within 0.04 dB of the whole extracted IP. Its IF pole is 31.7, 32.2, 27.1 and 31.7 MHz, about 3 MHz above the extracted IP's, since the extraction adds the wiring capacitance of the load nodes.
 
-The untrimmed offset meets the stretch limit of 3 mV in none of the three corners' worst samples: the offset of the loads and the quad under mismatch reaches 15.21 mV at ff. The trim DAC exists to cancel it, and the trimmed and held offsets meet their rows with margin.
+The untrimmed offset meets the stretch limit of 3 mV in none of the three corners' worst samples: the offset of the loads and the quad under mismatch reaches 11.17 mV at ff. Its RMS over the 8 samples is 5.88 mV at tt, 4.71 mV at ss and 7.12 mV at ff. The trim DAC exists to cancel it, and the trimmed and held offsets meet their rows with margin.
 
 The benches print further figures that no row judges. They are the following.
 
 ======================================  =====  =====  =======  =====
 Figure                                  tt     ss     ss_cold  ff
 ======================================  =====  =====  =======  =====
-Smallest pair drain-source voltage (V)  0.937  0.747  0.510    1.129
+Smallest pair drain-source voltage (V)  0.934  0.745  0.506    1.125
 Smallest quad drain-source voltage (V)  0.558  0.628  0.570    0.479
-IF output common mode (V)               1.210  0.971  0.826    1.454
-RF input common mode (V)                1.328  1.330  1.457    1.324
-IF pole of the loads (MHz)              32.02  32.44  27.25    32.00
+Tail node (V)                           0.458  0.406  0.489    0.515
+IF output common mode (V)               1.303  1.075  0.911    1.540
+RF input common mode (V)                1.330  1.333  1.460    1.327
+IF pole of the loads (MHz)              28.66  29.24  24.62    28.39
 ======================================  =====  =====  =======  =====
 
-The IF pole is from the noise bench, which measures the differential response of the load nodes.
+The IF pole is from the noise bench, which measures the differential response of the load nodes with the LO held at its peak.
 
 6 Corner crossings
 ------------------
 
-The four sign-off corners pair slow devices with a low supply and fast devices with a high one. ``make crossings`` runs the shortest bench of each block (the mixer bench for the signal path and the LO buffer, the dac bench for the trim DAC) once at each of the four crossings of the ranges below, with 8 fixed-seed mismatch samples beside the nominal run, on the whole extracted IP. Every figure is printed by ``signoff sim corners/crossings.toml mixer dac --corner CORNER``. Every row of the specification that these benches check is met at each crossing, so no crossing is kept as a row or listed as pending.
+The four sign-off corners pair slow devices with a low supply and fast devices with a high one. ``make crossings`` runs the shortest bench of each block (the mixer bench for the signal path and the LO buffer, the dac bench for the trim DAC) once at each of the four crossings of the ranges below, with 8 fixed-seed mismatch samples beside the nominal run, on the whole extracted IP. Every figure is printed by ``signoff sim corners/crossings.toml mixer dac --corner CORNER``. These runs were made before the top cell's loadn line was moved to rise from the bottom of the core's outn strap (design failure note "Roll-off capacitor fault shorted the macro"). That change left the conversion gain at tt at 13.993 dB, the figure of the macro bench before it and of the CI run after it. Every row of the specification that these benches check is met at each crossing, so no crossing is kept as a row or listed as pending.
 
 ================  =======  ======  =====  ====  ====
 Crossing          Process  Supply  Temp   rppd  cap
@@ -177,37 +178,37 @@ The LO buffer's cross-coupled pairs run at gm R_L near 0.86 at ff, the closest c
 7 Typical curves
 ----------------
 
-Every curve below is drawn by ``make datasheet`` from the runs named in its title. Curves on transistors use the extracted core, and curves from the model say so, with the corner at which its parameters were fitted.
+Every curve below is drawn by ``make datasheet`` from the runs named in its title. Curves on transistors use the whole extracted IP, and curves from the model say so, with the corner at which its parameters were fitted. The sign-off run behind them is the one of the CI run named in section 11, and the records were made on the same commit's extraction.
 
-Conversion gain over the band at each corner, with the LO 10.7 MHz above the RF at 120 and 400 mV peak. From the extracted core, gain bench of ``signoff run signoff/ribmix.toml``.
+Conversion gain over the band at each corner, with the LO 10.7 MHz above the RF at 120 and 400 mV peak. From the whole extracted IP, gain bench of ``signoff run signoff/ribmix.toml``.
 
 .. image:: plots/gain_band.png
 
-Noise figure estimate at each corner. From the extracted core, noise bench of ``signoff run signoff/ribmix.toml``.
+Noise figure estimate at each corner. From the whole extracted IP, noise bench of ``signoff run signoff/ribmix.toml``.
 
 .. image:: plots/noise.png
 
-Trim transfer, the IF offset against the signed code with no mismatch, at each corner. From the extracted core, dac bench of ``signoff run signoff/ribmix.toml``.
+Trim transfer, the IF offset against the signed code with no mismatch, at each corner. From the whole extracted IP, dac bench of ``signoff run signoff/ribmix.toml``.
 
 .. image:: plots/trim.png
 
-IIP3 against LO level at tt and ss. From the extracted core, ``make iip3-lo``. The IIP3 moves by less than 0.3 percent from 120 to 400 mV peak of LO: tt 537.9, 538.5, 539.2 and 538.9 mV, ss 616.8, 617.7, 617.4 and 618.1 mV at 120, 200, 300 and 400 mV. The third-order products come from the RF pair, whose current the quad only commutates, so a harder LO does not change them.
+IIP3 against LO level at tt and ss. From the whole extracted IP, ``make iip3-lo``. The IIP3 moves by less than 0.2 percent from 120 to 400 mV peak of LO: tt 477.5, 477.6, 477.1 and 477.8 mV, ss 535.1, 535.1, 534.6 and 534.7 mV at 120, 200, 300 and 400 mV. The third-order products come from the RF pair and the IF followers, whose currents the quad does not set, so a harder LO does not change them. With the followers at 0.8 mA the IIP3 is about 11 percent below the first cut's at tt (537.9 mV).
 
 .. image:: plots/iip3_lo.png
 
-Conversion gain against RF level at ss_cold, the corner with the least headroom. From the extracted core, ``make compression``. The gain falls from 15.165 dB at 10 mV peak to 14.165 dB at 162 mV peak differential, the input 1 dB compression point, and to 9.455 dB at 400 mV peak.
+Conversion gain against RF level at ss_cold, the corner with the least headroom. From the whole extracted IP, ``make compression``. The gain falls from 14.919 dB at 10 mV peak to about 13.9 dB at 127 mV peak differential, the input 1 dB compression point, and to 6.886 dB at 400 mV peak. The first cut's 1.75 mA followers compressed at 162 mV. At 0.8 mA each follower's sink runs out first, since a large IF swing into the 500 ohm half of the IF load asks it for more than its bias current on the falling side.
 
 .. image:: plots/compression.png
 
-Conversion gain from 1 to 60 MHz RF, with the LO 10.7 MHz above. From the model with its parameters fitted at tt, ``make datasheet``. The gain is flat within 0.1 dB from 1 to 60 MHz, since the IF stays at 10.7 MHz and the load pole near 32 MHz does not act on it.
+Conversion gain from 2 to 60 MHz RF, with the LO 10.7 MHz above. From the model with its parameters fitted at tt, ``make datasheet``. The gain lies between 13.945 and 14.037 dB from 2 to 60 MHz, since the IF stays at 10.7 MHz and the load pole near 29 MHz does not act on it. Below 2 MHz the gain window of 10 IF periods holds less than one RF period, so the record starts there.
 
 .. image:: plots/model_gain.png
 
-IIP3 against the level of the two tones. From the model with its parameters fitted at tt, ``make datasheet``. It is 519 to 522 mV peak at tones of 5 to 20 mV peak, close to the 537.9 mV that the transistors give at 25 mV tones, and falls to 474 mV at 100 mV and 427 mV at 150 mV tones as the pair law bends beyond its cubic term.
+IIP3 against the level of the two tones. From the model with its parameters fitted at tt, ``make datasheet``. It is 453 to 460 mV peak at tones of 5 to 40 mV peak, 4 percent below the 477.5 mV that the transistors give at 25 mV tones, and falls to 439 mV at 100 mV and 414 mV at 150 mV tones as the pair law and the followers' cubic bend. Above 150 mV the pair law is clipped at its peak and the IM3 ratio stops tracking a cubic, so the figures at 200 and 300 mV are not an IIP3.
 
 .. image:: plots/model_iip3.png
 
-IF output spectrum with the RF at 19 MHz and 10 mV peak and the LO at 29.7 MHz and 120 mV peak. From the model with its parameters fitted at tt, ``make datasheet``. The largest product beside the IF is the sum product at 48.7 MHz, 4.9 dB below the IF, which the receiver's IF filter after the mixer removes.
+IF output spectrum with the RF at 19 MHz and 10 mV peak and the LO at 29.7 MHz and 120 mV peak. From the model with its parameters fitted at tt, ``make datasheet``. The largest product away from the IF is the sum product at 48.7 MHz, 5.5 dB below the IF, which the receiver's IF filter after the mixer removes.
 
 .. image:: plots/model_spectrum.png
 
@@ -216,7 +217,7 @@ IF output spectrum with the RF at 19 MHz and 10 mV peak and the LO at 29.7 MHz a
 
 The trim runs at 27 C with the LO at 29.7 MHz and 120 mV peak and the RF input terminated. Each measurement averages V(IFP) - V(IFN) over 4 LO periods after 0.2 us. The sign is taken from code 0, and the five magnitude bits are searched from the MSB. A trial bit is kept while the offset keeps its sign, and every trial must move the offset from the kept code by at least 0.5 mV in the direction of its step, or the trim fails. The result is compared with the next code up, except at magnitude 31, and an offset still above half an LSB at full scale ends as out of range. All runs of one sample are made in one ngspice session with the pins stepped by alter, so the mismatch draw is kept, and code 0 is measured again at the end. The trim fails if the two code 0 offsets differ by more than 10 uV. The code found is then held at -20 and 85 C. ``make trim SEED=4`` runs it for 8 samples at tt, ss and ff.
 
-The untrimmed offset was first budgeted at 2.5 mV sigma. The trim runs on the extracted core measured 6.9 mV RMS at tt and 5.5 mV at ss over 8 samples, so the range of 31 LSB (47 mV at tt) covers about 7 sigma, not the 19 sigma of that budget. @@OFFSET_RMS@@ The yield loss to dies beyond full scale is still far below what 8 samples a corner can show.
+The untrimmed offset was first budgeted at 2.5 mV sigma. The trim runs on the extracted core measured 6.9 mV RMS at tt and 5.5 mV at ss over 8 samples, so the range of 31 LSB (47 mV at tt) covers about 7 sigma, not the 19 sigma of that budget. On the whole extracted IP the untrimmed offset measures 5.88 mV RMS at tt, 4.71 mV at ss and 7.12 mV at ff over 8 samples (section 5), and the range of 31 LSB (46.4 mV at tt) covers 7.9 sigma at tt and 7.5 sigma at ff. The yield loss to dies beyond full scale is still far below what 8 samples a corner can show.
 
 9 Layout
 --------
@@ -259,7 +260,17 @@ The top cell routes the LO pair as two parallel Metal3 lines of equal length (62
 
 Each drawn block has a configuration of its own that lists it alone with its layout and runs the whole circuit with that block extracted and the others from their schematics, and the macro has one with its layout and its LEF. Their results, from the sign-off runs of the CI run named in section 11, are listed below.
 
-@@LAYOUT_TABLE@@
+=====================================  ===========  =======  =======  =======  =======  ===================================
+Configuration                          Area (um2)   tt (dB)  ss (dB)  ss_cold  ff (dB)  Verdict
+=====================================  ===========  =======  =======  =======  =======  ===================================
+signoff/gilbert_core.toml              46,196       14.042   11.697   14.978   15.998   SIGNOFF PASS, quad tie fault caught
+signoff/lo_buffer.toml                 21,392       14.102   11.750   15.051   16.064   SIGNOFF PASS
+signoff/if_buffer.toml                 7,875        14.070   11.723   15.012   16.029   SIGNOFF PASS
+signoff/bias.toml                      4,329        14.106   11.756   15.055   16.068   SIGNOFF PASS
+signoff/ribmix_macro.toml              132,070      13.993   11.651   14.919   15.946   SIGNOFF PASS, LEF check passed
+=====================================  ===========  =======  =======  =======  =======  ===================================
+
+Each gain is the configuration's locked conversion-gain row (10 to 18 dB), and every configuration has zero DRC errors in the PDK's deck and an LVS match.
 
 The project's own rule script (layout/rules.py, run by ``make check`` on build/gds/ribmix.gds) measures LU.b and the wide-metal spacing on the whole macro. Its worst LU.b distance is 9.756 um against 20 um, and the nearest spaces beside wide metal are 0.300, 0.290 and 0.300 um on Metal1, Metal2 and Metal3 against 0.22, 0.24 and 0.24 um.
 
@@ -302,7 +313,37 @@ voff is the IF offset at code 0 of the corner's nominal circuit, a few microvolt
 
 The bounded pair law gives an IIP3 that depends on the LO only through the quad, and it is about 3 dB less optimistic than a tanh LO multiplied by a plain cubic. The model bench (``model`` in signoff/ribmix.toml, bench/model.tcl) fits every parameter at the corner of its run from simulations of the whole extracted IP. a1 and a3 come from a DC sweep of the RF input with the LO held, rd and cd from the differential impedance of the load nodes with the followers and the DAC on them, the switching width from a DC sweep of the LO, and the followers' gain and a3 from the same RF sweep. voff and each sign's trim step come from the IF offset at codes 0, +31 and -31 with the RF off, measured as the trim bench measures it. The bench then runs the model and the transistors between the same sources and IF load, with RF 19 MHz at 10 mV peak and LO 29.7 MHz at 120 mV peak, and prints model.cg_error_db. It also runs both at codes 0, +16 and -16 with the RF off and prints the largest IF offset error as model.offset_error_mv. The fitting code has its own tests with known answers (tests/test_fit.tcl), and tests/test_model.tcl runs the compiled model at codes 0, +16, -16 and +31 and checks each offset and its sign.
 
-@@MODEL_TABLE@@
+The fitted parameters and the agreement at each corner are listed below, as printed by the model bench and written in its fitted card (ribmix_fit.model in the bench's run folder) in ``signoff run signoff/ribmix.toml`` of the CI run named in section 11. The transistor figures are from the whole extracted IP.
+
+=========================================  =======  =======  =======  =======
+Parameter or figure                        tt       ss       ss_cold  ff
+=========================================  =======  =======  =======  =======
+a1, pair transconductance (mS)             6.076    5.317    6.299    6.790
+a3, pair cubic term (A/V^3)                -0.0289  -0.0183  -0.0348  -0.0505
+itail, tail current (mA)                   1.199    1.209    1.161    1.192
+rd, load resistance a side (kohm)          1.870    1.707    2.037    2.034
+cd, load node capacitance a side (pF)      2.979    3.197    3.185    2.764
+vs, LO half swing at the quad gates (V)    0.568    0.516    0.616    0.621
+vwb, LO buffer limiting width (mV)         10.9     18.7     7.0      6.5
+taulo, LO buffer output pole (ns)          0.926    0.954    0.912    0.909
+vq, quad switching width (mV)              194      217      182      175
+gf, follower gain                          0.854    0.842    0.844    0.863
+rof, follower output, differential (ohm)   117.9    136.4    111.7    103.6
+g3f, follower cubic term (1/V^2)           -0.0223  -0.0328  -0.0183  -0.0147
+vshift, load to output level shift (V)     0.877    0.894    0.906    0.848
+rin, RF input, differential (kohm)         10.01    9.11     10.92    10.92
+lsb_pos, trim step, positive codes (mV)    1.673    1.475    1.793    1.886
+lsb_neg, trim step, negative codes (mV)    1.672    1.474    1.793    1.886
+voff, IF offset at code 0 (uV)             -3.8     -2.4     -3.2     -5.5
+Conversion gain, model (dB)                14.026   11.591   14.971   16.041
+Conversion gain, transistors (dB)          13.993   11.651   14.919   15.946
+model.cg_error_db (dB)                     0.032    0.059    0.052    0.095
+model.offset_error_mv (mV)                 0.016    0.015    0.022    0.018
+=========================================  =======  =======  =======  =======
+
+lsb_pos, lsb_neg and voff are open-circuit values, before the IF load divides them by rof, so they are about 11 percent above the trim steps at the pins. The sign-off run has no mismatch sample at the model bench's corners, so voff is only the few microvolts of the nominal circuit. The model meets model_agreement (at most 0.5 dB) at every corner, with 0.095 dB at its worst (ff), and its IF offset at codes 0, +16 and -16 is within 22 uV of the transistors. cd holds the drawn load capacitors together with the parasitic capacitance that the extraction finds on the load nodes, the quad drains, the followers' gates and the top-level lines to the IF buffer.
+
+The model's IIP3 depends on the LO level only through the quad's switching width, and the transistors' IIP3 is nearly independent of LO level too (section 7). The IIP3 against LO level in section 7 is taken on transistors, not from the model.
 
 11 Sign-off run time
 --------------------
@@ -311,7 +352,38 @@ CI builds every drawn cell and the model, runs the Tcl tests and the own rule sc
 
 The time of each bench in the CI run named below is listed in the following table, from tcl/bench_times.tcl on the run's spec folder. A run's time is the time between the first and the last file that it wrote, so the core-seconds are those of one thread.
 
-@@TIME_TABLE@@
+=======================  ====  ============  ===========  ==========
+Bench                    Runs  Core-seconds  Longest (s)  Mean (s)
+=======================  ====  ============  ===========  ==========
+mixer                    20    854           68           43
+gain                     24    1046          65           44
+iip3                     4     1541          490          385
+noise                    4     468           192          117
+dac                      4     543           193          136
+trim                     24    2194          118          91
+model                    4     351           122          88
+core (gilbert_core)      4     134           40           34
+lo_buffer_gain           4     164           46           41
+if_buffer_gain           4     121           39           30
+bias_gain                4     110           34           28
+macro                    4     235           70           59
+=======================  ====  ============  ===========  ==========
+
+The run is the clean clone of commit 4e4fa10 with ../shared beside it and an empty HOME, ``bash .ci/run`` with CI=true, on 8 cores. The times include the sharing of the 8 cores by up to 10 runs at once. The configurations took the times below, as .ci/run printed them, and the whole run 1041 s, within the 30 minutes that the specification aims at.
+
+==========================  ==========  ===============================================
+Configuration               Time (s)    Checks
+==========================  ==========  ===============================================
+make layout                 30          five cells drawn, extracted and merged
+signoff/ribmix.toml         986         spec 902 s, faults 84 s (8 cores)
+signoff/gilbert_core.toml   120         DRC 44 s, spec 73 s, fault 46 s (2 cores)
+signoff/lo_buffer.toml      95          DRC 49 s, spec 94 s (2 cores)
+signoff/if_buffer.toml      71          DRC 20 s, spec 70 s (2 cores)
+signoff/bias.toml           60          DRC 10 s, spec 60 s (2 cores)
+signoff/ribmix_macro.toml   132         DRC 76 s, LVS 13 s, LEF 2 s, spec 130 s (2 cores)
+==========================  ==========  ===============================================
+
+The drawn blocks' configurations run beside signoff/ribmix.toml, so the CI run takes little more than that one.
 
 12 Stability, start-up and logic
 --------------------------------
@@ -323,11 +395,11 @@ No logic acts in the IP. The trim code is a set of pins, held static by the chip
 13 Not met and not built
 ------------------------
 
-signoff/pending, the list of figures not yet met and parts not yet built, holds one row: the quadrature pair RIBMIX-IQ is not built yet, and no configuration includes its locked rows. Every binding row of the specification and every own row of the single mixer is met at every corner on the whole extracted IP, and the model meets model_agreement. @@VERDICTS@@
+signoff/pending, the list of figures not yet met and parts not yet built, holds one row: the quadrature pair RIBMIX-IQ is not built yet, and no configuration includes its locked rows. Every binding row of the specification and every own row of the single mixer is met at every corner on the whole extracted IP, and the model meets model_agreement. In the CI run of section 11, signoff/ribmix.toml, signoff/gilbert_core.toml, signoff/lo_buffer.toml, signoff/if_buffer.toml, signoff/bias.toml and signoff/ribmix_macro.toml each end SIGNOFF PASS.
 
 The following are not met or not done, and none of them gates the sign-off.
 
-- offset_untrimmed, a stretch row, is not met at tt, ss or ff: @@OFFSET_WORST@@ against 3 mV. The offset comes from the mismatch of the loads and the quad, and the trim DAC is there to cancel it. The trimmed and held offsets meet their rows.
+- offset_untrimmed, a stretch row, is not met at tt, ss or ff: the worst of 8 mismatch samples is 9.38, 7.53 and 11.17 mV against 3 mV. The offset comes from the mismatch of the loads and the quad, and the trim DAC is there to cancel it. The trimmed and held offsets meet their rows.
 - The noise figure is an estimate from .noise over 64 quad-gate states sampled from one LO period, since ngspice has no periodic noise analysis and its devices are silent in transient. No periodic noise simulation has been run.
 - The noise estimate of the per-finger extraction is 0.66 dB lower than that of the merged netlist, which the sign-off uses, because the PDK's model gives one instance of ng fingers more gate resistance noise than ng single fingers (design failure note "Extracted core simulated finger by finger"). Which of the two the silicon has was not measured.
 - No absolute maximum ratings beyond the operating conditions of section 4 have been simulated.

@@ -239,7 +239,7 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
 8 Planted faults
 ----------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after. The roll-off capacitor figures are from ``signoff sim signoff/ribmix.toml model --corner ss`` and ``signoff sim signoff/ribmix.toml mixer --corner ss`` on the patched copy (``--samples 0``), against the model bench at ss of ``signoff run signoff/ribmix.toml`` on the project as it stands, both with the core extracted.
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, all on the whole extracted IP. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11.
 
 .. list-table::
    :header-rows: 1
@@ -251,13 +251,13 @@ Each planted fault is a patch in tests/faults/ that the sign-off run applies to 
      - After
    * - rolloff_capacitor
      - Every load capacitor unit four times too large (16 units a side instead of 4, drawn as columns of four).
-     - ss: fitted cd 2.880 pF, model 11.905 dB, transistors 11.965 dB.
-     - ss: fitted cd 9.789 pF, model 8.807 dB, transistors 8.909 dB, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``. The model follows the transistors within 0.102 dB.
+     - ss: fitted cd 3.197 pF, model 11.591 dB, transistors 11.651 dB.
+     - ss: fitted cd 10.12 pF, model 8.426 dB, transistors 8.534 dB, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``. The model follows the transistors within 0.108 dB.
    * - tail_cascode_bias
      - Tail cascode gate tied to VBN instead of VBC, in schematic and layout alike.
-     - ss: conversion gain 11.965 dB.
-     - ss: conversion gain 9.065 dB, so row function fails (at least 10 dB) in the fault run of ``signoff run signoff/ribmix.toml``; the other corners give up to 14.629 dB.
+     - ss: conversion gain 11.651 dB, supply current 4.10 mA.
+     - ss: conversion gain 8.760 dB and supply current 3.63 mA, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``.
    * - quad_substrate_tie
      - Substrate tie ring around the quad left out of the layout script.
-     - Worst LU.b distance 9.756 um.
-     - Worst LU.b distance 35.02 um, so the own rule script (``make rules``) reports FAIL LU.b in the fault run of signoff/gilbert_core.toml.
+     - Worst LU.b distance 9.756 um on build/gds/ribmix.gds.
+     - Worst LU.b distance 35.02 um, so the own rule script (``make rules``, on the rebuilt macro) reports FAIL LU.b in the fault run of signoff/gilbert_core.toml.

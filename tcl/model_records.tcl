@@ -4,7 +4,7 @@
 # Runs the OSDI build of model/ribmix.va with the card that the model
 # bench fitted at one corner, between the transistor benches' own sources
 # and IF load, and writes three records:
-#   model_gain_CORNER.csv      conversion gain, RF 1 to 60 MHz, LO 10.7 MHz
+#   model_gain_CORNER.csv      conversion gain, RF 2 to 60 MHz, LO 10.7 MHz
 #                              above at 120 mV peak, RF 10 mV peak
 #   model_iip3_CORNER.csv      IIP3 against the level of each of two tones
 #                              (18.9 and 19.1 MHz, LO 29.7 MHz at 120 mV)
@@ -20,7 +20,8 @@ source [file join $root tcl post.tcl]
 source [file join $root tcl ngspice.tcl]
 source [file join $root tcl records.tcl]
 
-set rf_list  {1 2 4 6 8 10 12 15 19 24 30 36 42 50 60}
+# The gain window of 10 IF periods holds a whole RF period from 2 MHz up
+set rf_list  {2 4 6 8 10 12 15 19 24 30 36 42 50 60}
 set tone_list {0.005 0.01 0.02 0.04 0.07 0.1 0.15 0.2 0.3}
 
 proc deck {path run card analyses} {
@@ -61,7 +62,7 @@ proc main {run out} {
     # Conversion gain over RF
     set lines {}
     foreach f $rf_list {
-        lappend lines "alterparam rf_mhz = $f" "reset" "tran 0.1n 2.4u 0 0.1n" \
+        lappend lines "alterparam rf_mhz = $f" "reset" "tran 0.1n 1.3u 0 0.1n" \
             "let emf = v(rfa) - v(rfb)" "let ifdiff = v(ifp) - v(ifn)" \
             "write [file join $work gain_$f.raw] emf ifdiff"
     }

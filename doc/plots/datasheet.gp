@@ -66,7 +66,7 @@ plot data."compression.dat" using 1:2 with linespoints notitle
 unset logscale x
 
 set output "doc/plots/model_gain.png"
-set title "Conversion gain, RF 1 to 60 MHz: model, parameters fitted at tt\n(make datasheet: tcl/model_records.tcl on the model bench's tt fit)"
+set title "Conversion gain, RF 2 to 60 MHz: model, parameters fitted at tt\n(make datasheet: tcl/model_records.tcl on the model bench's tt fit)"
 set xlabel "RF (MHz), LO 10.7 MHz above at 120 mV peak"
 set ylabel "Conversion gain (dB)"
 plot data."model_gain_tt.dat" using 1:2 with linespoints notitle

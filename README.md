@@ -18,28 +18,33 @@ The trim is ratiometric. The DAC's unit current is mirrored from the same IREF t
 
 ## 1 Results
 
-Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`), with the Gilbert core as extracted from its layout and the LO buffer, IF buffer and bias from their schematics, except where the source column names another run, and the model's row, which compares the model with that whole IP on transistors. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
+Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit 4e4fa10, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
 
 | Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
-| function (conversion gain, dB) | 10 to 18 | 14.26 | 11.96 | 15.16 | 16.18 | extracted core |
-| conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 14.22 to 14.34 | 11.92 to 12.07 | 15.13 to 15.22 | 16.14 to 16.25 | extracted core |
-| iip3 (mV peak) | at least 150, stretch 300 | 537.9 | 616.8 | 506.8 | 478.0 | extracted core |
-| noise_figure, .noise estimate (dB) | at most 16, stretch 12 | 6.37 | 7.42 | 5.76 | 5.50 | extracted core |
-| noise_figure, .noise estimate (dB) | at most 16, stretch 12 | 6.36 | 7.42 | 5.75 | 5.50 | schematic core, `signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic` |
-| offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 12.53 | 9.75 | | 15.21 | extracted core, stretch not met |
-| offset_trimmed, worst of 8 samples (mV) | at most 3 | 0.715 | 0.590 | | 0.778 | extracted core |
-| offset_held at -20 and 85 C (mV) | at most 8 | 0.852 | 0.885 | | 0.987 | extracted core |
-| trim_lsb (mV) | at most 2 | 1.524 | 1.316 | 1.649 | 1.743 | extracted core |
-| supply_current (mA) | at most 9 at tt | 6.06 | 5.97 | 5.84 | 6.18 | extracted core |
-| model_agreement (dB) | at most 0.5 | 0.026 | 0.059 | 0.057 | 0.098 | model against extracted core |
-| trim_bit_weight, own (LSB) | at most 0.5 | 0.0097 | 0.0111 | 0.0131 | 0.0095 | extracted core |
-| lo_swing at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.158 | 1.051 | 1.257 | 1.266 | extracted core |
-| lo_edge at 40.7 MHz LO, own (ns) | at most 2.5 | 2.05 | 2.41 | 1.94 | 1.91 | extracted core |
-| lo_buffer_mismatch_gain, 8 samples, own (dB) | 10 to 18 | | | 15.16 to 15.37 | 16.17 to 16.41 | extracted core |
-| core_conversion_gain (dB) | 10 to 18 | 14.26 | 11.96 | 15.16 | 16.18 | extracted core, `signoff run signoff/gilbert_core.toml` |
+| function (conversion gain, dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP |
+| conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 13.95 to 14.07 | 11.60 to 11.76 | 14.89 to 14.98 | 15.91 to 16.01 | whole extracted IP |
+| iip3 (mV peak) | at least 150, stretch 300 | 477.5 | 535.1 | 457.4 | 435.3 | whole extracted IP |
+| noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.24 | 7.27 | 5.66 | 5.40 | whole extracted IP |
+| noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.20 | 7.26 | 5.63 | 5.38 | schematic, `signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic` |
+| offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 9.38 | 7.53 | | 11.17 | whole extracted IP, stretch not met |
+| offset_trimmed, worst of 8 samples (mV) | at most 3 | 0.637 | 0.715 | | 0.942 | whole extracted IP |
+| offset_held at -20 and 85 C (mV) | at most 8 | 0.637 | 0.715 | | 1.097 | whole extracted IP |
+| trim_lsb (mV) | at most 2 | 1.497 | 1.285 | 1.628 | 1.721 | whole extracted IP |
+| supply_current (mA) | at most 9 at tt | 4.14 | 4.10 | 4.02 | 4.19 | whole extracted IP |
+| model_agreement (dB) | at most 0.5 | 0.032 | 0.059 | 0.052 | 0.095 | model against the whole extracted IP |
+| model IF offset error at codes 0, +16, -16 (mV) | printed | 0.016 | 0.015 | 0.022 | 0.018 | model against the whole extracted IP |
+| trim_bit_weight, own (LSB) | at most 0.5 | 0.0105 | 0.0120 | 0.0136 | 0.0103 | whole extracted IP |
+| lo_swing at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.155 | 1.048 | 1.254 | 1.262 | whole extracted IP |
+| lo_edge at 40.7 MHz LO, own (ns) | at most 2.5 | 2.05 | 2.43 | 1.92 | 1.91 | whole extracted IP |
+| lo_buffer_mismatch_gain, 8 samples, own (dB) | 10 to 18 | | | 14.68 to 15.13 | 15.68 to 16.17 | whole extracted IP |
+| core_conversion_gain (dB) | 10 to 18 | 14.04 | 11.70 | 14.98 | 16.00 | extracted core, `signoff run signoff/gilbert_core.toml` |
+| lo_buffer_conversion_gain (dB) | 10 to 18 | 14.10 | 11.75 | 15.05 | 16.06 | extracted LO buffer, `signoff run signoff/lo_buffer.toml` |
+| if_buffer_conversion_gain (dB) | 10 to 18 | 14.07 | 11.72 | 15.01 | 16.03 | extracted IF buffer, `signoff run signoff/if_buffer.toml` |
+| bias_conversion_gain (dB) | 10 to 18 | 14.11 | 11.76 | 15.05 | 16.07 | extracted bias, `signoff run signoff/bias.toml` |
+| macro_conversion_gain (dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP, `signoff run signoff/ribmix_macro.toml` |
 
-The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 12, gives the reasons.
+Each of the six configurations ended SIGNOFF PASS in that run, whose .ci/run took 1041 s on 8 cores. The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, which is the quadrature pair RIBMIX-IQ, and the datasheet, section 13, gives the reasons.
 
 ## 2 Use
 
