@@ -195,7 +195,9 @@ proc fit_parameters {} {
     dict set p rof $rof
     dict set p vshift [expr {$lcm0 - [fit::interpolate $vin [rawfile::vector $rf ifc] 0.0]}]
     dict set p r_load $r_load
-    dict set p viref [expr {[fit::interpolate $vin [rawfile::vector $rf vref] 0.0] - 20e-6 * 50e3}]
+    # IREF pin: the bench's 20 uA through the pin resistance of the card
+    dict set p riref 50e3
+    dict set p viref [expr {[fit::interpolate $vin [rawfile::vector $rf vref] 0.0] - 20e-6 * [dict get $p riref]}]
 
     # Offset at code 0 and trim steps, RF off, open circuit
     global transistor_offsets
@@ -239,7 +241,7 @@ proc fit_parameters {} {
 # Model run
 # ------------------------------------------------------------------------
 
-set card_keys {rin vcm_rf rlo vcm_lo a1 a3 itail rd cd vs vwb taulo vq gf g3f rof vshift voff lsb_pos lsb_neg viref}
+set card_keys {rin vcm_rf rlo vcm_lo a1 a3 itail rd cd vs vwb taulo vq gf g3f rof vshift voff lsb_pos lsb_neg viref riref}
 
 proc write_card {p path} {
     global card_keys
