@@ -56,10 +56,10 @@ proc measure::Span {times values start stop} {
     return $inside
 }
 
-# Tone amplitude
+# Tone phasor
 # The window is integrated by trapezoids, so a record with ngspice's
-# uneven time steps needs no resampling.
-proc measure::tone {times values frequency start stop {window hann}} {
+# uneven time steps needs no resampling. The phase is taken from start.
+proc measure::phasor {times values frequency start stop {window hann}} {
     variable pi
     set pairs [Span $times $values $start $stop]
     set length [expr {$stop - $start}]
@@ -81,7 +81,12 @@ proc measure::tone {times values frequency start stop {window hann}} {
         }
         set last $this
     }
-    return [expr {2.0 * hypot($real, $imaginary) / $weight}]
+    return [list [expr {2.0 * $real / $weight}] [expr {2.0 * $imaginary / $weight}]]
+}
+
+# Tone amplitude
+proc measure::tone {times values frequency start stop {window hann}} {
+    return [tcl::mathfunc::hypot {*}[phasor $times $values $frequency $start $stop $window]]
 }
 
 # Mean over whole periods

@@ -7,6 +7,7 @@ set root [file dirname $here]
 source [file join $here harness.tcl]
 source [file join $root tcl post.tcl]
 source [file join $root tcl trim.tcl]
+source [file join $root tcl quadrature.tcl]
 
 harness::listed_misses [file join $here misses.txt]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ribmix-tests-[pid]]
