@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------------
+* sources_iq.spice  Sources and IF loads at the RIBMIX-IQ pins
+* ------------------------------------------------------------------------
+
+.param rf_amp   = 0.01
+.param rf_mhz   = 19
+.param rf2_amp  = 0
+.param rf2_mhz  = 19.1
+.param lo_amp   = 0.12
+.param if_mhz   = 10.7
+
+* Supply
+Vdd     vdd  0     {vdd}
+
+* Reference current
+Iref    vdd  iref  20u
+
+* RF source
+* A floating 200 ohm source, so the pins keep their own common mode.
+Vrf     rfa  rfm   dc 0 ac 1 sin(0 {rf_amp} {rf_mhz*1meg})
+Vrf2    rfm  rfb   dc 0 sin(0 {rf2_amp} {rf2_mhz*1meg})
+Rrfa    rfa  rfp   100
+Rrfb    rfb  rfn   100
+
+* LO source at twice the LO frequency
+Vlo     loa  lob   dc 0 sin(0 {lo_amp} {2*(rf_mhz+if_mhz)*1meg})
+Rloa    loa  lop   50
+Rlob    lob  lon   50
+
+* Trim pins
+Vtrimi0 ti0  0     0
+Vtrimi1 ti1  0     0
+Vtrimi2 ti2  0     0
+Vtrimi3 ti3  0     0
+Vtrimi4 ti4  0     0
+Vtrimi5 ti5  0     0
+Vtrimq0 tq0  0     0
+Vtrimq1 tq1  0     0
+Vtrimq2 tq2  0     0
+Vtrimq3 tq3  0     0
+Vtrimq4 tq4  0     0
+Vtrimq5 tq5  0     0
+Rtrimi0 ti0  trimi0 10k
+Rtrimi1 ti1  trimi1 10k
+Rtrimi2 ti2  trimi2 10k
+Rtrimi3 ti3  trimi3 10k
+Rtrimi4 ti4  trimi4 10k
+Rtrimi5 ti5  trimi5 10k
+Rtrimq0 tq0  trimq0 10k
+Rtrimq1 tq1  trimq1 10k
+Rtrimq2 tq2  trimq2 10k
+Rtrimq3 tq3  trimq3 10k
+Rtrimq4 tq4  trimq4 10k
+Rtrimq5 tq5  trimq5 10k
+
+* IF amplifier inputs
+Xrifi   ifip ifil  0  rppd     w=2u    l=7.47u b=0   $ 1 kohm differential
+Vifil   ifil ifin  0
+Xcifip  ifip 0        cap_cmim w=36.5u l=36.5u       $ 2 pF
+Xcifin  ifin 0        cap_cmim w=36.5u l=36.5u
+Xrifq   ifqp ifql  0  rppd     w=2u    l=7.47u b=0
+Vifql   ifql ifqn  0
+Xcifqp  ifqp 0        cap_cmim w=36.5u l=36.5u
+Xcifqn  ifqn 0        cap_cmim w=36.5u l=36.5u
