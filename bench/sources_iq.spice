@@ -2,12 +2,13 @@
 * sources_iq.spice  Sources and IF loads at the RIBMIX-IQ pins
 * ------------------------------------------------------------------------
 
-.param rf_amp   = 0.01
-.param rf_mhz   = 19
-.param rf2_amp  = 0
-.param rf2_mhz  = 19.1
-.param lo_amp   = 0.12
-.param if_mhz   = 10.7
+.param rf_amp    = 0.01
+.param rf_mhz    = 19
+.param rf2_amp   = 0
+.param rf2_mhz   = 19.1
+.param image_amp = 0
+.param lo_amp    = 0.12
+.param if_mhz    = 10.7
 
 * Supply
 Vdd     vdd  0     {vdd}
@@ -18,7 +19,8 @@ Iref    vdd  iref  20u
 * RF source
 * A floating 200 ohm source, so the pins keep their own common mode.
 Vrf     rfa  rfm   dc 0 ac 1 sin(0 {rf_amp} {rf_mhz*1meg})
-Vrf2    rfm  rfb   dc 0 sin(0 {rf2_amp} {rf2_mhz*1meg})
+Vrf2    rfm  rfi   dc 0 sin(0 {rf2_amp} {rf2_mhz*1meg})
+Vimage  rfi  rfb   dc 0 sin(0 {image_amp} {(rf_mhz+2*if_mhz+1.07)*1meg})   $ image plus two bins of the 20-period window
 Rrfa    rfa  rfp   100
 Rrfb    rfb  rfn   100
 

@@ -333,3 +333,51 @@ proc measure::invert {inputs outputs targets {beyond 0.0}} {
     }
     return $levels
 }
+
+# Start-up of an oscillating record
+# Returns the first zero crossing after which every half cycle peaks at
+# share of the final amplitude or more, the final amplitude being the
+# largest magnitude over the last two half cycles. A record that does
+# not end with four such half cycles, or has fewer than eight, fails.
+proc measure::full_swing_time {times values {share 0.9}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 8} {
+        error "start-up needs matching time and value vectors of eight or more samples"
+    }
+    set crossings {}
+    set peaks {}
+    set peak 0.0
+    set last_time {}
+    set last_value {}
+    foreach time $times value $values {
+        if {$last_time ne {} && $time <= $last_time} {
+            error "time does not increase at $time s"
+        }
+        if {$last_value ne {} && (($last_value < 0 && $value >= 0) || ($last_value >= 0 && $value < 0))} {
+            lappend crossings [expr {$last_time + (0.0 - $last_value) / ($value - $last_value) * ($time - $last_time)}]
+            lappend peaks $peak
+            set peak 0.0
+        }
+        set peak [expr {max($peak, abs($value))}]
+        set last_time $time
+        set last_value $value
+    }
+
+    # Whole half cycles lie between crossings, so the first peak is dropped
+    set halves [lrange $peaks 1 end]
+    if {[llength $halves] < 8} {
+        error "fewer than eight whole half cycles in the record"
+    }
+    set final [expr {max([lindex $halves end], [lindex $halves end-1])}]
+    set level [expr {$share * $final}]
+    set start {}
+    for {set k [expr {[llength $halves] - 1}]} {$k >= 0} {incr k -1} {
+        if {[lindex $halves $k] < $level} {
+            break
+        }
+        set start [lindex $crossings $k]
+    }
+    if {$k > [llength $halves] - 5} {
+        error "the record does not end at full swing"
+    }
+    return $start
+}

@@ -107,9 +107,9 @@ proc ngspice::deck {path title lines} {
 
 # Lines that include the corner's header, the IP as signoff gives it, and
 # the fixture of sources and IF load around it
-proc ngspice::fixture {root} {
+proc ngspice::fixture {root {name fixture.spice}} {
     return [list \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
-        ".include \"[file join $root bench fixture.spice]\""]
+        ".include \"[file join $root bench $name]\""]
 }

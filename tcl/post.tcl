@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] quadrature.tcl]
 
 namespace eval post {
     variable if_hz       10.7e6
@@ -12,6 +13,7 @@ namespace eval post {
     variable if_periods  10
     variable trim_start  0.2e-6
     variable lo_periods  4
+    variable iq_periods  20
 }
 
 proc post::figure {name value} {
@@ -87,13 +89,23 @@ proc post::iip3 {} {
     }
 }
 
+proc post::iip3_iq {} {
+    set raw [load iip3_iq.raw]
+    foreach path {i q} {
+        dict for {name value} [iip3_figures $raw if$path] {
+            regsub {_(mv|dbc)$} $name "_${path}_\\1" name
+            figure $name $value
+        }
+    }
+}
+
 # Two-tone figures: tones 18.9 and 19.1 MHz, LO 29.7 MHz
-proc post::iip3_figures {raw} {
+proc post::iip3_figures {raw {output_name ifdiff}} {
     set times [rawfile::vector $raw time]
     set start 0.5e-6
     set stop [expr {$start + 10e-6}]
     set emf [rawfile::vector $raw emf]
-    set output [rawfile::vector $raw ifdiff]
+    set output [rawfile::vector $raw $output_name]
     set input [measure::tone $times $emf 18.9e6 $start $stop rect]
     foreach {name hz} {low 10.6e6 high 10.8e6 im3_low 10.4e6 im3_high 11.0e6} {
         set tone($name) [measure::tone $times $output $hz $start $stop rect]
@@ -117,11 +129,11 @@ proc post::noise_figures {gain_db densities gains} {
 }
 
 # Offset over whole LO periods
-proc post::offset {raw} {
+proc post::offset {raw {output_name ifdiff}} {
     variable lo_hz
     variable trim_start
     variable lo_periods
-    return [measure::mean [rawfile::vector $raw time] [rawfile::vector $raw ifdiff] $trim_start $lo_periods [expr {1.0 / $lo_hz}]]
+    return [measure::mean [rawfile::vector $raw time] [rawfile::vector $raw $output_name] $trim_start $lo_periods [expr {1.0 / $lo_hz}]]
 }
 
 proc post::dac {} {
@@ -131,6 +143,21 @@ proc post::dac {} {
     set result [dac_figures [array get offset]]
     dict for {name value} $result {
         figure $name $value
+    }
+}
+
+# Both outputs step through the same codes in the same runs, since each
+# output's offset depends on its own code alone
+proc post::dac_iq {} {
+    foreach path {i q} {
+        array unset offset
+        foreach code {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31} {
+            set offset($code) [offset [load dac_$code.raw] if$path]
+        }
+        dict for {name value} [dac_figures [array get offset]] {
+            regsub {_(mv|lsb)$} $name "_${path}_\\1" name
+            figure $name $value
+        }
     }
 }
 
@@ -164,10 +191,48 @@ proc post::dac_figures {offsets} {
         zero_offset_mv   [expr {1e3 * abs([dict get $offsets 0])}]]
 }
 
+# ------------------------------------------------------------------------
+# RIBMIX-IQ
+# ------------------------------------------------------------------------
+
+# Image rejection over 20 IF periods, so the image tone 1.07 MHz off lies
+# two bins from the wanted one
+proc post::quadrature {} {
+    variable if_hz
+    variable settle
+    variable iq_periods
+    set raw [load quadrature.raw]
+    set times [rawfile::vector $raw time]
+    set stop [expr {$settle + $iq_periods / $if_hz}]
+    foreach name {emf_wanted emf_image ifi ifq idd logi logq} {
+        set wave($name) [rawfile::vector $raw $name]
+    }
+    dict for {name value} [quadrature::figures $times $wave(emf_wanted) $wave(emf_image) $wave(ifi) $wave(ifq) $settle $stop] {
+        figure $name $value
+    }
+    figure idd_ma [expr {1e3 * [measure::mean $times $wave(idd) $settle 1 [expr {$stop - $settle}]]}]
+    foreach path {i q} {
+        set lo [measure::edges $times $wave(lo$path) $settle $stop]
+        figure lo_swing_${path}_vpp [dict get $lo swing]
+        figure lo_edge_${path}_ns [expr {1e9 * [measure::worst largest [list [dict get $lo rise] [dict get $lo fall]]]}]
+    }
+}
+
+# Start-up: the later of I and Q to reach full swing at the quad gates
+proc post::divider {} {
+    set raw [load divider.raw]
+    set times [rawfile::vector $raw time]
+    set starts {}
+    foreach name {logi logq} {
+        lappend starts [measure::full_swing_time $times [rawfile::vector $raw $name] 0.9]
+    }
+    figure start_us [expr {1e6 * [measure::worst largest $starts]}]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {mixer iip3 dac}} {
-        puts stderr "usage: post.tcl mixer|iip3|dac"
+    if {$bench ni {mixer iip3 dac quadrature iip3_iq dac_iq divider}} {
+        puts stderr "usage: post.tcl mixer|iip3|dac|quadrature|iip3_iq|dac_iq|divider"
         exit 2
     }
     if {[catch {post::$bench} message]} {

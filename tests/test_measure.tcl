@@ -201,3 +201,28 @@ harness::case "inverse beyond a truncated transfer fails" {
     harness::fails {measure::invert $inputs $outputs {0.4} 0.01} *outside*
     harness::fails {measure::invert {0 1} {0 1} {0.5}} *three\ or\ more*
 }
+
+# Divider output that grows from the operating point
+# A 20 MHz square-like wave whose envelope grows by e every 10 ns from
+# 1 uV and is clipped at 0.6 V, as a latch ring's output is.
+proc growing_ring {t} {
+    set envelope [expr {min(0.6, 1e-6 * exp($t / 10e-9))}]
+    return [expr {$envelope * tanh(5.0 * sin(2 * 3.14159265358979324 * 20e6 * $t))}]
+}
+
+harness::case "start-up of a growing ring" {
+    lassign [synthetic 0.4e-6 {growing_ring $t}] times values
+    set start [measure::full_swing_time $times $values 0.9]
+    set reached [expr {10e-9 * log(0.9 * 0.6 / 1e-6 * 1.0 / tanh(5.0))}]
+    if {$start < $reached - 25e-9 || $start > $reached} {
+        error "start $start s, envelope reaches 90 percent at $reached s"
+    }
+    harness::near [expr {$start / 25e-9}] [expr {round($start / 25e-9)}] 1e-3 "start in half periods"
+}
+
+harness::case "start-up of a ring that never settles fails" {
+    lassign [synthetic 0.4e-6 {expr {1e-6 * exp($t / 40e-9) * sin(2 * 3.14159265358979324 * 20e6 * $t)}}] times values
+    harness::fails {measure::full_swing_time $times $values 0.9} *does\ not\ end*
+    lassign [synthetic 0.04e-6 {growing_ring $t}] times values
+    harness::fails {measure::full_swing_time $times $values 0.9} *fewer\ than\ eight*
+}
