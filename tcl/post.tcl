@@ -212,7 +212,7 @@ proc post::quadrature {} {
     }
     figure idd_ma [expr {1e3 * [measure::mean $times $wave(idd) $settle 1 [expr {$stop - $settle}]]}]
     foreach path {i q} {
-        set lo [measure::edges $times $wave(lo$path) $settle $stop]
+        set lo [measure::edges $times $wave(log$path) $settle $stop]
         figure lo_swing_${path}_vpp [dict get $lo swing]
         figure lo_edge_${path}_ns [expr {1e9 * [measure::worst largest [list [dict get $lo rise] [dict get $lo fall]]]}]
     }
