@@ -5,7 +5,9 @@
 CORNER     ?= tt
 SEED       ?= 1
 CONFIG     := signoff/ribmix.toml
+CONFIG_IQ  := signoff/ribmix_iq.toml
 CROSSINGS  := corners/crossings.toml
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_hot_res_wcs,ff_cold_res_bcs
 BENCHES    := mixer gain iip3 noise dac trim model
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -16,6 +18,8 @@ MERGED     := $(foreach cell,$(BLOCKS) $(TOP),build/extracted/$(cell)_merged.spi
 TOP_GDS    := build/gds/$(TOP).gds
 TOP_LEF    := build/lef/$(TOP).lef
 MODEL_OSDI := build/model/ribmix.osdi
+
+comma := ,
 
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
@@ -40,13 +44,16 @@ trim: layout
 	signoff sim $(CONFIG) trim --seed $(SEED)
 
 # Shortest bench of each block at the crossings of the ranges, then the
-# LO edge's cost in gain and noise where the edge is slowest
+# LO edge's cost in gain and noise where the edge is slowest, then the
+# pair's image rejection at 19 MHz and its divider's start-up
 crossings: layout
-	@for corner in ss_cold_3v6 ff_hot_3v0 ss_hot_res_wcs ff_cold_res_bcs; do \
+	@for corner in $(subst $(comma), ,$(CROSSING_CORNERS)); do \
 	    signoff sim $(CROSSINGS) mixer dac --corner $$corner || exit 1; \
 	done
 	signoff sim $(CROSSINGS) gain --corner ff_hot_3v0
 	signoff sim $(CROSSINGS) noise --corner ff_hot_3v0 --at lo_amp=0.12,0.4
+	signoff sim corners/crossings_iq.toml quadrature --corner $(CROSSING_CORNERS) --samples 0 --at rf_mhz=19 --at lo_amp=0.12 --out build/signoff/crossings_iq.quadrature
+	signoff sim corners/crossings_iq.toml divider --corner $(CROSSING_CORNERS) --out build/signoff/crossings_iq.divider
 
 # Records on transistors, too long for CI. A run that misses a row still
 # leaves its figure, so signoff sim's verdict does not stop the record;

@@ -37,7 +37,7 @@ foreach code 0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31
   alter vtrimq3 dc = $&level3
   alter vtrimq4 dc = $&level4
   alter vtrimq5 dc = $&level5
-  tran 0.1n 0.34u 0 0.1n
+  tran 0.25n 0.34u 0 0.25n
   let ifi = v(ifip) - v(ifin)
   let ifq = v(ifqp) - v(ifqn)
   write dac_{$code}.raw ifi ifq

@@ -23,7 +23,7 @@ let latch_noise_pa = 1e12 * onoise_spectrum / ac1.impedance
 print latch_noise_pa
 destroy all
 
-tran 0.1n 0.4u 0 0.1n
+tran 0.25n 0.4u 0 0.25n
 let logi = v(xdut.logip) - v(xdut.login)
 let logq = v(xdut.logqp) - v(xdut.logqn)
 write divider.raw logi logq

@@ -105,7 +105,7 @@ set status [catch {
     with_session session $tran_deck [file join $folder session_tran.log] {
         ngspice::command $session \
             "set num_threads=1" \
-            "tran 0.1n 1.3u 0 0.1n" \
+            "tran 0.25n 1.3u 0 0.25n" \
             "let emf = v(rfa) - v(rfb)" \
             "let lopins = v(loa) - v(lob)"
         foreach path {i q} {

@@ -14,6 +14,8 @@ namespace eval post {
     variable trim_start  0.2e-6
     variable lo_periods  4
     variable iq_periods  20
+    variable iip3_start  0.5e-6
+    variable iip3_span   5e-6
 }
 
 proc post::figure {name value} {
@@ -101,9 +103,11 @@ proc post::iip3_iq {} {
 
 # Two-tone figures: tones 18.9 and 19.1 MHz, LO 29.7 MHz
 proc post::iip3_figures {raw {output_name ifdiff}} {
+    variable iip3_start
+    variable iip3_span
     set times [rawfile::vector $raw time]
-    set start 0.5e-6
-    set stop [expr {$start + 10e-6}]
+    set start $iip3_start
+    set stop [expr {$start + $iip3_span}]
     set emf [rawfile::vector $raw emf]
     set output [rawfile::vector $raw $output_name]
     set input [measure::tone $times $emf 18.9e6 $start $stop rect]

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------
 # windows.tcl  Figures of long records in long and short windows
 # ------------------------------------------------------------------------
-# Usage: windows.tcl gain|offset RAW ...
+# Usage: windows.tcl gain|offset|iip3|iip3_iq RAW ...
 # Each record is measured in the window that the benches used before and
 # in the shorter one that they use now, so the two can be compared.
 
@@ -39,8 +39,18 @@ foreach path [lrange $argv 1 end] {
             set short [expr {1e3 * [with_window {trim_start 0.2e-6 lo_periods 4} {post::offset $raw}]}]
             puts [format "%-70s  %9.4f mV  %9.4f mV  %+.4f mV" $path $long $short [expr {$short - $long}]]
         }
+        iip3 - iip3_iq {
+            set outputs [expr {$kind eq "iip3" ? "ifdiff" : "ifi ifq"}]
+            foreach output $outputs {
+                set long  [dict get [with_window {iip3_span 10e-6} {post::iip3_figures $raw $output}] iip3_mv]
+                set short [dict get [with_window {iip3_span 5e-6} {post::iip3_figures $raw $output}] iip3_mv]
+                puts [format "%-70s  %-4s %8.3f mV  %8.3f mV  %+.3f mV" $path $output $long $short [expr {$short - $long}]]
+                set worst [expr {max($worst, abs($short - $long))}]
+            }
+            continue
+        }
         default {
-            puts stderr "usage: windows.tcl gain|offset RAW ..."
+            puts stderr "usage: windows.tcl gain|offset|iip3|iip3_iq RAW ..."
             exit 2
         }
     }
