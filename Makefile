@@ -147,11 +147,11 @@ test: $(MODEL_OSDI)
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/, whole, after the Tcl tests and the own
-# rule script. The drawn blocks' configurations run one after another on
-# two cores beside the whole IP's, which takes all eight, so that no core
-# idles while its longest benches finish. Each block's log is printed
-# whole once both lanes end.
-LANE := $(filter-out $(CONFIG),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+# rule script. The two variants' configurations run side by side, and the
+# drawn blocks' configurations one after another on two more cores, so
+# that no core idles while the longest benches finish. Each log but the
+# single mixer's is printed whole once every lane ends.
+LANE := $(filter-out $(CONFIG) $(CONFIG_IQ),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 check: test rules model
 	@mkdir -p build/check; rm -f build/check/*; \
@@ -160,11 +160,14 @@ check: test rules model
 	    signoff run $$config -j 2 > build/check/$$name.log 2>&1 || touch build/check/$$name.failed; \
 	    echo "$$config took $$(( $$(date +%s) - start )) s" >> build/check/$$name.log; \
 	  done ) & lane=$$!; \
+	( start=$$(date +%s); \
+	  signoff run $(CONFIG_IQ) -j 5 > build/check/ribmix_iq.log 2>&1 || touch build/check/ribmix_iq.failed; \
+	  echo "$(CONFIG_IQ) took $$(( $$(date +%s) - start )) s" >> build/check/ribmix_iq.log ) & pair=$$!; \
 	status=0; start=$$(date +%s); \
-	signoff run $(CONFIG) -j 8 || status=1; \
+	signoff run $(CONFIG) -j 4 || status=1; \
 	echo "$(CONFIG) took $$(( $$(date +%s) - start )) s"; \
-	wait $$lane; \
-	for config in $(LANE); do \
+	wait $$pair; wait $$lane; \
+	for config in $(CONFIG_IQ) $(LANE); do \
 	    name=$$(basename $$config .toml); \
 	    cat build/check/$$name.log; \
 	    test ! -e build/check/$$name.failed || status=1; \

@@ -12,6 +12,9 @@ Iprobe  xdut.divip xdut.divin dc 0 ac 1
 
 .control
 set num_threads=1
+
+* KLU refuses .noise, so this deck keeps ngspice's own sparse solver
+option sparse
 op
 
 * Latch noise current at the operating point
@@ -26,5 +29,7 @@ destroy all
 tran 0.25n 0.4u 0 0.25n
 let logi = v(xdut.logip) - v(xdut.login)
 let logq = v(xdut.logqp) - v(xdut.logqn)
-write divider.raw logi logq
+let trackvds = v(xdut.xdiv.xmaster.ctrack) - v(xdut.xdiv.xmaster.tail)
+let holdvds  = v(xdut.xdiv.xmaster.chold) - v(xdut.xdiv.xmaster.tail)
+write divider.raw logi logq trackvds holdvds
 .endc

@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------
 
 .include fixture_iq.spice
+.include nodeset_iq.spice
 
 * 2 f_LO stays at 59.4 MHz, so it is set apart from the first tone.
 .param rf_mhz  = 18.9

@@ -25,6 +25,7 @@ set folder $env(SIGNOFF_DIR)
 # ------------------------------------------------------------------------
 
 set lines [ngspice::fixture $root fixture_iq.spice]
+lappend lines ".include \"[file join $root bench nodeset_iq.spice]\""
 if {[info exists env(SIGNOFF_LO_AMP)]} {
     lappend lines ".param lo_amp = $env(SIGNOFF_LO_AMP)"
 }

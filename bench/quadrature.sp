@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------
 
 .include fixture_iq.spice
+.include nodeset_iq.spice
 
 .param image_amp = 0.01
 

@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------
 
 namespace eval trim {
-    variable largest 31
+    variable largest      31
     variable repeat_volts 10e-6
+    variable step         0.1n
+    variable serial       0
 }
 
 proc trim::Sign {number} {
@@ -55,7 +57,86 @@ proc trim::search {measure lsb} {
     if {abs($repeat - $raw) > $repeat_volts} {
         error [format "code 0 read %.6f mV, then %.6f mV" [expr {1e3 * $raw}] [expr {1e3 * $repeat}]]
     }
-    return [dict create code [expr {$direction * $kept}] offset $kept_offset raw $raw]
+    return [dict create code [expr {$direction * $kept}] offset $kept_offset raw $raw repeat $repeat]
+}
+
+# Lock-step search of several outputs
+# measure takes a signed code for each name, in order, and returns the
+# offsets in volts in that order. Every offset must depend on its own code
+# alone. Each output runs trim::search in a coroutine of its own, and an
+# output whose search has ended holds its code while the others go on.
+proc trim::search_lockstep {measure lsb names} {
+    variable serial
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "output names must differ: $names"
+    }
+
+    set searches [dict create]
+    set states [dict create]
+    try {
+        foreach name $names {
+            set search ::trim::lockstep[incr serial]
+            dict set searches $name $search
+            if {[catch {coroutine $search trim::Searcher $lsb} state]} {
+                error "output $name: $state"
+            }
+            dict set states $name $state
+        }
+
+        while {1} {
+            set codes {}
+            set waiting {}
+            dict for {name state} $states {
+                lassign $state kind value
+                if {$kind eq "wants"} {
+                    lappend codes $value
+                    lappend waiting $name
+                } else {
+                    lappend codes [dict get $value code]
+                }
+            }
+            if {![llength $waiting]} {
+                break
+            }
+
+            set offsets [{*}$measure $codes]
+            if {[llength $offsets] != [llength $names]} {
+                error "measure returned [llength $offsets] offsets for [llength $names] outputs"
+            }
+            foreach name $names offset $offsets {
+                if {$name ni $waiting} {
+                    continue
+                }
+                if {[catch {[dict get $searches $name] $offset} state]} {
+                    error "output $name: $state"
+                }
+                dict set states $name $state
+            }
+        }
+    } finally {
+        dict for {name search} $searches {
+            if {[llength [info commands $search]]} {
+                rename $search {}
+            }
+        }
+    }
+
+    set results [dict create]
+    dict for {name state} $states {
+        dict set results $name [lindex $state 1]
+    }
+    return $results
+}
+
+# Body of one output's coroutine
+proc trim::Searcher {lsb} {
+    return [list done [search trim::Wanted $lsb]]
+}
+
+# Measure command inside a coroutine
+# It hands the code to the driver and resumes with the offset.
+proc trim::Wanted {code} {
+    return [yield [list wants $code]]
 }
 
 # Pin levels of a signed code
@@ -73,13 +154,32 @@ proc trim::bits {code} {
     return $levels
 }
 
-# Commands of one offset run at a signed code: the TRIM sources are
-# stepped by alter, so the circuit and its mismatch draw stay as parsed
-proc trim::run_commands {code supply raw} {
-    set commands {}
-    foreach level [bits $code] pin {0 1 2 3 4 5} {
-        lappend commands "alter vtrim$pin dc = [expr {$level * $supply}]"
+# Commands of one offset run
+# codes holds one signed code for each path. The path "" is the single
+# mixer (vtrim0..5, ifdiff from ifp and ifn), and a path such as i names
+# the sources vtrimi0..5 and the output ifi from ifip and ifin. The trim
+# sources are stepped by alter, so the circuit and its mismatch draw stay
+# as parsed.
+proc trim::run_commands {codes supply raw {paths {""}}} {
+    if {[llength $codes] != [llength $paths]} {
+        error "[llength $codes] codes for [llength $paths] trim paths"
     }
-    lappend commands "tran 0.1n 0.34u 0 0.1n" "let ifdiff = v(ifp) - v(ifn)" "write $raw ifdiff"
+
+    set commands {}
+    foreach code $codes path $paths {
+        foreach level [bits $code] pin {0 1 2 3 4 5} {
+            lappend commands "alter vtrim$path$pin dc = [expr {$level * $supply}]"
+        }
+    }
+
+    variable step
+    lappend commands "tran $step 0.34u 0 $step"
+    set outputs {}
+    foreach path $paths {
+        set output [expr {$path eq "" ? "ifdiff" : "if$path"}]
+        lappend commands "let $output = v(if${path}p) - v(if${path}n)"
+        lappend outputs $output
+    }
+    lappend commands "write $raw [join $outputs]"
     return $commands
 }

@@ -67,6 +67,97 @@ harness::case "trim pin levels of signed codes" {
     harness::fails {trim::bits 32} *outside*
 }
 
+# Two outputs in lock step
+# Each output reads its own DAC model at its own code, and every call is
+# one transient of both.
+proc pair_dac {models codes} {
+    global pair_calls
+    lappend pair_calls $codes
+    set offsets {}
+    foreach model $models code $codes {
+        lappend offsets [{*}$model $code]
+    }
+    return $offsets
+}
+
+proc counted_dac {model code} {
+    global single_calls
+    incr single_calls
+    {*}$model $code
+}
+
+harness::case "lock-step trim ends both outputs inside half an LSB" {
+    set pair_calls {}
+    set results [trim::search_lockstep {pair_dac {{linear_dac 5e-3 1.3e-3} {linear_dac -20.4e-3 1.6e-3}}} 1.0e-3 {i q}]
+    harness::near [dict get $results i offset] 0 0.65e-3 "I offset"
+    harness::near [dict get $results q offset] 0 0.8e-3 "Q offset"
+    if {[dict get $results i code] != -4 || [dict get $results q code] != 13} {
+        error "codes [dict get $results i code] and [dict get $results q code], expected -4 and 13"
+    }
+}
+
+harness::case "lock-step trim takes as many transients as the longer search" {
+    set lengths {}
+    foreach model {{linear_dac 5e-3 1.3e-3} {linear_dac -46.8e-3 1.5e-3}} {
+        set single_calls 0
+        trim::search [list counted_dac $model] 1.0e-3
+        lappend lengths $single_calls
+    }
+    if {[lindex $lengths 0] == [lindex $lengths 1]} {
+        error "both searches take [lindex $lengths 0] runs, so the case shows nothing"
+    }
+
+    set pair_calls {}
+    set results [trim::search_lockstep {pair_dac {{linear_dac 5e-3 1.3e-3} {linear_dac -46.8e-3 1.5e-3}}} 1.0e-3 {i q}]
+    if {[llength $pair_calls] != [tcl::mathfunc::max {*}$lengths]} {
+        error "[llength $pair_calls] transients for searches of $lengths"
+    }
+    if {[dict get $results q code] != 31 || [lindex $pair_calls end 1] != 31} {
+        error "Q ended at [dict get $results q code] and read [lindex $pair_calls end 1] last, expected 31 held"
+    }
+}
+
+harness::case "lock-step trim with a wrong step on Q fails and names Q" {
+    set pair_calls {}
+    harness::fails {
+        trim::search_lockstep {pair_dac {{linear_dac 5e-3 1.5e-3} {wrong_sign_dac -8e-3 1.5e-3}}} 1.0e-3 {i q}
+    } {output q:*against*}
+}
+
+harness::case "lock-step trim whose I code 0 changes on repeat fails" {
+    set pair_calls {}
+    set drift_reads 0
+    harness::fails {
+        trim::search_lockstep {pair_dac {{drifting_dac 5e-3 1.5e-3} {linear_dac -8e-3 1.5e-3}}} 1.0e-3 {i q}
+    } {output i:*code 0*}
+}
+
+harness::case "trim run commands of one mixer and of the I and Q pair" {
+    set single [trim::run_commands -5 3.3 one.raw]
+    set expected {
+        {alter vtrim0 dc = 3.3} {alter vtrim1 dc = 0.0} {alter vtrim2 dc = 3.3}
+        {alter vtrim3 dc = 0.0} {alter vtrim4 dc = 0.0} {alter vtrim5 dc = 3.3}
+        {tran 0.1n 0.34u 0 0.1n} {let ifdiff = v(ifp) - v(ifn)} {write one.raw ifdiff}
+    }
+    if {$single ne [list {*}$expected]} {
+        error "one mixer gave $single"
+    }
+
+    set pair [trim::run_commands {-5 18} 3.3 pair.raw {i q}]
+    foreach line {
+        {alter vtrimi5 dc = 3.3} {alter vtrimq1 dc = 3.3} {alter vtrimq5 dc = 0.0}
+        {let ifi = v(ifip) - v(ifin)} {let ifq = v(ifqp) - v(ifqn)}
+    } {
+        if {$line ni $pair} {
+            error "pair commands lack '$line'"
+        }
+    }
+    if {[lindex $pair end] ne "write pair.raw ifi ifq" || [llength $pair] != 16} {
+        error "pair commands end with '[lindex $pair end]' after [llength $pair] lines"
+    }
+    harness::fails {trim::run_commands {1 2} 3.3 pair.raw} *codes*
+}
+
 # DAC bench figures
 proc dac_offsets {lsb_positive lsb_negative {swap_low_bits 0}} {
     set offsets {}
