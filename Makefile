@@ -9,6 +9,7 @@ CONFIG_IQ  := signoff/ribmix_iq.toml
 CROSSINGS  := corners/crossings.toml
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_hot_res_wcs,ff_cold_res_bcs
 BENCHES    := mixer gain iip3 noise dac trim model
+BENCHES_IQ := quadrature iip3_iq noise_iq dac_iq divider
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS     := gilbert_core lo_buffer if_buffer bias
@@ -24,7 +25,7 @@ comma := ,
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim post mc trim crossings compression iip3-lo layout rules png model datasheet test check clean
+.PHONY: sim post iq mc trim crossings compression iip3-lo layout rules png model datasheet test check clean
 
 # ------------------------------------------------------------------------
 # Simulation
@@ -36,6 +37,10 @@ sim: $(MODEL_OSDI)
 
 post: layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT)
+
+# The pair's nominal benches at one corner on the drawn blocks' extractions
+iq: layout
+	signoff sim $(CONFIG_IQ) $(BENCHES_IQ) --corner $(CORNER) $(AT) --samples 0
 
 mc: layout
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 8 --seed $(SEED)

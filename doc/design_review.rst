@@ -216,10 +216,10 @@ The IP with its Gilbert core drawn and extracted was read against the requiremen
      - Budget restated from the measurement. Seven sigma of range still leaves the yield loss to out-of-range dies far below the samples that CI can draw.
      - Row offset_untrimmed, printed for 8 samples at tt, ss and ff, and rows offset_trimmed and offset_held for every sample.
 
-7 Review of the plan for the whole IP
--------------------------------------
+7 Review of the plan for the whole IP and the quadrature pair
+-------------------------------------------------------------
 
-The plan to draw the whole IP and to add the quadrature pair was read with the landed netlists, by hand calculation. The case below concerns the single mixer. The quadrature pair's own cases are covered with that variant.
+The plan to draw the whole IP and to add the quadrature pair was read with the landed netlists, by hand calculation. Q1 concerns both variants, and Q2 to Q4 the quadrature pair RIBMIX-IQ. The figures are from the CI run named in the datasheet, section 11, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +233,23 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
    * - Q1
      - The IF followers drew 1.75 mA each, 3.5 mA of the 6.06 mA at tt. A quadrature pair with two cores and two such IF buffers would draw about 13 mA against the 9 mA that the specification allows at typical.
      - serious
-     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept.
-     - Row supply_current; rows function and conversion_gain at every corner; iip3 and the IF output common mode at ss_cold.
+     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept. The pair keeps the single mixer's LO buffer (1.2 mA, not the 0.8 mA of the plan), so its drivers run at 0.6 mA each and the divider at 0.57 mA, and the pair draws @IDD_TT@ mA at tt.
+     - Row supply_current of both variants; rows function and conversion_gain at every corner; iip3 and the IF output common mode at ss_cold.
+   * - Q2
+     - The image rejection computed from the wanted tone's phase and gain errors alone is wrong once the two IF paths differ in phase, because the LO phase error enters the image with the opposite sign to the IF paths' phase difference.
+     - serious
+     - The quadrature bench feeds a second tone at the image frequency plus 1.07 MHz, two bins of the 20-period Hann window, and combines the I and Q phasors of each tone as Y = I + jQ in Tcl (tcl/quadrature.tcl). irr_db is the ratio of the wanted to the image response, each referred to its own source.
+     - Rows image_rejection and image_rejection_mismatch; Tcl tests on records with LO and IF-path phase errors of opposite sign (IRR to 1e-4 dB), on swapped I and Q (-120 dB), and on truncated and garbled records; the planted fault q_driver_polarity.
+   * - Q3
+     - A static divider cannot be held at an LO phase, so DC levels at the LO pins would leave the quads in one unrepresentative state during .noise.
+     - serious
+     - bench/noise_iq.tcl samples 64 I and Q gate levels from its own transient and holds them through a bench-only netlist (bench/ribmix_iq_held.spice) in which two copies of the LO path, each an LO buffer and a driver, replace the divider. Each held level is reached through a DC sweep of its path, and the figure is printed as an estimate with the divider replaced.
+     - Rows noise_figure_i and noise_figure_q at every corner.
+   * - Q4
+     - The variant's runs would take CI far beyond 30 minutes.
+     - serious
+     - Each bench's cost was measured first (datasheet, section 13.8). A trrandom start-up source held for 0.1 ns set the transient's step, and it is now held for 1 ns. The variant solves with KLU and takes 0.25 ns steps, and both variants measure IIP3 over 5 us, each shown to give the same figures first (design failure note "Start-up source setting the transient's time step", datasheet, section 11). The trim of both outputs runs in lock step, 10 transients a sample.
+     - .ci/run prints each configuration's time. @CI_TIME_SENTENCE@
 
 8 Planted faults
 ----------------
