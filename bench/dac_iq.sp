@@ -16,8 +16,10 @@ let supply = v(vdd)
 
 * Code sweep
 * Both outputs take the same code in each transient, since each offset
-* depends on its own code alone. The pins are stepped by alter, so the
-* circuit and its mismatch draw stay as parsed.
+* depends on its own code alone. The pin levels are parameters of step
+* sources, set by alterparam and reset, so each transient starts from the
+* parsed circuit with its mismatch draw and solves its operating point at
+* code 0 before the pins step (sources_iq.spice).
 foreach code 0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31
   let magnitude = abs($code)
   let level0 = supply * (floor(magnitude / 1) - 2 * floor(magnitude / 2))
@@ -26,18 +28,19 @@ foreach code 0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31
   let level3 = supply * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
   let level4 = supply * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
   let level5 = supply * ($code lt 0)
-  alter vtrimi0 dc = $&level0
-  alter vtrimi1 dc = $&level1
-  alter vtrimi2 dc = $&level2
-  alter vtrimi3 dc = $&level3
-  alter vtrimi4 dc = $&level4
-  alter vtrimi5 dc = $&level5
-  alter vtrimq0 dc = $&level0
-  alter vtrimq1 dc = $&level1
-  alter vtrimq2 dc = $&level2
-  alter vtrimq3 dc = $&level3
-  alter vtrimq4 dc = $&level4
-  alter vtrimq5 dc = $&level5
+  alterparam trimi0_v = $&level0
+  alterparam trimi1_v = $&level1
+  alterparam trimi2_v = $&level2
+  alterparam trimi3_v = $&level3
+  alterparam trimi4_v = $&level4
+  alterparam trimi5_v = $&level5
+  alterparam trimq0_v = $&level0
+  alterparam trimq1_v = $&level1
+  alterparam trimq2_v = $&level2
+  alterparam trimq3_v = $&level3
+  alterparam trimq4_v = $&level4
+  alterparam trimq5_v = $&level5
+  reset
   tran 0.25n 0.34u 0 0.25n
   let ifi = v(ifip) - v(ifin)
   let ifq = v(ifqp) - v(ifqn)

@@ -12,9 +12,6 @@ Iprobe  xdut.divip xdut.divin dc 0 ac 1
 
 .control
 set num_threads=1
-
-* KLU refuses .noise, so this deck keeps ngspice's own sparse solver
-option sparse
 op
 
 * Latch noise current at the operating point

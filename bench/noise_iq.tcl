@@ -138,11 +138,7 @@ set status [catch {
 
     with_session session $held_deck [file join $folder session_held.log] {
 
-        # The held session forces the sparse solver, because ngspice aborts
-        # .noise under KLU, which the configuration may set for every bench.
-        ngspice::command $session \
-            "set num_threads=1" \
-            "option sparse"
+        ngspice::command $session "set num_threads=1"
 
         # DC transfer from each path's pins to its quad's gates
         # The sweep spans the sine at the real pins, with the other path

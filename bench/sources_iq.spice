@@ -14,7 +14,11 @@
 Vdd     vdd  0     {vdd}
 
 * Reference current
+* The chip's reference has a finite output resistance. Without it the
+* IREF node has no DC path but the bias block's 50 kohm rppd, and the
+* operating point of the pair often needed source stepping.
 Iref    vdd  iref  20u
+Rirefo  iref 0     100meg
 
 * RF source
 * A floating 200 ohm source, so the pins keep their own common mode.
@@ -30,18 +34,24 @@ Rloa    loa  lop   50
 Rlob    lob  lon   50
 
 * Trim pins
-Vtrimi0 ti0  0     0
-Vtrimi1 ti1  0     0
-Vtrimi2 ti2  0     0
-Vtrimi3 ti3  0     0
-Vtrimi4 ti4  0     0
-Vtrimi5 ti5  0     0
-Vtrimq0 tq0  0     0
-Vtrimq1 tq1  0     0
-Vtrimq2 tq2  0     0
-Vtrimq3 tq3  0     0
-Vtrimq4 tq4  0     0
-Vtrimq5 tq5  0     0
+* Each pin steps to its level 1 ns into the transient, so that every
+* operating point is solved at code 0. At some other codes the operating
+* point failed to converge at ff, while code 0 converged at every corner
+* and sample. A bench sets a code by alterparam and reset.
+.param trimi0_v = 0 trimi1_v = 0 trimi2_v = 0 trimi3_v = 0 trimi4_v = 0 trimi5_v = 0
+.param trimq0_v = 0 trimq1_v = 0 trimq2_v = 0 trimq3_v = 0 trimq4_v = 0 trimq5_v = 0
+Vtrimi0 ti0  0     pwl(0 0 1n 0 1.1n {trimi0_v})
+Vtrimi1 ti1  0     pwl(0 0 1n 0 1.1n {trimi1_v})
+Vtrimi2 ti2  0     pwl(0 0 1n 0 1.1n {trimi2_v})
+Vtrimi3 ti3  0     pwl(0 0 1n 0 1.1n {trimi3_v})
+Vtrimi4 ti4  0     pwl(0 0 1n 0 1.1n {trimi4_v})
+Vtrimi5 ti5  0     pwl(0 0 1n 0 1.1n {trimi5_v})
+Vtrimq0 tq0  0     pwl(0 0 1n 0 1.1n {trimq0_v})
+Vtrimq1 tq1  0     pwl(0 0 1n 0 1.1n {trimq1_v})
+Vtrimq2 tq2  0     pwl(0 0 1n 0 1.1n {trimq2_v})
+Vtrimq3 tq3  0     pwl(0 0 1n 0 1.1n {trimq3_v})
+Vtrimq4 tq4  0     pwl(0 0 1n 0 1.1n {trimq4_v})
+Vtrimq5 tq5  0     pwl(0 0 1n 0 1.1n {trimq5_v})
 Rtrimi0 ti0  trimi0 10k
 Rtrimi1 ti1  trimi1 10k
 Rtrimi2 ti2  trimi2 10k

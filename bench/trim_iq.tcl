@@ -32,13 +32,15 @@ set session [ngspice::open_session $deck [file join $folder session.log]]
 set runs 0
 
 # One run at an I and a Q code
-# The temperature is set by option, so the circuit is never parsed again
-# and keeps its mismatch draw and its seeded start-up sources.
+# The codes are set by alterparam and reset, so each run starts from the
+# parsed circuit with its mismatch draw, and its operating point is solved
+# at code 0 before the pins step (bench/sources_iq.spice). The temperature
+# is set again after reset, which clears it.
 proc measure_offsets {codes} {
-    global session runs supply folder paths
+    global session runs supply folder paths temperature
     incr runs
     set raw [file join $folder trim_iq_$runs.raw]
-    ngspice::command $session {*}[trim::run_commands $codes $supply $raw $paths]
+    ngspice::command $session {*}[trim::run_commands $codes $supply $raw $paths [list "option temp=$temperature"]]
     set data [rawfile::read $raw]
     set offsets {}
     foreach path $paths {
@@ -47,6 +49,7 @@ proc measure_offsets {codes} {
     return $offsets
 }
 
+set temperature $env(SIGNOFF_TEMP)
 set status [catch {
     ngspice::command $session "set num_threads=1"
     set results [trim::search_lockstep measure_offsets $smallest_lsb $paths]
@@ -58,12 +61,11 @@ set status [catch {
     }
 
     foreach temperature $hold_temperatures {
-        ngspice::command $session "option temp=$temperature"
         foreach path $paths offset [measure_offsets $codes] {
             lappend held($path) [expr {abs($offset)}]
         }
     }
-    ngspice::command $session "option temp=$env(SIGNOFF_TEMP)"
+    set temperature $env(SIGNOFF_TEMP)
 
     foreach path $paths {
         set result [dict get $results $path]

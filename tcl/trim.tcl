@@ -156,11 +156,14 @@ proc trim::bits {code} {
 
 # Commands of one offset run
 # codes holds one signed code for each path. The path "" is the single
-# mixer (vtrim0..5, ifdiff from ifp and ifn), and a path such as i names
-# the sources vtrimi0..5 and the output ifi from ifip and ifin. The trim
-# sources are stepped by alter, so the circuit and its mismatch draw stay
-# as parsed.
-proc trim::run_commands {codes supply raw {paths {""}}} {
+# mixer, whose trim sources vtrim0..5 are stepped by alter and whose
+# output is ifdiff from ifp and ifn. A path such as i names the pair's
+# pin levels trimi0_v..trimi5_v, which are parameters of step sources, so
+# they are set by alterparam and reset, and the output ifi from ifip and
+# ifin. The lines after_reset follow the reset, which clears options. In
+# both cases the circuit keeps its mismatch draw.
+proc trim::run_commands {codes supply raw {paths {""}} {after_reset {}}} {
+    variable step
     if {[llength $codes] != [llength $paths]} {
         error "[llength $codes] codes for [llength $paths] trim paths"
     }
@@ -168,11 +171,18 @@ proc trim::run_commands {codes supply raw {paths {""}}} {
     set commands {}
     foreach code $codes path $paths {
         foreach level [bits $code] pin {0 1 2 3 4 5} {
-            lappend commands "alter vtrim$path$pin dc = [expr {$level * $supply}]"
+            set volts [expr {$level * $supply}]
+            if {$path eq ""} {
+                lappend commands "alter vtrim$pin dc = $volts"
+            } else {
+                lappend commands "alterparam trim$path${pin}_v = $volts"
+            }
         }
     }
+    if {$paths ne {""}} {
+        lappend commands "reset" {*}$after_reset
+    }
 
-    variable step
     lappend commands "tran $step 0.34u 0 $step"
     set outputs {}
     foreach path $paths {

@@ -143,16 +143,19 @@ harness::case "trim run commands of one mixer and of the I and Q pair" {
         error "one mixer gave $single"
     }
 
-    set pair [trim::run_commands {-5 18} 3.3 pair.raw {i q}]
+    set pair [trim::run_commands {-5 18} 3.3 pair.raw {i q} {"option temp=85"}]
     foreach line {
-        {alter vtrimi5 dc = 3.3} {alter vtrimq1 dc = 3.3} {alter vtrimq5 dc = 0.0}
+        {alterparam trimi5_v = 3.3} {alterparam trimq1_v = 3.3} {alterparam trimq5_v = 0.0}
         {let ifi = v(ifip) - v(ifin)} {let ifq = v(ifqp) - v(ifqn)}
     } {
         if {$line ni $pair} {
             error "pair commands lack '$line'"
         }
     }
-    if {[lindex $pair end] ne "write pair.raw ifi ifq" || [llength $pair] != 16} {
+    if {[lrange $pair 12 13] ne {reset {option temp=85}}} {
+        error "pair commands do not reset and set the temperature after the levels: [lrange $pair 12 13]"
+    }
+    if {[lindex $pair end] ne "write pair.raw ifi ifq" || [llength $pair] != 18} {
         error "pair commands end with '[lindex $pair end]' after [llength $pair] lines"
     }
     harness::fails {trim::run_commands {1 2} 3.3 pair.raw} *codes*
