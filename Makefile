@@ -153,9 +153,10 @@ test: $(MODEL_OSDI)
 
 # Every configuration in signoff/, whole, after the Tcl tests and the own
 # rule script. The two variants' configurations run side by side, and the
-# drawn blocks' configurations one after another on two more cores, so
-# that no core idles while the longest benches finish. Each log but the
-# single mixer's is printed whole once every lane ends.
+# drawn blocks' configurations one after another on two more cores. The
+# pair's takes 8 cores although the others share them at first, because
+# it runs on alone for about 20 minutes after the single mixer's ends.
+# Each log but the single mixer's is printed whole once every lane ends.
 LANE := $(filter-out $(CONFIG) $(CONFIG_IQ),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 check: test rules model
@@ -166,7 +167,7 @@ check: test rules model
 	    echo "$$config took $$(( $$(date +%s) - start )) s" >> build/check/$$name.log; \
 	  done ) & lane=$$!; \
 	( start=$$(date +%s); \
-	  signoff run $(CONFIG_IQ) -j 5 > build/check/ribmix_iq.log 2>&1 || touch build/check/ribmix_iq.failed; \
+	  signoff run $(CONFIG_IQ) -j 8 > build/check/ribmix_iq.log 2>&1 || touch build/check/ribmix_iq.failed; \
 	  echo "$(CONFIG_IQ) took $$(( $$(date +%s) - start )) s" >> build/check/ribmix_iq.log ) & pair=$$!; \
 	status=0; start=$$(date +%s); \
 	signoff run $(CONFIG) -j 4 || status=1; \

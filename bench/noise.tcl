@@ -6,14 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# States held, spread evenly over one LO period
-set state_count 64
-
-# A quad-gate level of the transient may lie this share of the half swing
-# beyond the DC transfer, because the limiter's edges overshoot a little
-# past its DC output; such a level is held at the end of the sweep.
-set overshoot_share 0.05
-
 if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} message]} {
     puts stderr "noise: $message"
     exit 2
@@ -30,19 +22,6 @@ if {[info exists env(SIGNOFF_LO_AMP)]} {
 }
 set deck [file join $folder noise.sp]
 ngspice::deck $deck "RIBMIX noise session" $lines
-
-# Value echoed under a tag
-proc echoed {lines tag} {
-    foreach line $lines {
-        if {[regexp "^$tag\\s+(\\S+)\\s*\$" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "unreadable $tag '$line'"
-            }
-            return $value
-        }
-    }
-    error "ngspice printed no $tag"
-}
 
 set session [ngspice::open_session $deck [file join $folder session.log]]
 set status [catch {
@@ -63,7 +42,7 @@ set status [catch {
     set lo_peak [post::sine_peak $times [rawfile::vector $tran lopins] $post::settle \
         [expr {$post::settle + $post::if_periods / $post::if_hz}]]
     set gates [measure::phase_samples $times [rawfile::vector $tran gate] $post::settle \
-        [expr {1.0 / $post::lo_hz}] $state_count]
+        [expr {1.0 / $post::lo_hz}] $post::state_count]
 
     # Source at 290 K
     # The noise factor refers the source to 290 K, so the two source
@@ -87,7 +66,7 @@ set status [catch {
     set gate_sweep [rawfile::vector $transfer gate]
     set pin_sweep [lmap value [rawfile::vector $transfer v-sweep] {lindex $value 0}]
     set half_swing [expr {abs([lindex $gate_sweep end] - [lindex $gate_sweep 0]) / 2.0}]
-    set levels [measure::invert $pin_sweep $gate_sweep $gates [expr {$overshoot_share * $half_swing}]]
+    set levels [measure::invert $pin_sweep $gate_sweep $gates [expr {$post::overshoot_share * $half_swing}]]
     set sampled_peak [expr {max(abs([tcl::mathfunc::min {*}$gates]), abs([tcl::mathfunc::max {*}$gates]))}]
     set overshoot [expr {max(0.0, $sampled_peak / $half_swing - 1.0)}]
 
@@ -106,8 +85,8 @@ set status [catch {
             "let density = onoise_spectrum" \
             "echo noise_density \$&density" \
             "destroy all"]
-        lappend gains [expr {[echoed $lines noise_gain] ** 2}]
-        lappend densities [expr {[echoed $lines noise_density] ** 2}]
+        lappend gains [expr {[ngspice::echoed $lines noise_gain] ** 2}]
+        lappend densities [expr {[ngspice::echoed $lines noise_density] ** 2}]
     }
 
     # IF pole

@@ -6,14 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# States held, spread evenly over one LO period
-set state_count 64
-
-# A quad-gate level of the transient may lie this share of the half swing
-# beyond the DC transfer, because the driver's edges overshoot a little
-# past its DC output. Such a level is held at the end of the sweep.
-set overshoot_share 0.05
-
 if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} message]} {
     puts stderr "noise_iq: $message"
     exit 2
@@ -43,19 +35,6 @@ set output(i) {ifip ifin}
 set output(q) {ifqp ifqn}
 set gate(i)   {xdut.logip xdut.login}
 set gate(q)   {xdut.logqp xdut.logqn}
-
-# Value echoed under a tag
-proc echoed {lines tag} {
-    foreach line $lines {
-        if {[regexp "^$tag\\s+(\\S+)\\s*\$" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "unreadable $tag '$line'"
-            }
-            return $value
-        }
-    }
-    error "ngspice printed no $tag"
-}
 
 # Strictly monotonic stretch of a swept transfer around its steepest step
 # The driver limits once more after the LO buffer, so its DC output levels
@@ -127,7 +106,7 @@ set status [catch {
         set times [rawfile::vector $tran time]
         set gain_db($path) [post::conversion_gain $tran]
         set gates($path) [measure::phase_samples $times [rawfile::vector $tran gate] \
-            $post::settle [expr {1.0 / $post::lo_hz}] $state_count]
+            $post::settle [expr {1.0 / $post::lo_hz}] $post::state_count]
     }
     set lo_peak [post::sine_peak $times [rawfile::vector $tran lopins] $post::settle \
         [expr {$post::settle + $post::if_periods / $post::if_hz}]]
@@ -160,7 +139,7 @@ set status [catch {
             set gate_low($path) [expr {min([lindex $gate_sweep 0], [lindex $gate_sweep end])}]
             set gate_high($path) [expr {max([lindex $gate_sweep 0], [lindex $gate_sweep end])}]
             set levels($path) [measure::invert $pin_sweep $gate_sweep $gates($path) \
-                [expr {$overshoot_share * $half_swing($path)}]]
+                [expr {$post::overshoot_share * $half_swing($path)}]]
             set sampled_peak [expr {max(abs([tcl::mathfunc::min {*}$gates($path)]), abs([tcl::mathfunc::max {*}$gates($path)]))}]
             set overshoot($path) [expr {max(0.0, $sampled_peak / $half_swing($path) - 1.0)}]
         }
@@ -214,10 +193,10 @@ set status [catch {
             set lines [ngspice::command $session {*}$commands]
             foreach path {i q} {
                 set target [expr {min(max([set target_$path], $gate_low($path)), $gate_high($path))}]
-                set miss [expr {abs([echoed $lines held_$path] - $target)}]
+                set miss [expr {abs([ngspice::echoed $lines held_$path] - $target)}]
                 set hold_error($path) [expr {max($hold_error($path), $miss)}]
-                lappend gains($path) [expr {[echoed $lines noise_gain_$path] ** 2}]
-                lappend densities($path) [expr {[echoed $lines noise_density_$path] ** 2}]
+                lappend gains($path) [expr {[ngspice::echoed $lines noise_gain_$path] ** 2}]
+                lappend densities($path) [expr {[ngspice::echoed $lines noise_density_$path] ** 2}]
             }
         }
     }

@@ -7,11 +7,6 @@ source [file join $root tcl post.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# Smallest LSB at the IF output over the corners, with margin; every trial
-# must move the offset by half of it.
-set smallest_lsb 1.0e-3
-set hold_temperatures {-20 85}
-
 if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}} message]} {
     puts stderr "trim: $message"
     exit 2
@@ -38,11 +33,11 @@ proc measure_offset {code} {
 
 set status [catch {
     ngspice::command $session "set num_threads=1"
-    set result [trim::search measure_offset $smallest_lsb]
+    set result [trim::search measure_offset $trim::smallest_lsb]
     set code [dict get $result code]
 
     set held [list [expr {abs([dict get $result offset])}]]
-    foreach temperature $hold_temperatures {
+    foreach temperature $trim::hold_temperatures {
         ngspice::command $session "option temp=$temperature"
         lappend held [expr {abs([measure_offset $code])}]
     }

@@ -7,10 +7,6 @@ source [file join $root tcl post.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# Smallest LSB at the IF output over the corners, with margin; every trial
-# must move the offset by half of it.
-set smallest_lsb 1.0e-3
-set hold_temperatures {-20 85}
 set paths {i q}
 
 if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}} message]} {
@@ -52,7 +48,7 @@ proc measure_offsets {codes} {
 set temperature $env(SIGNOFF_TEMP)
 set status [catch {
     ngspice::command $session "set num_threads=1"
-    set results [trim::search_lockstep measure_offsets $smallest_lsb $paths]
+    set results [trim::search_lockstep measure_offsets $trim::smallest_lsb $paths]
 
     set codes {}
     foreach path $paths {
@@ -60,7 +56,7 @@ set status [catch {
         set held($path) [list [expr {abs([dict get $results $path offset])}]]
     }
 
-    foreach temperature $hold_temperatures {
+    foreach temperature $trim::hold_temperatures {
         foreach path $paths offset [measure_offsets $codes] {
             lappend held($path) [expr {abs($offset)}]
         }

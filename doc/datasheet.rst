@@ -86,8 +86,8 @@ Row                            Limit          tt                      ss        
 function_typical (dB)          10 to 18       13.993                                                                                          conversion gain at tt alone
 function (dB)                  10 to 18       13.993                  11.651                  14.919                  15.946                  conversion gain
 conversion_gain (dB)           10 to 18       13.953 to 14.070        11.603 to 11.760        14.889 to 14.977        15.907 to 16.010        RF 8, 19 and 30 MHz, LO 120 and 400 mV peak
-iip3 (mV peak)                 at least 150   477.5                   535.1                   457.4                   435.3                   two tones of 25 mV peak
-iip3_stretch (mV peak)         at least 300   477.5                   535.1                   457.4                   435.3                   stretch, met
+iip3 (mV peak)                 at least 150   477.5                   534.8                   457.8                   434.7                   two tones of 25 mV peak
+iip3_stretch (mV peak)         at least 300   477.5                   534.8                   457.8                   434.7                   stretch, met
 noise_figure (dB)              at most 16     6.239                   7.269                   5.660                   5.403                   estimate from .noise, see below
 noise_figure_stretch (dB)      at most 12     6.239                   7.269                   5.660                   5.403                   stretch, met
 offset_untrimmed (mV)          at most 3      0.14 to 9.38            0.63 to 7.53                                    0.09 to 11.17           stretch, not met; 8 samples, 27 C
@@ -105,7 +105,7 @@ lo_buffer_mismatch_swing (V)   at least 1.0                                     
 
 Blank cells are corners at which the row does not run: the specification runs the trim rows at tt, ss and ff, and the project runs the LO buffer's mismatch rows at ff and ss_cold. supply_current, function_typical and every other row print their figures at the corners of their bench, and the table gives the printed figures.
 
-Over the four corners the conversion gain is 11.603 dB at its least (ss, RF 30 MHz) and 16.010 dB at its most (ff), 1.60 dB and 1.99 dB inside the limits. The IIP3 is 435.3 mV peak at its least (ff), and the noise figure estimate 7.269 dB at its most (ss). The supply current at tt is 4.140 mA, of which the two IF followers draw 1.6 mA.
+Over the four corners the conversion gain is 11.603 dB at its least (ss, RF 30 MHz) and 16.010 dB at its most (ff), 1.60 dB and 1.99 dB inside the limits. The IIP3 is 434.7 mV peak at its least (ff), and the noise figure estimate 7.269 dB at its most (ss). The supply current at tt is 4.140 mA, of which the two IF followers draw 1.6 mA.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench (bench/noise.tcl) holds the quad gates at 64 levels of v(logp) - v(logn) sampled evenly over one LO period of its own transient. Each level is reached by the LO pin level that a DC sweep of the LO source maps to it, .noise runs at 10.7 MHz in each of those states, and the average output noise density is referred to the input by the conversion gain of the same transient. The LO buffer's transient swings up to 1.7 percent beyond its DC output at the sine's peak (gate_overshoot 0.0146, 0.0117, 0.0169 and 0.0156 at tt, ss, ss_cold and ff), and such a level is held at the end of the DC transfer. The two RF source resistors are offset by dtemp to 290 K, so that the estimate divides by the source noise that the definition of the noise factor names. The source's own share of the output noise is printed as a check, 1.186 to 1.219 against the pi^2/8 (1.234) of an ideal commutator. The specification asks for the estimate on the schematic at every corner. With every block from its schematic, ``signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic`` gives 6.200, 7.256, 5.629 and 5.377 dB at tt, ss, ss_cold and ff, within 0.04 dB of the whole extracted IP. Its IF pole is 31.7, 32.2, 27.1 and 31.7 MHz, about 3 MHz above the extracted IP's, since the extraction adds the wiring capacitance of the load nodes.
 
@@ -192,7 +192,7 @@ Trim transfer, the IF offset against the signed code with no mismatch, at each c
 
 .. image:: plots/trim.png
 
-IIP3 against LO level at tt and ss. From the whole extracted IP, ``make iip3-lo``. The IIP3 moves by less than 0.2 percent from 120 to 400 mV peak of LO: tt 477.5, 477.6, 477.1 and 477.8 mV, ss 535.1, 535.1, 534.6 and 534.7 mV at 120, 200, 300 and 400 mV. The third-order products come from the RF pair and the IF followers, whose currents the quad does not set, so a harder LO does not change them. With the followers at 0.8 mA the IIP3 is about 11 percent below the first cut's at tt (537.9 mV).
+IIP3 against LO level at tt and ss. From the whole extracted IP, ``make iip3-lo``, recorded with the 10 us window that the iip3 bench used before it was shortened to 5 us (section 11). The IIP3 moves by less than 0.2 percent from 120 to 400 mV peak of LO: tt 477.5, 477.6, 477.1 and 477.8 mV, ss 535.1, 535.1, 534.6 and 534.7 mV at 120, 200, 300 and 400 mV. The third-order products come from the RF pair and the IF followers, whose currents the quad does not set, so a harder LO does not change them. With the followers at 0.8 mA the IIP3 is about 11 percent below the first cut's at tt (537.9 mV).
 
 .. image:: plots/iip3_lo.png
 
@@ -390,9 +390,102 @@ The drawn blocks' configurations run beside signoff/ribmix.toml, so the CI run t
 
 RIBMIX has no feedback amplifier and no self-biased block. Every bias is mirrored from the IREF pin, and the RF common mode comes from an open-loop replica (a mirrored current through a diode-connected copy of the pair on an rppd to VSS), so there is no loop whose stability or start-up could be in doubt, and no row checks either. The LO buffer's cross-coupled pairs are the only positive feedback, held below the latch point at gm R_L near 0.86 and checked under mismatch (section 6).
 
+RIBMIX-IQ adds one regenerative loop, the divider's ring of two latches, whose start-up from its symmetric operating point is checked at every corner by the divider_startup row (section 13.5).
+
 No logic acts in the IP. The trim code is a set of pins, held static by the chip, so there is no logic bench, reset test or OpenROAD flow, and no planted logic fault.
 
-13 Not met and not built
+13 RIBMIX-IQ quadrature pair
+----------------------------
+
+RIBMIX-IQ is the quadrature variant of the IP, for receivers that reject the image in their IF section. Two Gilbert cores (I and Q) share the RF pins, and one LO path serves both. The LO pins take twice the LO frequency (37.4 to 81.4 MHz at 120 to 400 mV peak), the LO buffer of the single mixer limits it, and a CML static divider by two (lo_divider) gives the I and Q phases. Each phase is driven to its quad by a lo_driver, a CML stage with a level-shift rppd like the LO buffer's second stage, whose high level is VDD - 0.7 V. The divider's two D-latches track on opposite clock phases, so Q follows I by half a clock period and lags it by 90 degrees of the LO whatever state the ring starts in. The sideband that the receiver keeps therefore does not depend on the divider's start. Each core keeps its own trim DAC, code pins and IF buffer, so each output is trimmed alone.
+
+The divider was chosen over an RC polyphase network because its 90 degrees hold over the 2.2 to 1 LO range and over the rppd and MIM corners. Its phase error is set by the duty cycle of the limited 2 f_LO: 1 percent of duty error is 1.8 degrees. The latches' rppd loads hang straight from VDD, because three devices and the cascoded tail must fit under them at 3.0 V and -20 C. The LO buffer's outputs drive the latches' clock pairs directly, with no level shift. Its high level of VDD - 0.7 V leaves the clock pairs at least @CLKVDS@ V of drain-source voltage at every corner and crossing (section 13.5), so the level shift that the plan allowed for was not needed.
+
+The variant is built from the blocks of the single mixer and the new blocks below. The gilbert_core, lo_buffer, if_buffer and bias blocks are the drawn ones, and every row of the variant simulates their extractions. The divider, the drivers and the variant's top level are not drawn yet, so they are simulated from their schematics.
+
+::
+
+    RFP/RFN --+--> gilbert_core (I) --> if_buffer --> IFIP/IFIN
+              |          ^ TRIMI0..5
+              +--> gilbert_core (Q) --> if_buffer --> IFQP/IFQN
+                         ^ TRIMQ0..5
+    LOP/LON (2 f_LO) --> lo_buffer --> lo_divider --> lo_driver (I) --> quad I
+                                                  --> lo_driver (Q) --> quad Q
+    IREF --> bias --> VBN, VBC, VCM, VBU to both cores, the buffers, the divider and the drivers
+
+The new blocks have the following sizes and currents at tt.
+
+============  ===================================  ========  ==================================================================
+Block         Subcircuit ports                     Current   Design
+============  ===================================  ========  ==================================================================
+lo_divider    clkp clkn ip in qp qn vbn vdd vss    0.57 mA   two lo_latch cells in a ring, each a tracking pair, a hold pair
+                                                             and a clock pair on a 0.28 mA cascoded tail, 2.1 kohm loads
+lo_driver     inp inn outp outn vbn vdd vss        0.61 mA   one CML stage, 0.6 mA tail, 1.17 kohm level shift, 1.05 kohm loads
+============  ===================================  ========  ==================================================================
+
+The bias block is shared. Its outputs are gate voltages (VBN, VBC, VBU) and the RF common-mode replica (VCM), which the two cores load only with gates and 5 kohm bias resistors, so the second core, the divider and the drivers need no second set of PMOS legs. The divider and each driver carry their own 10 uA cascode-bias leg from VBN, as the LO buffer does.
+
+13.1 Pins
+~~~~~~~~~
+
+The variant has the following pins. Positive trim codes raise the difference of the output's two pins.
+
+==============  =========  ============================================  ==============================================
+Pin             Direction  Level                                         Function
+==============  =========  ============================================  ==============================================
+VDD             supply     3.0 to 3.6 V                                  supply
+VSS             supply     0 V                                           ground
+IREF            input      20 uA into the pin, from VDD                  bias reference
+RFP, RFN        input      self-biased near 1.2 to 1.5 V through 2.5 kohm RF from a floating 200 ohm differential source
+LOP, LON        input      self-biased, 120 to 400 mV peak differential  2 f_LO, 37.4 to 81.4 MHz, from a floating 100 ohm differential source
+IFIP, IFIN      output     common mode 0.8 to 1.8 V                      I output into 1 kohm differential and 2 pF a side
+IFQP, IFQN      output     common mode 0.8 to 1.8 V                      Q output into 1 kohm differential and 2 pF a side
+TRIMI0..TRIMI4  input      CMOS, VSS or VDD                              I trim magnitude, TRIMI0 is the LSB
+TRIMI5          input      CMOS, VSS or VDD                              I trim sign, high for negative codes
+TRIMQ0..TRIMQ4  input      CMOS, VSS or VDD                              Q trim magnitude, TRIMQ0 is the LSB
+TRIMQ5          input      CMOS, VSS or VDD                              Q trim sign, high for negative codes
+==============  =========  ============================================  ==============================================
+
+13.2 Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is from ``signoff run signoff/ribmix_iq.toml`` in the CI run named in section 11, with the gilbert_core, lo_buffer, if_buffer and bias blocks extracted from their layouts and the divider, drivers and top level from their schematics. The RF is 19 MHz at 10 mV peak, 2 f_LO 59.4 MHz at 120 mV peak, and the image tone 41.47 MHz at 10 mV peak, unless a row names other conditions. Each output drives its own IF load of 1 kohm differential with 2 pF a side.
+
+@IQ_TABLE@
+
+13.3 Image rejection
+~~~~~~~~~~~~~~~~~~~~
+
+The quadrature bench (bench/quadrature.sp) feeds the wanted tone and a tone at the image frequency plus 1.07 MHz through the same 200 ohm source, so that both fall on bins of one Hann window of 20 IF periods after 0.3 us (10.7 and 11.77 MHz). The I and Q phasors of each tone are combined as Y = I + jQ, the combination that a receiver's IF section makes for a high-side LO with Q lagging I, and irr_db is the wanted response over the image response, each referred to its own source (tcl/quadrature.tcl). The phase error is the wanted tone's I phase less its Q phase less 90 degrees.
+
+@IQ_IRR_TEXT@
+
+13.4 Supply current
+~~~~~~~~~~~~~~~~~~~
+
+@IQ_IDD_TEXT@
+
+13.5 Divider and drivers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+@IQ_DIV_TEXT@
+
+13.6 Noise figure estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+@IQ_NOISE_TEXT@
+
+13.7 Trim
+~~~~~~~~~
+
+@IQ_TRIM_TEXT@
+
+13.8 Corner crossings and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+@IQ_CROSS_TEXT@
+
+14 Not met and not built
 ------------------------
 
 signoff/pending, the list of figures not yet met and parts not yet built, holds one row: the quadrature pair RIBMIX-IQ is not built yet, and no configuration includes its locked rows. Every binding row of the specification and every own row of the single mixer is met at every corner on the whole extracted IP, and the model meets model_agreement. In the CI run of section 11, signoff/ribmix.toml, signoff/gilbert_core.toml, signoff/lo_buffer.toml, signoff/if_buffer.toml, signoff/bias.toml and signoff/ribmix_macro.toml each end SIGNOFF PASS.

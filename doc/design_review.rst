@@ -272,6 +272,10 @@ Each planted fault is a patch in tests/faults/ that the sign-off run applies to 
      - Tail cascode gate tied to VBN instead of VBC, in schematic and layout alike.
      - ss: conversion gain 11.651 dB, supply current 4.10 mA.
      - ss: conversion gain 8.760 dB and supply current 3.63 mA, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``.
+   * - q_driver_polarity
+     - The Q driver fed from the divider's Q outputs crossed (RIBMIX-IQ), so Q leads I and the pair selects the image sideband.
+     - tt: irr_db @IRR_TT@ dB, both gains @CG_TT@ dB (CI run).
+     - tt: irr_db -93.02 dB with both gains at 13.88 dB and a phase error of 180 degrees, so rows function_iq_typical and function_iq fail (at least 30 dB), from ``signoff sim signoff/ribmix_iq.toml quadrature --corner tt --samples 0 --at rf_mhz=19 --at lo_amp=0.12`` in a copy with the patch applied, made before the trim pins of the fixture became step sources. The fault run of ``signoff run signoff/ribmix_iq.toml`` sees function_iq_typical fail.
    * - quad_substrate_tie
      - Substrate tie ring around the quad left out of the layout script.
      - Worst LU.b distance 9.756 um on build/gds/ribmix.gds.

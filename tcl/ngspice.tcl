@@ -83,6 +83,19 @@ proc ngspice::batch {deck log} {
     }
 }
 
+# Value that a command's output echoed under a tag
+proc ngspice::echoed {lines tag} {
+    foreach line $lines {
+        if {[regexp "^$tag\\s+(\\S+)\\s*\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "unreadable $tag '$line'"
+            }
+            return $value
+        }
+    }
+    error "ngspice printed no $tag"
+}
+
 # ------------------------------------------------------------------------
 # Command benches
 # ------------------------------------------------------------------------

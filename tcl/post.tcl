@@ -16,6 +16,15 @@ namespace eval post {
     variable iq_periods  20
     variable iip3_start  0.5e-6
     variable iip3_span   5e-6
+
+    # Noise states held, spread evenly over one LO period
+    variable state_count 64
+
+    # A quad-gate level of the transient may lie this share of the half
+    # swing beyond the DC transfer, because the limiter's and the drivers'
+    # edges overshoot a little past their DC output. Such a level is held
+    # at the end of the sweep.
+    variable overshoot_share 0.05
 }
 
 proc post::figure {name value} {

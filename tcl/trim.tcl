@@ -7,6 +7,11 @@ namespace eval trim {
     variable repeat_volts 10e-6
     variable step         0.1n
     variable serial       0
+
+    # Smallest LSB at the IF output over the corners, with margin. Every
+    # trial must move the offset by half of it.
+    variable smallest_lsb 1.0e-3
+    variable hold_temperatures {-20 85}
 }
 
 proc trim::Sign {number} {

@@ -1,6 +1,6 @@
 # RIBMIX
 
-RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The whole IP is drawn as one macro, ribmix, with its LEF abstract, and every row of the specification runs on the macro's extracted netlist, top-level wiring included. The datasheet is doc/datasheet.rst. The project's sign-off is the `signoff` command, and only its verdict SIGNOFF PASS is signed off.
+RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The whole IP is drawn as one macro, ribmix, with its LEF abstract, and every row of the specification runs on the macro's extracted netlist, top-level wiring included. The IP comes as RIBMIX, the single mixer, and RIBMIX-IQ, a quadrature pair of two such mixers for receivers that reject the image in their IF section (section 2). The datasheet is doc/datasheet.rst. The project's sign-off is the `signoff` command, and only its verdict SIGNOFF PASS is signed off.
 
 ```
  +------------------------------ ribmix (drawn, 470 x 281 um) --------------------------------+
@@ -24,7 +24,7 @@ Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check
 |---|---|---|---|---|---|---|
 | function (conversion gain, dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP |
 | conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 13.95 to 14.07 | 11.60 to 11.76 | 14.89 to 14.98 | 15.91 to 16.01 | whole extracted IP |
-| iip3 (mV peak) | at least 150, stretch 300 | 477.5 | 535.1 | 457.4 | 435.3 | whole extracted IP |
+| iip3 (mV peak) | at least 150, stretch 300 | 477.5 | 534.8 | 457.8 | 434.7 | whole extracted IP |
 | noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.24 | 7.27 | 5.66 | 5.40 | whole extracted IP |
 | noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.20 | 7.26 | 5.63 | 5.38 | schematic, `signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic` |
 | offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 9.38 | 7.53 | | 11.17 | whole extracted IP, stretch not met |
@@ -46,7 +46,25 @@ Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check
 
 Each of the six configurations ended SIGNOFF PASS in that run, whose .ci/run took 1041 s on 8 cores. The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, which is the quadrature pair RIBMIX-IQ, and the datasheet, section 13, gives the reasons.
 
-## 2 Use
+## 2 RIBMIX-IQ
+
+RIBMIX-IQ has two Gilbert cores (I and Q) on the same RF pins and one LO path. Its LO pins take twice the LO frequency, 37.4 to 81.4 MHz. The single mixer's LO buffer limits it, a CML static divider by two (spice/lo_divider.spice, two spice/lo_latch.spice latches) gives I and Q, and a level-shifting CML driver (spice/lo_driver.spice) drives each quad with its high level at VDD - 0.7 V. Q lags I by 90 degrees by the divider's topology, so the sideband that the receiver keeps does not depend on the divider's start. Each core keeps its own trim DAC, trim pins (TRIMI0..5, TRIMQ0..5) and IF buffer (IFIP/IFIN, IFQP/IFQN). The gilbert_core, lo_buffer, if_buffer and bias blocks are the drawn ones and run from their extractions. The divider, the drivers and the top level (spice/ribmix_iq.spice) are not drawn yet and run from their schematics.
+
+```
+ RFP/RFN --+--> gilbert_core (I) --> if_buffer --> IFIP/IFIN
+           |          ^ TRIMI0..5
+           +--> gilbert_core (Q) --> if_buffer --> IFQP/IFQN
+                      ^ TRIMQ0..5
+ LOP/LON (2 f_LO) --> lo_buffer --> lo_divider --> lo_driver (I) --> quad I
+                                               --> lo_driver (Q) --> quad Q
+ IREF --> bias --> VBN, VBC, VCM, VBU to every block
+```
+
+Every figure below is from `signoff run signoff/ribmix_iq.toml` in the CI run named in section 1, with the four drawn blocks extracted. The RF is 19 MHz at 10 mV peak and 2 f_LO 59.4 MHz at 120 mV peak unless a row says otherwise. The image rejection is measured directly: a second tone at the image frequency plus 1.07 MHz, both IF outputs in one Hann window of 20 IF periods, and I and Q combined in quadrature in Tcl at each IF frequency. The datasheet, section 13, has the conditions and the reasons.
+
+@README_IQ_TABLE@
+
+## 3 Use
 
 The project needs ngspice 45, OpenVAF, Magic, netgen, KLayout with its Python module, Tcl 8.6, gnuplot, the IHP SG13G2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run` holds every bench, the layout and the model to the specification and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of figures not yet met and parts not yet built.
 
@@ -60,26 +78,27 @@ The targets below cover the work.
 | `make test` | the Tcl tests alone, ending with a line 'N passed, N failed' |
 | `make sim CORNER=tt TEMP=27` | every bench at one corner on the schematic (VDD= and TEMP= override the corner) |
 | `make post CORNER=ff` | every bench at one corner on the whole extracted IP |
+| `make iq CORNER=ss` | every nominal bench of RIBMIX-IQ at one corner, the drawn blocks extracted |
 | `make mc SEED=1 CORNER=tt` | eight fixed-seed mismatch samples of the mixer bench |
 | `make trim SEED=4` | the production trim at 27 C at tt, ss and ff |
-| `make crossings` | the shortest bench of each block at the four crossings of the ranges |
+| `make crossings` | the shortest bench of each block at the four crossings of the ranges, and RIBMIX-IQ's quadrature and divider benches there |
 | `make compression`, `make iip3-lo` | the long records on transistors |
 | `make datasheet` | the datasheet's curves in doc/plots/, from the last sign-off run and the records |
 
 .ci/run installs the packages that it uses, builds the layout and the model, and runs `make check`.
 
-## 3 Files
+## 4 Files
 
 The project is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the parents gilbert_core and ribmix |
+| spice/ | one hand-written subcircuit a block, and the parents gilbert_core, lo_divider, ribmix and ribmix_iq |
 | layout/ | Magic Tcl scripts of each drawn block and sub-block and of the macro, the finger merge of the extraction, the own rule script and the layout renderer |
 | model/ | Verilog-A model of the whole IP |
-| bench/ | ngspice decks of the benches, their shared fixture and sources, and the noise, trim and model command benches |
+| bench/ | ngspice decks of the benches, the fixtures and sources of both variants, and the noise, trim and model command benches |
 | tcl/ | raw-file reader, measurements, fits, trim search, the benches' post-processing, the record and plot scripts, and the window and bench-time scripts |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| corners/ | the crossing corners of `make crossings` |
+| corners/ | the crossing corners of `make crossings`, shared by both variants |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failure notes and the datasheet's plots |

@@ -10,4 +10,4 @@ As the two reads show, ngspice 45 does not restart the source's sequence at each
 
 ## Fix
 
-None is needed for the trim. The offset averaged over 4 LO periods after 0.2 us does not depend on how the divider started, and the trim bench prints the difference of its two code-0 reads of each output, repeat_i_uv and repeat_q_uv. In the two tt samples of `signoff sim signoff/ribmix_iq.toml trim_iq --corner tt --samples 2 -j 2` they were 0.04 to 1.27 uV, inside the trim's own 10 uV repeat check. The datasheet says that the source repeats across runs and not within a session.
+The trim and DAC benches of the variant now set each code by alterparam and reset (design failure note "Operating point stalled at the divider's symmetric state"), and the reset parses the circuit again, which restarts the source's sequence with the same seed. Every transient of a trim session therefore starts the divider with the same noise, and the trim bench prints the difference of its two code-0 reads of each output, repeat_i_uv and repeat_q_uv. They were 0.04 to 1.27 uV in two tt samples before the change (`signoff sim signoff/ribmix_iq.toml trim_iq --corner tt --samples 2 -j 2`), inside the trim's own 10 uV repeat check, and exactly 0 in all 8 samples at ff after it (`signoff sim signoff/ribmix_iq.toml trim_iq --corner ff -j 5`).
