@@ -8,6 +8,8 @@ RIBMIX is a double-balanced Gilbert-cell downconversion mixer for 8 to 30 MHz RF
 
 The whole IP is drawn from the PDK's generators as one macro, ribmix, of 470 by 281 um, and is delivered with its GDS and LEF abstract. Every row in this datasheet is taken on the macro's extracted netlist, top-level wiring included, unless the row names another view.
 
+The IP also comes as RIBMIX-IQ, a quadrature pair of two such mixers on the same RF pins with one LO path, a divider by two and two LO drivers, for receivers that reject the image in their IF section. Section 13 describes it. Its rows run the drawn blocks' extractions and its new blocks from their schematics.
+
 2 Block diagram
 ---------------
 
@@ -78,7 +80,7 @@ ff         ff       3.6 V   -20 C  wcs (high)  bcs (low)
 5 Electrical characteristics
 ----------------------------
 
-Every figure in this section is from ``signoff run signoff/ribmix.toml`` in the clean-clone CI run of commit 4e4fa10 (section 11), on the whole IP as extracted from its layout, top-level wiring included, unless its row says otherwise. The RF source is 200 ohm differential, the LO source 100 ohm differential, and the IF output drives 1 kohm differential with 2 pF on each side. Unless a row names other conditions, the RF is 19 MHz at 10 mV peak differential and the LO 29.7 MHz at 120 mV peak differential. Rows marked stretch are the specification's stretch rows, printed by the sign-off run and gating nothing. Rows marked own are the project's own rows, added to the specification's.
+Every figure in this section is from ``signoff run signoff/ribmix.toml`` in the clean-clone CI run of commit d623b7c (section 11), on the whole IP as extracted from its layout, top-level wiring included, unless its row says otherwise. The RF source is 200 ohm differential, the LO source 100 ohm differential, and the IF output drives 1 kohm differential with 2 pF on each side. Unless a row names other conditions, the RF is 19 MHz at 10 mV peak differential and the LO 29.7 MHz at 120 mV peak differential. Rows marked stretch are the specification's stretch rows, printed by the sign-off run and gating nothing. Rows marked own are the project's own rows, added to the specification's.
 
 =============================  =============  ======================  ======================  ======================  ======================  ==============================
 Row                            Limit          tt                      ss                      ss_cold                 ff                      Conditions
@@ -348,42 +350,51 @@ The model's IIP3 depends on the LO level only through the quad's switching width
 11 Sign-off run time
 --------------------
 
-CI builds every drawn cell and the model, runs the Tcl tests and the own rule script, and then runs every configuration in signoff/ whole. ``make check`` runs the whole IP's configuration on all 8 cores and, beside it, the five drawn blocks' configurations one after another on 2 cores. Transient benches keep a 0.1 ns maximum step. The gain, mixer, noise and model transients average over 10 IF periods after 0.3 us, and the trim and dac benches over 4 LO periods after 0.2 us. Before the whole IP was drawn these windows were 20 IF periods after 0.5 us and 10 LO periods, and tcl/windows.tcl measured both windows on the same long records: on 25 mixer records (the three drawn blocks' configurations and the macro at their corners, and three IF buffer sizes at four corners) the gain differed by at most 0.0001 dB, and on the 20 trim transients of two tt samples the offset by at most 0.22 uV.
+CI builds every drawn cell and the model, runs the Tcl tests and the own rule script, and then runs every configuration in signoff/ whole. ``make check`` runs the single mixer's configuration on 4 cores and the pair's beside it, and the five drawn blocks' configurations one after another on 2 more cores. The single mixer's transients keep a 0.1 ns maximum step. Its gain, mixer, noise and model transients average over 10 IF periods after 0.3 us, and its trim and dac benches over 4 LO periods after 0.2 us. Before the whole IP was drawn these windows were 20 IF periods after 0.5 us and 10 LO periods, and tcl/windows.tcl measured both windows on the same long records: on 25 mixer records the gain differed by at most 0.0001 dB, and on the 20 trim transients of two tt samples the offset by at most 0.22 uV. Both variants now measure IIP3 over 5 us after 0.5 us, in place of 10 us. On the four 10 us records of the single mixer's previous sign-off run, tcl/windows.tcl gave at most 0.58 mV of difference (ff, 435.300 against 434.720 mV), and on the pair's tt record 0.64 and 1.17 mV on the I and Q outputs (486 mV).
 
-The time of each bench in the CI run named below is listed in the following table, from tcl/bench_times.tcl on the run's spec folder. A run's time is the time between the first and the last file that it wrote, so the core-seconds are those of one thread.
+The pair's quadrature bench keeps 20 IF periods after 0.3 us, because its image tone lies two bins of that window from the wanted tone. Its transients take 0.25 ns steps. On tt mismatch sample 7, the worst at tt, the image rejection read 34.9087 dB with 0.1 ns and 34.9080 dB with 0.25 ns steps, the gains 13.9500 and 13.9496 dB, and the phase error -1.8982 and -1.9010 degrees, while the run took 136 and 103 s (single transients of the CI deck on one core). The start-up source is held for 1 ns, because a 0.1 ns hold set every transient's step (design failure note "Start-up source setting the transient's time step").
 
-=======================  ====  ============  ===========  ==========
-Bench                    Runs  Core-seconds  Longest (s)  Mean (s)
-=======================  ====  ============  ===========  ==========
-mixer                    20    854           68           43
-gain                     24    1046          65           44
-iip3                     4     1541          490          385
-noise                    4     468           192          117
-dac                      4     543           193          136
-trim                     24    2194          118          91
-model                    4     351           122          88
-core (gilbert_core)      4     134           40           34
-lo_buffer_gain           4     164           46           41
-if_buffer_gain           4     121           39           30
-bias_gain                4     110           34           28
-macro                    4     235           70           59
-=======================  ====  ============  ===========  ==========
+The time of each bench in the CI run named below is listed in the following table, from tcl/bench_times.tcl on each run's spec folder. A run's time is the time between the first and the last file that it wrote, so the core-seconds are those of one thread, and they include the sharing of the 8 cores by up to 11 runs at once.
 
-The run is the clean clone of commit 4e4fa10 with ../shared beside it and an empty HOME, ``bash .ci/run`` with CI=true, on 8 cores. The times include the sharing of the 8 cores by up to 10 runs at once. The configurations took the times below, as .ci/run printed them, and the whole run 1041 s, within the 30 minutes that the specification aims at.
+=============================  ====  ============  ===========  ==========
+Bench                          Runs  Core-seconds  Longest (s)  Mean (s)
+=============================  ====  ============  ===========  ==========
+mixer                          20    1173          77           59
+gain                           24    1301          91           54
+iip3                           4     835           274          209
+noise                          4     411           167          103
+dac                            4     797           283          199
+trim                           24    2361          106          98
+model                          4     518           183          130
+quadrature (RIBMIX-IQ)         52    7543          216          145
+iip3_iq                        4     1549          406          387
+noise_iq                       4     1109          307          277
+dac_iq                         4     1290          333          322
+trim_iq                        24    5772          287          240
+divider                        8     213           37           27
+core (gilbert_core)            4     149           45           37
+lo_buffer_gain                 4     164           53           41
+if_buffer_gain                 4     174           55           44
+bias_gain                      4     125           34           31
+macro                          4     246           75           62
+=============================  ====  ============  ===========  ==========
+
+The run is the clean clone of commit d623b7c with ../shared beside it and an empty HOME, ``bash .ci/run`` with CI=true, on 8 cores. The configurations took the times below, as .ci/run printed them, and the whole run 3822 s. The single mixer's configuration then ran on 4 cores and the pair's on 5.
 
 ==========================  ==========  ===============================================
 Configuration               Time (s)    Checks
 ==========================  ==========  ===============================================
-make layout                 30          five cells drawn, extracted and merged
-signoff/ribmix.toml         986         spec 902 s, faults 84 s (8 cores)
-signoff/gilbert_core.toml   120         DRC 44 s, spec 73 s, fault 46 s (2 cores)
-signoff/lo_buffer.toml      95          DRC 49 s, spec 94 s (2 cores)
-signoff/if_buffer.toml      71          DRC 20 s, spec 70 s (2 cores)
-signoff/bias.toml           60          DRC 10 s, spec 60 s (2 cores)
-signoff/ribmix_macro.toml   132         DRC 76 s, LVS 13 s, LEF 2 s, spec 130 s (2 cores)
+make layout                 42          five cells drawn, extracted and merged
+signoff/ribmix.toml         2032        spec 1871 s, faults 161 s (4 cores)
+signoff/ribmix_iq.toml      3733        spec 3603 s, fault 128 s (5 cores)
+signoff/gilbert_core.toml   134         (2 cores)
+signoff/lo_buffer.toml      91          (2 cores)
+signoff/if_buffer.toml      96          (2 cores)
+signoff/bias.toml           68          (2 cores)
+signoff/ribmix_macro.toml   137         (2 cores)
 ==========================  ==========  ===============================================
 
-The drawn blocks' configurations run beside signoff/ribmix.toml, so the CI run takes little more than that one.
+The run misses the 30 minutes that the specification aims at. The benches of all configurations add up to about 25,700 core-seconds, 54 minutes of 8 cores, of which the pair's take 17,500 and its 52 quadrature runs and 24 trim samples three quarters. The single mixer's configuration alone took 986 s before the pair was added. The pair's runs are set by its locked rows (6 conditions at 4 corners and 8 samples at 3 corners for the image rejection, 8 trim samples at 3 corners), each on a circuit of twice the single mixer's size, so only a cheaper run could bring CI to 30 minutes, and the measures above are those that showed the same figures. The item stands in signoff/pending.
 
 12 Stability, start-up and logic
 --------------------------------
@@ -399,7 +410,7 @@ No logic acts in the IP. The trim code is a set of pins, held static by the chip
 
 RIBMIX-IQ is the quadrature variant of the IP, for receivers that reject the image in their IF section. Two Gilbert cores (I and Q) share the RF pins, and one LO path serves both. The LO pins take twice the LO frequency (37.4 to 81.4 MHz at 120 to 400 mV peak), the LO buffer of the single mixer limits it, and a CML static divider by two (lo_divider) gives the I and Q phases. Each phase is driven to its quad by a lo_driver, a CML stage with a level-shift rppd like the LO buffer's second stage, whose high level is VDD - 0.7 V. The divider's two D-latches track on opposite clock phases, so Q follows I by half a clock period and lags it by 90 degrees of the LO whatever state the ring starts in. The sideband that the receiver keeps therefore does not depend on the divider's start. Each core keeps its own trim DAC, code pins and IF buffer, so each output is trimmed alone.
 
-The divider was chosen over an RC polyphase network because its 90 degrees hold over the 2.2 to 1 LO range and over the rppd and MIM corners. Its phase error is set by the duty cycle of the limited 2 f_LO: 1 percent of duty error is 1.8 degrees. The latches' rppd loads hang straight from VDD, because three devices and the cascoded tail must fit under them at 3.0 V and -20 C. The LO buffer's outputs drive the latches' clock pairs directly, with no level shift. Its high level of VDD - 0.7 V leaves the clock pairs at least @CLKVDS@ V of drain-source voltage at every corner and crossing (section 13.5), so the level shift that the plan allowed for was not needed.
+The divider was chosen over an RC polyphase network because its 90 degrees hold over the 2.2 to 1 LO range and over the rppd and MIM corners. Its phase error is set by the duty cycle of the limited 2 f_LO: 1 percent of duty error is 1.8 degrees. The latches' rppd loads hang straight from VDD, because three devices and the cascoded tail must fit under them at 3.0 V and -20 C. The LO buffer's outputs drive the latches' clock pairs directly, with no level shift. Its high level of VDD - 0.7 V leaves the clock pairs at least 0.53 V of drain-source voltage at every corner and crossing (section 13.5), so the level shift that the plan allowed for was not needed.
 
 The variant is built from the blocks of the single mixer and the new blocks below. The gilbert_core, lo_buffer, if_buffer and bias blocks are the drawn ones, and every row of the variant simulates their extractions. The divider, the drivers and the variant's top level are not drawn yet, so they are simulated from their schematics.
 
@@ -451,50 +462,116 @@ TRIMQ5          input      CMOS, VSS or VDD                              Q trim 
 
 Every figure below is from ``signoff run signoff/ribmix_iq.toml`` in the CI run named in section 11, with the gilbert_core, lo_buffer, if_buffer and bias blocks extracted from their layouts and the divider, drivers and top level from their schematics. The RF is 19 MHz at 10 mV peak, 2 f_LO 59.4 MHz at 120 mV peak, and the image tone 41.47 MHz at 10 mV peak, unless a row names other conditions. Each output drives its own IF load of 1 kohm differential with 2 pF a side.
 
-@IQ_TABLE@
+The rows are listed below at each corner. Rows marked stretch gate nothing, and rows marked own are the project's own.
+
+==============================  =============  ================  ================  ================  ================
+Row                             Limit          tt                ss                ss_cold           ff
+==============================  =============  ================  ================  ================  ================
+function_iq_typical (dB)        at least 30    88.95
+function_iq (dB)                at least 30    88.95             87.21             84.68             82.06
+image_rejection (dB)            at least 30    76.93 to 95.03    76.41 to 93.66    75.05 to 95.48    75.48 to 93.68
+image_rejection_mismatch (dB)   at least 30    34.91 to 45.83    37.65 to 53.66                      32.96 to 44.77
+image_rejection_stretch (dB)    at least 40    88.95             87.21             84.68             82.06
+conversion_gain_i (dB)          10 to 18       13.85 to 13.90    11.54 to 11.58    14.77 to 14.82    15.76 to 15.84
+conversion_gain_q (dB)          10 to 18       13.85 to 13.90    11.54 to 11.58    14.77 to 14.82    15.76 to 15.84
+iip3_i (mV peak)                at least 150   486.2             545.0             464.5             442.5
+iip3_q (mV peak)                at least 150   483.6             542.6             462.5             440.8
+noise_figure_i (dB)             at most 16     6.415             7.492             5.785             5.525
+noise_figure_q (dB)             at most 16     6.415             7.491             5.785             5.525
+offset_untrimmed_i (mV)         stretch, 3     1.44 to 6.69      1.07 to 5.23                        1.76 to 8.75
+offset_untrimmed_q (mV)         stretch, 3     0.23 to 9.19      0.26 to 7.47                        0.15 to 11.21
+offset_trimmed_i (mV)           at most 3      0.755             0.509                               0.825
+offset_trimmed_q (mV)           at most 3      0.809             0.513                               0.779
+offset_held_i (mV)              at most 8      0.918             0.621                               0.906
+offset_held_q (mV)              at most 8      0.957             0.528                               0.902
+trim_lsb_i (mV)                 at most 2      1.511             1.301             1.638             1.729
+trim_lsb_q (mV)                 at most 2      1.512             1.301             1.639             1.729
+supply_current (mA)             at most 9      8.789             8.710             8.531             8.899
+divider_startup (us)            at most 0.2    0.0015            0.0016            0.0015            0.0015
+trim_bit_weight_i, own (LSB)    at most 0.5    0.0226            0.0225            0.0267            0.0235
+trim_bit_weight_q, own (LSB)    at most 0.5    0.0226            0.0225            0.0267            0.0234
+lo_swing_i, own (V pp)          at least 1.0   1.249             1.134             1.352             1.353
+lo_swing_q, own (V pp)          at least 1.0   1.249             1.134             1.352             1.353
+lo_edge_i, own (ns)             at most 2.5    1.105             0.940             1.226             1.435
+lo_edge_q, own (ns)             at most 2.5    1.105             0.940             1.226             1.434
+model_agreement (dB)            at most 0.5    pending           pending           pending           pending
+==============================  =============  ================  ================  ================  ================
+
+Blank cells are corners at which the row does not run. The trimmed and held offsets are the worst of 8 samples, and the untrimmed offsets the range of the same samples. supply_current is judged at tt alone, and the table gives the figures that the quadrature bench printed at the other corners. The image-rejection ranges run over RF 8, 19 and 30 MHz with 2 f_LO at 120 and 400 mV peak, and the conversion-gain ranges over the same conditions. model_agreement stands in signoff/pending, since the variant has no model yet (section 14).
 
 13.3 Image rejection
 ~~~~~~~~~~~~~~~~~~~~
 
 The quadrature bench (bench/quadrature.sp) feeds the wanted tone and a tone at the image frequency plus 1.07 MHz through the same 200 ohm source, so that both fall on bins of one Hann window of 20 IF periods after 0.3 us (10.7 and 11.77 MHz). The I and Q phasors of each tone are combined as Y = I + jQ, the combination that a receiver's IF section makes for a high-side LO with Q lagging I, and irr_db is the wanted response over the image response, each referred to its own source (tcl/quadrature.tcl). The phase error is the wanted tone's I phase less its Q phase less 90 degrees.
 
-@IQ_IRR_TEXT@
+Without mismatch the rejection is 75 to 95 dB at every corner and LO level, limited by the transient's numerical accuracy rather than by the circuit. The phase error printed with it is below 0.008 degrees and the gain error below 0.0004 dB. With mismatch the phase error at the quad gates sets the rejection. The following table gives the 8 samples at each corner of the mismatch row.
+
+======  ========================  ========================  ========================
+Corner  irr_db                    phase_error_deg           gain_error_db
+======  ========================  ========================  ========================
+tt      34.91 to 45.83            -1.90 to 1.29             -0.043 to 0.065
+ss      37.65 to 53.66            -1.33 to 1.00             -0.047 to 0.068
+ff      32.96 to 44.77            -2.47 to 1.60             -0.040 to 0.066
+======  ========================  ========================  ========================
+
+The phase error is 2 to 3 times the plan's budget of 0.7 degrees for one sigma: its spread over the 8 samples is 1.3 degrees RMS at tt and 1.6 degrees at ff, and the worst sample at ff leaves 2.96 dB of margin on the 30 dB row. It comes almost wholly from the duty cycle of the limited 2 f_LO. In tt sample 7 the clock's duty cycle at the divider was 0.4894, which predicts -1.91 degrees of I and Q error, the divider's outputs were -1.92 degrees apart from quadrature and the quad gates -2.00 degrees, so the divider adds 0.01 degree and the drivers 0.09 degree (a transient of that sample with the clock and divider outputs written, analysed by phasors at the LO frequency). A duty error of 1.06 percent is what an input offset near 4 mV of the LO buffer gives on a 120 mV peak sine, about twice the offset that the plan assumed. A 400 mV LO would cut it by 3.3 times. The LO buffer is the single mixer's drawn block and was kept as it is.
 
 13.4 Supply current
 ~~~~~~~~~~~~~~~~~~~
 
-@IQ_IDD_TEXT@
+The pair draws 8.789 mA at tt against the specification's 9 mA, 0.21 mA inside it, and 8.53 to 8.90 mA at the other corners. The plan's budget was 8.4 mA with the LO buffer at 0.8 mA. The LO buffer is the single mixer's, at 1.2 mA, and the drivers run at 0.6 mA each for their edge at 40.7 MHz, so the divider (0.57 mA) and the drivers (1.22 mA with their cascode legs) bring the single mixer's 4.14 mA plus a second core and IF buffer to 8.79 mA. Under mismatch the supply current of the 8 tt samples spans 8.61 to 9.06 mA, since the reference mirror's ratio varies, and the row judges the nominal die at tt as the specification words it.
 
 13.5 Divider and drivers
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-@IQ_DIV_TEXT@
+The divider bench (bench/divider.sp) starts from the operating point, with the clock pairs balanced and the ring in its symmetric state, and prints start_us, the later of the I and Q gate signals to reach 90 percent of their final swing in every half cycle from then on. A seeded trrandom current of 0.23 uA RMS, held for 1 ns, across each latch's outputs stands in for the device noise that starts a real divider: that is 10.2 pA/rtHz, against the latch's own noise current of 9.63 pA/rtHz at tt from .noise at the operating point, which the bench prints (8.12 to 12.69 pA/rtHz over the corners). The divider reaches full swing within 1.4 to 1.6 ns at 2 f_LO of 37.4 and 81.4 MHz at every corner and crossing, well inside the 0.2 us row and before any measurement window opens. With the source set to zero, one run at ss_cold_3v6 and 37.4 MHz also started, at 1.7 ns, so the start does not hang on the source's size in that run. The source repeats across runs, and within a session only after reset (design failure note "Seeded start-up source not repeating within a session").
+
+The smallest drain-source voltage of the master latch's clock pair once the ring runs is 0.534 V (ss), 0.579 V (tt), 0.613 V (ss_cold) and 0.626 V (ff) at 81.4 MHz, so the LO buffer's output drives the clock pairs with no level shift. The drivers swing 1.134 to 1.353 V pp at the quad gates with edges of 0.94 to 1.44 ns at 40.7 MHz.
+
+Every bench of the variant but the divider's starts its operating point from a latched ring (bench/nodeset_iq.spice), solves it at trim code 0 with the trim pins stepping to their code at 1 ns (bench/sources_iq.spice), and runs with a 10 Gohm shunt on every node, since the operating point failed to converge at ff without these (design failure note "Operating point stalled at the divider's symmetric state"). In the CI run one quadrature run (tt, sample 1) still needed ngspice's transient fallback for its operating point, which signoff notes. Its image rejection, 38.22 dB, agrees with an earlier run of the same sample whose operating point converged directly (38.22 dB, before the step sources).
 
 13.6 Noise figure estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-@IQ_NOISE_TEXT@
+The noise figures are estimates with the divider replaced. bench/noise_iq.tcl samples 64 I and 64 Q gate levels over one LO period of its own transient, and holds each pair of levels through a bench-only netlist (bench/ribmix_iq_held.spice) in which two copies of the LO path, each an LO buffer and a driver with its own held pins, stand in for the divider. Each level is mapped to a pin level through a DC sweep of its path, .noise runs at 10.7 MHz for each output in each state, and the densities are referred to the input by each output's conversion gain from the same transient. Each output's estimate is 6.415 dB at tt, about 0.18 dB above the single mixer's 6.239 dB, since the second core's 5 kohm bias resistors also load the shared RF pins. The held levels reproduce the sampled ones within 0.02 to 1.9 mV (hold_error), the sampled levels lie at most 0.33 percent beyond the DC transfer, and the source's share of the output noise is 1.222 to 1.236.
 
 13.7 Trim
 ~~~~~~~~~
 
-@IQ_TRIM_TEXT@
+The trim of both outputs runs as the single mixer's does (section 8), in one ngspice session a sample, with both searches in lock step: every transient sets the I and the Q code and reads both offsets, since each output's offset depends on its own code alone. Each sample takes 10 transients, 8 for the search and 2 for the codes held at -20 and 85 C. The two code-0 reads of each output agree exactly (repeat_i_uv and repeat_q_uv 0 in all 24 samples), because each run starts from the parsed circuit with the same seed. The code's step 1 ns into each transient leaves about 21 uV (0.014 LSB) of settling in the 0.2 us window at tt, which shows in trim_bit_weight as 0.022 to 0.027 LSB against the single mixer's 0.010 to 0.014. The untrimmed offsets, a stretch row, reach 8.75 mV (I) and 11.21 mV (Q) at ff, and the trimmed ones at most 0.825 mV.
 
 13.8 Corner crossings and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-@IQ_CROSS_TEXT@
+``make crossings`` runs the quadrature bench at RF 19 MHz and 2 f_LO 59.4 MHz at 120 mV peak, and the divider bench at 37.4 and 81.4 MHz, at the four crossings of section 6. The figures below are from ``signoff sim corners/crossings_iq.toml quadrature`` and ``divider`` (the commands of ``make crossings``), run before the trim pins became step sources, the 10 Gohm shunt and the IREF source's resistance were added and KLU was taken out. Those changes moved the tt conversion gain at 19 MHz from 13.881 to 13.875 dB. Every row that these benches check is met at each crossing, so no crossing is kept as a row.
+
+========================  =============  =============  ==============  ===============
+Figure                    ss_cold_3v6    ff_hot_3v0     ss_hot_res_wcs  ff_cold_res_bcs
+========================  =============  =============  ==============  ===============
+irr_db                    85.37          89.80          89.48           87.98
+cg_i_db, cg_q_db          15.04          12.27          13.15           14.16
+idd_ma                    8.75           8.85           8.66            8.98
+Gate swing (V pp)         1.373          1.124          1.354           1.142
+Gate edge (ns)            1.10           1.18           1.42            0.91
+start_us, 37.4 MHz        0.0014         0.0016         0.0015          0.0014
+start_us, 81.4 MHz        0.0015         0.0016         0.0016          0.0015
+Clock pair Vds (V)        0.626          0.535          0.631           0.530
+========================  =============  =============  ==============  ===============
+
+The variant's configuration took 3733 s of the CI run named in section 11. The cost of each bench in that run is in section 11. A quadrature run costs about 145 core-seconds and a trim sample about 240, so the 52 quadrature runs and 24 trim samples are three quarters of the variant's 17,500 core-seconds.
 
 14 Not met and not built
 ------------------------
 
-signoff/pending, the list of figures not yet met and parts not yet built, holds one row: the quadrature pair RIBMIX-IQ is not built yet, and no configuration includes its locked rows. Every binding row of the specification and every own row of the single mixer is met at every corner on the whole extracted IP, and the model meets model_agreement. In the CI run of section 11, signoff/ribmix.toml, signoff/gilbert_core.toml, signoff/lo_buffer.toml, signoff/if_buffer.toml, signoff/bias.toml and signoff/ribmix_macro.toml each end SIGNOFF PASS.
+signoff/pending, the list of figures not yet met and parts not yet built, holds three rows. RIBMIX-IQ has no Verilog-A model yet, so its model_agreement row has no bench and signoff/ribmix_iq.toml ends SIGNOFF OPEN. The model is to come after the variant is drawn. The divider, the LO drivers and the variant's top level are not drawn, so its rows simulate them from their schematics beside the four drawn blocks' extractions, and the variant has no macro, GDS or LEF of its own. CI took 3822 s against the 30 minutes that the specification aims at (section 11). Every other binding row of the specification and every own row of both variants is met at every corner, the single mixer on the whole extracted IP. In the CI run of section 11, signoff/ribmix.toml, signoff/gilbert_core.toml, signoff/lo_buffer.toml, signoff/if_buffer.toml, signoff/bias.toml and signoff/ribmix_macro.toml each end SIGNOFF PASS.
 
 The following are not met or not done, and none of them gates the sign-off.
 
 - offset_untrimmed, a stretch row, is not met at tt, ss or ff: the worst of 8 mismatch samples is 9.38, 7.53 and 11.17 mV against 3 mV. The offset comes from the mismatch of the loads and the quad, and the trim DAC is there to cancel it. The trimmed and held offsets meet their rows.
 - The noise figure is an estimate from .noise over 64 quad-gate states sampled from one LO period, since ngspice has no periodic noise analysis and its devices are silent in transient. No periodic noise simulation has been run.
 - The noise estimate of the per-finger extraction is 0.66 dB lower than that of the merged netlist, which the sign-off uses, because the PDK's model gives one instance of ng fingers more gate resistance noise than ng single fingers (design failure note "Extracted core simulated finger by finger"). Which of the two the silicon has was not measured.
+- RIBMIX-IQ's untrimmed offsets, stretch rows, are not met at tt, ss or ff either (worst 6.69, 5.23 and 8.75 mV on I and 9.19, 7.47 and 11.21 mV on Q). Its noise figures are estimates with the divider replaced by two held LO paths (section 13.6).
+- RIBMIX-IQ's image rejection under mismatch meets its row with 2.96 dB of margin in the worst of 8 samples at ff. The I and Q phase error spreads about twice as wide as the plan's budget, because of the LO buffer's offset (section 13.3), so a larger sample count may find dies below 30 dB. No larger count has been run.
 - No absolute maximum ratings beyond the operating conditions of section 4 have been simulated.
 - The LEF of each drawn block is written but is not checked, because the blocks are delivered only inside the macro, whose LEF is checked.
 - The model's gains and widths are fitted at a 20 uA reference and do not follow IREF.

@@ -233,7 +233,7 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
    * - Q1
      - The IF followers drew 1.75 mA each, 3.5 mA of the 6.06 mA at tt. A quadrature pair with two cores and two such IF buffers would draw about 13 mA against the 9 mA that the specification allows at typical.
      - serious
-     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept. The pair keeps the single mixer's LO buffer (1.2 mA, not the 0.8 mA of the plan), so its drivers run at 0.6 mA each and the divider at 0.57 mA, and the pair draws @IDD_TT@ mA at tt.
+     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept. The pair keeps the single mixer's LO buffer (1.2 mA, not the 0.8 mA of the plan), so its drivers run at 0.6 mA each and the divider at 0.57 mA, and the pair draws 8.789 mA at tt.
      - Row supply_current of both variants; rows function and conversion_gain at every corner; iip3 and the IF output common mode at ss_cold.
    * - Q2
      - The image rejection computed from the wanted tone's phase and gain errors alone is wrong once the two IF paths differ in phase, because the LO phase error enters the image with the opposite sign to the IF paths' phase difference.
@@ -248,13 +248,13 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
    * - Q4
      - The variant's runs would take CI far beyond 30 minutes.
      - serious
-     - Each bench's cost was measured first (datasheet, section 13.8). A trrandom start-up source held for 0.1 ns set the transient's step, and it is now held for 1 ns. The variant solves with KLU and takes 0.25 ns steps, and both variants measure IIP3 over 5 us, each shown to give the same figures first (design failure note "Start-up source setting the transient's time step", datasheet, section 11). The trim of both outputs runs in lock step, 10 transients a sample.
-     - .ci/run prints each configuration's time. @CI_TIME_SENTENCE@
+     - Each bench's cost was measured first (datasheet, section 11). A trrandom start-up source held for 0.1 ns set the transient's step, and it is now held for 1 ns. The variant takes 0.25 ns steps, and both variants measure IIP3 over 5 us, each shown to give the same figures first (design failure note "Start-up source setting the transient's time step", datasheet, section 11). The trim of both outputs runs in lock step, 10 transients a sample.
+     - .ci/run prints each configuration's time. The CI run of commit d623b7c took 3822 s, beyond the 30 minutes, so the item stands in signoff/pending with the analysis of the datasheet, section 11.
 
 8 Planted faults
 ----------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, all on the whole extracted IP. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11.
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, on the whole extracted IP for the single mixer and on the drawn blocks' extractions for RIBMIX-IQ. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +274,7 @@ Each planted fault is a patch in tests/faults/ that the sign-off run applies to 
      - ss: conversion gain 8.760 dB and supply current 3.63 mA, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``.
    * - q_driver_polarity
      - The Q driver fed from the divider's Q outputs crossed (RIBMIX-IQ), so Q leads I and the pair selects the image sideband.
-     - tt: irr_db @IRR_TT@ dB, both gains @CG_TT@ dB (CI run).
+     - tt: irr_db 88.95 dB, both gains 13.87 dB (CI run).
      - tt: irr_db -93.02 dB with both gains at 13.88 dB and a phase error of 180 degrees, so rows function_iq_typical and function_iq fail (at least 30 dB), from ``signoff sim signoff/ribmix_iq.toml quadrature --corner tt --samples 0 --at rf_mhz=19 --at lo_amp=0.12`` in a copy with the patch applied, made before the trim pins of the fixture became step sources. The fault run of ``signoff run signoff/ribmix_iq.toml`` sees function_iq_typical fail.
    * - quad_substrate_tie
      - Substrate tie ring around the quad left out of the layout script.

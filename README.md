@@ -18,7 +18,7 @@ The trim is ratiometric. The DAC's unit current is mirrored from the same IREF t
 
 ## 1 Results
 
-Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit 4e4fa10, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
+Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit d623b7c, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
 
 | Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check
 | bias_conversion_gain (dB) | 10 to 18 | 14.11 | 11.76 | 15.05 | 16.07 | extracted bias, `signoff run signoff/bias.toml` |
 | macro_conversion_gain (dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP, `signoff run signoff/ribmix_macro.toml` |
 
-Each of the six configurations ended SIGNOFF PASS in that run, whose .ci/run took 1041 s on 8 cores. The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, which is the quadrature pair RIBMIX-IQ, and the datasheet, section 13, gives the reasons.
+The six configurations of the single mixer and its drawn blocks ended SIGNOFF PASS in that run, and signoff/ribmix_iq.toml ended SIGNOFF OPEN, with only its pending row failing (section 2). The run's .ci/run took 3822 s on 8 cores, beyond the 30 minutes that the specification aims at (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
 
 ## 2 RIBMIX-IQ
 
@@ -62,7 +62,27 @@ RIBMIX-IQ has two Gilbert cores (I and Q) on the same RF pins and one LO path. I
 
 Every figure below is from `signoff run signoff/ribmix_iq.toml` in the CI run named in section 1, with the four drawn blocks extracted. The RF is 19 MHz at 10 mV peak and 2 f_LO 59.4 MHz at 120 mV peak unless a row says otherwise. The image rejection is measured directly: a second tone at the image frequency plus 1.07 MHz, both IF outputs in one Hann window of 20 IF periods, and I and Q combined in quadrature in Tcl at each IF frequency. The datasheet, section 13, has the conditions and the reasons.
 
-@README_IQ_TABLE@
+The rows of RIBMIX-IQ are listed below.
+
+| Row | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| function_iq, image rejection (dB) | at least 30, stretch 40 | 88.95 | 87.21 | 84.68 | 82.06 |
+| image_rejection, RF 8 to 30 MHz, 2 f_LO 120 and 400 mV (dB) | at least 30 | 76.93 to 95.03 | 76.41 to 93.66 | 75.05 to 95.48 | 75.48 to 93.68 |
+| image_rejection_mismatch, 8 samples (dB) | at least 30 | 34.91 to 45.83 | 37.65 to 53.66 | | 32.96 to 44.77 |
+| conversion_gain_i and _q, RF 8 to 30 MHz (dB) | 10 to 18 | 13.85 to 13.90 | 11.54 to 11.58 | 14.77 to 14.82 | 15.76 to 15.84 |
+| iip3_i, iip3_q (mV peak) | at least 150, stretch 300 | 486.2, 483.6 | 545.0, 542.6 | 464.5, 462.5 | 442.5, 440.8 |
+| noise_figure_i and _q, estimate with the divider replaced (dB) | at most 16, stretch 12 | 6.415 | 7.492 | 5.785 | 5.525 |
+| offset_trimmed_i, _q, worst of 8 samples (mV) | at most 3 | 0.755, 0.809 | 0.509, 0.513 | | 0.825, 0.779 |
+| offset_held_i, _q at -20 and 85 C (mV) | at most 8 | 0.918, 0.957 | 0.621, 0.528 | | 0.906, 0.902 |
+| offset_untrimmed_i, _q (mV) | stretch, at most 3 | 6.69, 9.19 | 5.23, 7.47 | | 8.75, 11.21 |
+| trim_lsb_i and _q (mV) | at most 2 | 1.512 | 1.301 | 1.639 | 1.729 |
+| supply_current (mA) | at most 9 at tt | 8.789 | 8.710 | 8.531 | 8.899 |
+| divider_startup at 2 f_LO 37.4 and 81.4 MHz (us) | at most 0.2 | 0.0015 | 0.0016 | 0.0015 | 0.0015 |
+| lo_swing_i and _q at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.249 | 1.134 | 1.352 | 1.353 |
+| lo_edge_i and _q at 40.7 MHz LO, own (ns) | at most 2.5 | 1.105 | 0.940 | 1.226 | 1.435 |
+| model_agreement (dB) | at most 0.5 | pending | pending | pending | pending |
+
+Every binding row is met at every corner, and the planted fault (the Q driver fed crossed, so the pair selects the image) fails function_iq_typical in the same run. The image rejection under mismatch leaves 2.96 dB of margin in its worst sample at ff, because the LO buffer's offset turns into a duty error of the 2 f_LO that the divider passes on as I and Q phase error, about twice the plan's budget. The supply current at tt leaves 0.21 mA. The variant has no model and no layout of its own yet, and both stand in signoff/pending.
 
 ## 3 Use
 
