@@ -504,7 +504,17 @@ Blank cells are corners at which the row does not run. The trimmed and held offs
 
 The quadrature bench (bench/quadrature.sp) feeds the wanted tone and a tone at the image frequency plus 1.07 MHz through the same 200 ohm source, so that both fall on bins of one Hann window of 20 IF periods after 0.3 us (10.7 and 11.77 MHz). The I and Q phasors of each tone are combined as Y = I + jQ, the combination that a receiver's IF section makes for a high-side LO with Q lagging I, and irr_db is the wanted response over the image response, each referred to its own source (tcl/quadrature.tcl). The phase error is the wanted tone's I phase less its Q phase less 90 degrees.
 
-Without mismatch the rejection is 75 to 95 dB at every corner and LO level, limited by the transient's numerical accuracy rather than by the circuit. The phase error printed with it is below 0.008 degrees and the gain error below 0.0004 dB. With mismatch the phase error at the quad gates sets the rejection. The following table gives the 8 samples at each corner of the mismatch row.
+Without mismatch the rejection is 75 to 95 dB at every corner and LO level, with a phase error below 0.008 degrees and a gain error below 0.0004 dB. The nominal rejection over the band is listed below, in dB, with 2 f_LO at 120 and 400 mV peak.
+
+========  ============  ============  ============  ============  ============  ============  ============  ============
+RF (MHz)  tt, 120 mV    tt, 400 mV    ss, 120 mV    ss, 400 mV    ss_cold, 120  ss_cold, 400  ff, 120 mV    ff, 400 mV
+========  ============  ============  ============  ============  ============  ============  ============  ============
+8         95.03         87.26         93.66         91.25         95.48         87.77         93.68         88.10
+19        88.95         87.99         87.21         87.36         84.68         85.14         82.06         84.14
+30        76.93         80.85         76.41         83.77         75.05         78.59         75.48         78.05
+========  ============  ============  ============  ============  ============  ============  ============  ============
+
+With mismatch the phase error at the quad gates sets the rejection. The following table gives the 8 samples at each corner of the mismatch row.
 
 ======  ========================  ========================  ========================
 Corner  irr_db                    phase_error_deg           gain_error_db
