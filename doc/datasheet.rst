@@ -441,21 +441,21 @@ The bias block is shared. Its outputs are gate voltages (VBN, VBC, VBU) and the 
 
 The variant has the following pins. Positive trim codes raise the difference of the output's two pins.
 
-==============  =========  ============================================  ==============================================
-Pin             Direction  Level                                         Function
-==============  =========  ============================================  ==============================================
-VDD             supply     3.0 to 3.6 V                                  supply
-VSS             supply     0 V                                           ground
-IREF            input      20 uA into the pin, from VDD                  bias reference
-RFP, RFN        input      self-biased near 1.2 to 1.5 V through 2.5 kohm RF from a floating 200 ohm differential source
-LOP, LON        input      self-biased, 120 to 400 mV peak differential  2 f_LO, 37.4 to 81.4 MHz, from a floating 100 ohm differential source
-IFIP, IFIN      output     common mode 0.8 to 1.8 V                      I output into 1 kohm differential and 2 pF a side
-IFQP, IFQN      output     common mode 0.8 to 1.8 V                      Q output into 1 kohm differential and 2 pF a side
-TRIMI0..TRIMI4  input      CMOS, VSS or VDD                              I trim magnitude, TRIMI0 is the LSB
-TRIMI5          input      CMOS, VSS or VDD                              I trim sign, high for negative codes
-TRIMQ0..TRIMQ4  input      CMOS, VSS or VDD                              Q trim magnitude, TRIMQ0 is the LSB
-TRIMQ5          input      CMOS, VSS or VDD                              Q trim sign, high for negative codes
-==============  =========  ============================================  ==============================================
+==============  =========  ==============================================  =====================================================================
+Pin             Direction  Level                                           Function
+==============  =========  ==============================================  =====================================================================
+VDD             supply     3.0 to 3.6 V                                    supply
+VSS             supply     0 V                                             ground
+IREF            input      20 uA into the pin, from VDD                    bias reference
+RFP, RFN        input      self-biased near 1.2 to 1.5 V through 2.5 kohm  RF from a floating 200 ohm differential source
+LOP, LON        input      self-biased, 120 to 400 mV peak differential    2 f_LO, 37.4 to 81.4 MHz, from a floating 100 ohm differential source
+IFIP, IFIN      output     common mode 0.8 to 1.8 V                        I output into 1 kohm differential and 2 pF a side
+IFQP, IFQN      output     common mode 0.8 to 1.8 V                        Q output into 1 kohm differential and 2 pF a side
+TRIMI0..TRIMI4  input      CMOS, VSS or VDD                                I trim magnitude, TRIMI0 is the LSB
+TRIMI5          input      CMOS, VSS or VDD                                I trim sign, high for negative codes
+TRIMQ0..TRIMQ4  input      CMOS, VSS or VDD                                Q trim magnitude, TRIMQ0 is the LSB
+TRIMQ5          input      CMOS, VSS or VDD                                Q trim sign, high for negative codes
+==============  =========  ==============================================  =====================================================================
 
 13.2 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
