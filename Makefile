@@ -154,9 +154,9 @@ test: $(MODEL_OSDI)
 # Every configuration in signoff/, whole, after the Tcl tests and the own
 # rule script. The two variants' configurations run side by side, and the
 # drawn blocks' configurations one after another on two more cores. The
-# pair's takes 8 cores although the others share them at first, because
-# it runs on alone for about 20 minutes after the single mixer's ends.
-# Each log but the single mixer's is printed whole once every lane ends.
+# pair's configuration, the longer, takes 8 cores and the single mixer's
+# 4, so the cores stay busy until the pair's ends. Each log but the single
+# mixer's is printed whole once every lane ends.
 LANE := $(filter-out $(CONFIG) $(CONFIG_IQ),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 check: test rules model

@@ -394,7 +394,7 @@ signoff/bias.toml           68          (2 cores)
 signoff/ribmix_macro.toml   137         (2 cores)
 ==========================  ==========  ===============================================
 
-The run misses the 30 minutes that the specification aims at. The benches of all configurations add up to about 25,700 core-seconds, 54 minutes of 8 cores, of which the pair's take 17,500 and its 52 quadrature runs and 24 trim samples three quarters. The single mixer's configuration alone took 986 s before the pair was added. The pair's runs are set by its locked rows (6 conditions at 4 corners and 8 samples at 3 corners for the image rejection, 8 trim samples at 3 corners), each on a circuit of twice the single mixer's size, so only a cheaper run could bring CI to 30 minutes, and the measures above are those that showed the same figures. The item stands in signoff/pending.
+After that run the benches' shared Tcl was moved into tcl/ngspice.tcl, tcl/post.tcl and tcl/trim.tcl, and ``make check`` gave the pair's configuration 8 cores. The clean-clone CI run of that commit, 754062e, printed the same figures in every row of both variants and took 3532 s, with signoff/ribmix.toml at 3013 s and signoff/ribmix_iq.toml at 3452 s, since the single mixer's configuration then shared its cores longer. The run misses the 30 minutes that the specification aims at. The benches of all configurations add up to about 25,700 core-seconds, 54 minutes of 8 cores, of which the pair's take 17,500 and its 52 quadrature runs and 24 trim samples three quarters. The single mixer's configuration alone took 986 s before the pair was added. The pair's runs are set by its locked rows (6 conditions at 4 corners and 8 samples at 3 corners for the image rejection, 8 trim samples at 3 corners), each on a circuit of twice the single mixer's size, so only a cheaper run could bring CI to 30 minutes, and the measures above are those that showed the same figures. The item stands in signoff/pending.
 
 12 Stability, start-up and logic
 --------------------------------

@@ -249,7 +249,7 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
      - The variant's runs would take CI far beyond 30 minutes.
      - serious
      - Each bench's cost was measured first (datasheet, section 11). A trrandom start-up source held for 0.1 ns set the transient's step, and it is now held for 1 ns. The variant takes 0.25 ns steps, and both variants measure IIP3 over 5 us, each shown to give the same figures first (design failure note "Start-up source setting the transient's time step", datasheet, section 11). The trim of both outputs runs in lock step, 10 transients a sample.
-     - .ci/run prints each configuration's time. The CI run of commit d623b7c took 3822 s, beyond the 30 minutes, so the item stands in signoff/pending with the analysis of the datasheet, section 11.
+     - .ci/run prints each configuration's time. The CI runs of commits d623b7c and 754062e took 3822 s and 3532 s, beyond the 30 minutes, so the item stands in signoff/pending with the analysis of the datasheet, section 11.
 
 8 Planted faults
 ----------------

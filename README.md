@@ -44,7 +44,7 @@ Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check
 | bias_conversion_gain (dB) | 10 to 18 | 14.11 | 11.76 | 15.05 | 16.07 | extracted bias, `signoff run signoff/bias.toml` |
 | macro_conversion_gain (dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP, `signoff run signoff/ribmix_macro.toml` |
 
-The six configurations of the single mixer and its drawn blocks ended SIGNOFF PASS in that run, and signoff/ribmix_iq.toml ended SIGNOFF OPEN, with only its pending row failing (section 2). The run's .ci/run took 3822 s on 8 cores, beyond the 30 minutes that the specification aims at (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
+The six configurations of the single mixer and its drawn blocks ended SIGNOFF PASS in that run, and signoff/ribmix_iq.toml ended SIGNOFF OPEN, with only its pending row failing (section 2). The run's .ci/run took 3822 s on 8 cores, and the clean-clone run of commit 754062e, which moved shared bench code and printed the same figures, 3532 s, both beyond the 30 minutes that the specification aims at (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
 
 ## 2 RIBMIX-IQ
 
