@@ -13,6 +13,7 @@ namespace eval post {
     variable if_periods  10
     variable trim_start  0.2e-6
     variable lo_periods  4
+    variable dac_codes   {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31}
     variable iq_periods  20
     variable iip3_start  0.5e-6
     variable iip3_span   5e-6
@@ -150,7 +151,8 @@ proc post::offset {raw {output_name ifdiff}} {
 }
 
 proc post::dac {} {
-    foreach code {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31} {
+    variable dac_codes
+    foreach code $dac_codes {
         set offset($code) [offset [load dac_$code.raw]]
     }
     set result [dac_figures [array get offset]]
@@ -162,12 +164,15 @@ proc post::dac {} {
 # Both outputs step through the same codes in the same runs, since each
 # output's offset depends on its own code alone
 proc post::dac_iq {} {
-    foreach path {i q} {
-        array unset offset
-        foreach code {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31} {
-            set offset($code) [offset [load dac_$code.raw] if$path]
+    variable dac_codes
+    foreach code $dac_codes {
+        set raw [load dac_$code.raw]
+        foreach path {i q} {
+            dict set offsets $path $code [offset $raw if$path]
         }
-        dict for {name value} [dac_figures [array get offset]] {
+    }
+    foreach path {i q} {
+        dict for {name value} [dac_figures [dict get $offsets $path]] {
             regsub {_(mv|lsb)$} $name "_${path}_\\1" name
             figure $name $value
         }
