@@ -25,7 +25,7 @@ comma := ,
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim post iq mc trim crossings compression iip3-lo layout rules png model datasheet test check clean
+.PHONY: sim post iq mc trim iq-mc crossings compression iip3-lo layout rules png model datasheet test check clean
 
 # ------------------------------------------------------------------------
 # Simulation
@@ -47,6 +47,15 @@ mc: layout
 
 trim: layout
 	signoff sim $(CONFIG) trim --seed $(SEED)
+
+# The pair's image rejection over 32 mismatch samples at tt and ff, the
+# phase error's RMS and the samples below 40 and 30 dB. A sample that
+# misses the row still leaves its figure, so the verdict does not stop it.
+IQ_SAMPLES := 32
+
+iq-mc: layout
+	-signoff sim $(CONFIG_IQ) quadrature --corner tt,ff --samples $(IQ_SAMPLES) --at rf_mhz=19 --at lo_amp=0.12 --out build/records/quadrature_mc
+	tclsh tcl/records.tcl quadrature build/records/quadrature_mc build/records/quadrature_mc.csv
 
 # Shortest bench of each block at the crossings of the ranges, then the
 # LO edge's cost in gain and noise where the edge is slowest, then the

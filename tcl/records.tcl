@@ -8,6 +8,7 @@
 #
 #   tclsh tcl/records.tcl compression RUNS OUT.csv
 #   tclsh tcl/records.tcl iip3_lo     RUNS OUT.csv
+#   tclsh tcl/records.tcl quadrature  RUNS OUT.csv
 
 
 namespace eval records {}
@@ -127,10 +128,67 @@ proc records::iip3_lo {runs out} {
     }
 }
 
+# Image rejection of many mismatch samples, with the phase error's RMS
+# and the samples below 40 and 30 dB at each corner
+proc records::quadrature {runs out} {
+    set rows {}
+    set failed {}
+    set notes {}
+    set folders [lsort -dictionary [glob -nocomplain -type d [file join $runs spec quadrature *_sample_*]]]
+    if {![llength $folders]} {
+        error "no mismatch sample of quadrature in [file join $runs spec quadrature]"
+    }
+    foreach folder $folders {
+        if {![regexp {^([^_]+(?:_cold)?)_.*_sample_([0-9]+)$} [file tail $folder] -> corner sample]} {
+            error "unexpected run folder [file tail $folder]"
+        }
+        set figures [figures $folder]
+        if {![dict exists $figures irr_db] || ![dict exists $figures phase_error_deg]} {
+            lappend rows [list $corner $sample failed failed failed failed]
+            lappend failed [file tail $folder]
+            continue
+        }
+        set row [list $corner $sample]
+        foreach name {irr_db phase_error_deg gain_error_db idd_ma} {
+            lappend row [dict get $figures $name]
+        }
+        lappend rows $row
+        lappend samples($corner) $row
+    }
+    if {![array size samples]} {
+        error "quadrature: no sample gave a figure"
+    }
+    foreach corner [lsort [array names samples]] {
+        set squares 0.0
+        set worst {}
+        set below40 0
+        set below30 0
+        foreach row $samples($corner) {
+            lassign $row - sample irr phase
+            set squares [expr {$squares + $phase * $phase}]
+            if {$worst eq {} || $irr < [lindex $worst 1]} {
+                set worst [list $sample $irr]
+            }
+            incr below40 [expr {$irr < 40}]
+            incr below30 [expr {$irr < 30}]
+        }
+        set count [llength $samples($corner)]
+        lappend notes [format "%s: %d samples, phase error %.3f degrees RMS, worst %.2f dB (sample %d), %d below 40 dB, %d below 30 dB" \
+            $corner $count [expr {sqrt($squares / $count)}] [lindex $worst 1] [lindex $worst 0] $below40 $below30]
+    }
+    if {[llength $failed]} {
+        lappend notes "runs that gave no figure: [join $failed {, }]"
+    }
+    write $out "corner,sample,irr_db,phase_error_deg,gain_error_db,idd_ma" $rows $notes
+    foreach note $notes {
+        puts $note
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv record runs out
-    if {$record ni {compression iip3_lo} || $out eq ""} {
-        puts stderr "usage: records.tcl compression|iip3_lo RUNS OUT.csv"
+    if {$record ni {compression iip3_lo quadrature} || $out eq ""} {
+        puts stderr "usage: records.tcl compression|iip3_lo|quadrature RUNS OUT.csv"
         exit 2
     }
     if {[catch {records::$record $runs $out} message]} {

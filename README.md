@@ -101,6 +101,7 @@ The targets below cover the work.
 | `make iq CORNER=ss` | every nominal bench of RIBMIX-IQ at one corner, the drawn blocks extracted |
 | `make mc SEED=1 CORNER=tt` | eight fixed-seed mismatch samples of the mixer bench |
 | `make trim SEED=4` | the production trim at 27 C at tt, ss and ff |
+| `make iq-mc` | RIBMIX-IQ's image rejection over 32 mismatch samples at tt and ff, into build/records/quadrature_mc.csv |
 | `make crossings` | the shortest bench of each block at the four crossings of the ranges, and RIBMIX-IQ's quadrature and divider benches there |
 | `make compression`, `make iip3-lo` | the long records on transistors |
 | `make datasheet` | the datasheet's curves in doc/plots/, from the last sign-off run and the records |
