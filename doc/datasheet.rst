@@ -47,6 +47,8 @@ TRIM0..TRIM4  input      CMOS, VSS or VDD                              trim magn
 TRIM5         input      CMOS, VSS or VDD                              trim sign, high for negative codes              Metal4, bottom
 ============  =========  ============================================  ==============================================  ===============
 
+The IF outputs are DC-coupled, and their common mode of 0.8 to 1.8 V over corners, supply, temperature and mismatch is the range that the IF amplifier's input must accept.
+
 The pin shapes and every other metal of the macro, as obstruction, are in build/lef/ribmix.lef, which Magic writes from the drawn cell (``make layout``).
 
 4 Ranges and operating conditions
@@ -456,6 +458,8 @@ TRIMI5          input      CMOS, VSS or VDD                                I tri
 TRIMQ0..TRIMQ4  input      CMOS, VSS or VDD                                Q trim magnitude, TRIMQ0 is the LSB
 TRIMQ5          input      CMOS, VSS or VDD                                Q trim sign, high for negative codes
 ==============  =========  ==============================================  =====================================================================
+
+As in the single mixer, the common mode of 0.8 to 1.8 V at each IF output pair is the range that the IF amplifier's input must accept.
 
 13.2 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
