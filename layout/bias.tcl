@@ -2,11 +2,12 @@
 # bias.tcl  Mirror tree, cascode bias and common-mode replica
 # ------------------------------------------------------------------------
 # Three MOS rows beside a column of rppd segments. The bottom row holds
-# the NMOS copies about the reference diode (dummy, Xrep, Xsink, Xref,
-# Xsink, Xudiode, dummy), the middle row the sink cascode and the cascode
-# bias diode, and the top row the PMOS mirror (dummy, Xpcas, Xprep,
-# Xpdiode, Xprep, Xpdac, dummy). Signals run on Metal2 tracks in the two
-# channels between the rows and rise on Metal3.
+# the NMOS copies about the stacked reference diode (dummy, Xrep, Xsinklb,
+# Xsinkl, Xref, Xrefb, Xref, Xsinkr, Xsinkrb, Xudiode, dummy), the middle
+# row the sink cascode and the cascode bias diode, and the top row the
+# PMOS mirror (dummy, Xpcas, Xprep, Xpdiode, Xprep, Xpdac, dummy). Signals
+# run on Metal2 tracks in the two channels between the rows and rise on
+# Metal3.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -30,6 +31,15 @@ namespace eval bias {
     # Ring height, centre line to centre line
     proc ring_height {w} {
         return [expr {$w + 1.18}]
+    }
+
+    # Drain strap and upper gate bar above a ring bottom, for w um fingers
+    proc top_strap {w} {
+        return [list [expr {$w - 1.50}] $w]
+    }
+
+    proc top_gate {w} {
+        return [list [expr {$w + 0.665}] [expr {$w + 0.955}]]
     }
 
     # Centre of diffusion strip k of a device whose ring starts at x
@@ -81,8 +91,11 @@ namespace eval bias {
 
         set right        74.00
 
-        # Ring bottoms of the NMOS rows, ring top of the PMOS row
+        # Ring bottoms of the resistor column and the NMOS rows, ring top
+        # of the PMOS row. The lower NMOS row sits 2 um below the column,
+        # so that its 12.5 um fingers clear the vbn track.
         set row_low      5.00
+        set nmos_low     3.00
         set row_mid      25.00
         set row_high     54.00
 
@@ -162,53 +175,122 @@ namespace eval bias {
         # ================================================================
         # NMOS row about the reference diode
         # ================================================================
+        # The diode is a stack of an upper device of 12.5 um fingers and a
+        # lower one of 9 um fingers. The upper device is split about the
+        # lower, and each copy is two half stacks, one on either side, so
+        # every centroid sits on the diode's. The mid nodes run on Metal3
+        # at the height of the lower devices' drain straps.
 
-        set y $row_low
-        set x_dummy_left  35.17
+        set y $nmos_low
+        set x_dummy_left  21.00
         set x_rep         [expr {$x_dummy_left + [ring_width 0.45 2]}]
-        set x_sink_left   [expr {$x_rep + [ring_width 0.45 1] + $ring_gap}]
-        set x_ref         [expr {$x_sink_left + [ring_width 1 1]}]
-        set x_sink_right  [expr {$x_ref + [ring_width 1 2]}]
-        set x_udiode      [expr {$x_sink_right + [ring_width 1 1]}]
+        set x_sinkb_left  [expr {$x_rep + [ring_width 0.45 1] + $ring_gap}]
+        set x_sink_left   [expr {$x_sinkb_left + [ring_width 1 2] + $ring_gap}]
+        set x_ref_left    [expr {$x_sink_left + [ring_width 1 2]}]
+        set x_refb        [expr {$x_ref_left + [ring_width 1 2] + $ring_gap}]
+        set x_ref_right   [expr {$x_refb + [ring_width 1 4] + $ring_gap}]
+        set x_sink_right  [expr {$x_ref_right + [ring_width 1 2]}]
+        set x_sinkb_right [expr {$x_sink_right + [ring_width 1 2] + $ring_gap}]
+        set x_udiode      [expr {$x_sinkb_right + [ring_width 1 2] + $ring_gap}]
         set x_dummy_right [expr {$x_udiode + [ring_width 2 2]}]
 
         dummy nmos bias_dummy_low_left $x_dummy_left $y 7 0.45
-        mos nmos bias_rep        $x_rep        $y 7  0.45 1
-        mos nmos bias_sink_left  $x_sink_left  $y 10 1    1
-        mos nmos bias_ref        $x_ref        $y 10 1    2
-        mos nmos bias_sink_right $x_sink_right $y 10 1    1
-        mos nmos bias_udiode     $x_udiode     $y 10 2    2
+        mos nmos bias_rep         $x_rep         $y 7    0.45 1
+        mos nmos bias_sinkb_left  $x_sinkb_left  $y 9    1    2
+        mos nmos bias_sink_left   $x_sink_left   $y 12.5 1    2
+        mos nmos bias_ref_left    $x_ref_left    $y 12.5 1    2
+        mos nmos bias_refb        $x_refb        $y 9    1    4
+        mos nmos bias_ref_right   $x_ref_right   $y 12.5 1    2
+        mos nmos bias_sink_right  $x_sink_right  $y 12.5 1    2
+        mos nmos bias_sinkb_right $x_sinkb_right $y 9    1    2
+        mos nmos bias_udiode      $x_udiode      $y 10   2    2
         dummy nmos bias_dummy_low_right $x_dummy_right $y 10 2
 
-        # sources to the right dummy
+        # name, x, finger width and count, diode
+        set upper [list \
+            sink_left  $x_sink_left  0 \
+            ref_left   $x_ref_left   1 \
+            ref_right  $x_ref_right  1 \
+            sink_right $x_sink_right 0]
+        set lower [list \
+            sinkb_left  $x_sinkb_left  2 \
+            refb        $x_refb        4 \
+            sinkb_right $x_sinkb_right 2]
+
+        # every source strip strapped on Metal2
         set source [above $y $low_strap]
-        foreach {x l nf} [list $x_sink_left 1 1 $x_ref 1 2 $x_sink_right 1 1 $x_udiode 2 2] {
+        foreach {x l nf} [list $x_sinkb_left 1 2 $x_sink_left 1 2 $x_ref_left 1 2 \
+                               $x_refb 1 4 $x_ref_right 1 2 $x_sink_right 1 2 \
+                               $x_sinkb_right 1 2 $x_udiode 2 2] {
             strip_vias $x $l $nf 0 1 $source
+            strap $x $l $nf {*}$source
         }
+
+        # lower devices' sources down to the vss rail
+        foreach {name x nf} $lower {
+            set centre [expr {$x + [ring_width 1 $nf] / 2.0}]
+            rect m3 [expr {$centre - 0.40}] [lower $vss_rail] \
+                    [expr {$centre + 0.40}] [upper $source]
+            via2 [expr {$centre - 0.40}] [lower $source] [expr {$centre + 0.40}] [upper $source]
+        }
+
+        # DAC diode source to the right dummy
         set x2 [expr {$x_dummy_right + 2.00}]
-        rect m2 [expr {[strip $x_sink_left 1 0] - 0.26}] [lower $source] $x2 [upper $source]
+        rect m2 [expr {[strip $x_udiode 2 0] - 0.26}] [lower $source] $x2 [upper $source]
         via1 [expr {$x_dummy_right + 0.60}] [lower $source] $x2 [upper $source]
 
         # drains, and the diodes joined to their upper gate bars
-        set drain [above $y $high_strap]
-        set gate  [above $y $high_gate]
-        foreach {x l nf diode} [list $x_sink_left 1 1 0 $x_ref 1 2 1 \
-                                     $x_sink_right 1 1 0 $x_udiode 2 2 1] {
-            strip_vias $x $l $nf 0 0 $drain
-            strap $x $l $nf [lower $drain] [expr {$diode ? [upper $gate] : [upper $drain]}]
+        foreach {name x diode} $upper {
+            set drain [above $y [top_strap 12.5]]
+            set gate  [above $y [top_gate 12.5]]
+            strip_vias $x 1 2 0 0 $drain
+            strap $x 1 2 [lower $drain] [expr {$diode ? [upper $gate] : [upper $drain]}]
         }
+        set low_drain [above $y [top_strap 9]]
+        foreach {name x nf} $lower {
+            strip_vias $x 1 $nf 0 0 $low_drain
+            strap $x 1 $nf {*}$low_drain
+        }
+        set drain [above $y [top_strap 10]]
+        strip_vias $x_udiode 2 2 0 0 $drain
+        strap $x_udiode 2 2 [lower $drain] [upper [above $y [top_gate 10]]]
 
         # gates up to vbn
-        foreach {x l nf} [list $x_sink_left 1 1 $x_ref 1 2 $x_sink_right 1 1] {
-            set centre [expr {$x + [ring_width $l $nf] / 2.0}]
-            rect m2 [expr {$centre - 0.40}] [lower $gate] \
+        foreach {x w nf} [list $x_sinkb_left 9 2 $x_sink_left 12.5 2 $x_ref_left 12.5 2 \
+                               $x_refb 9 4 $x_ref_right 12.5 2 $x_sink_right 12.5 2 \
+                               $x_sinkb_right 9 2] {
+            set centre [expr {$x + [ring_width 1 $nf] / 2.0}]
+            rect m2 [expr {$centre - 0.40}] [lower [above $y [top_gate $w]]] \
                     [expr {$centre + 0.40}] [upper $vbn_track]
         }
 
-        # sink drains up to sinkd, beside the drain strip
+        # Mid nodes. Each upper source rises on a Metal3 bar at the side
+        # facing its lower device, and a Metal3 run joins it to that
+        # device's drain strap.
+        set bar_left  {0.25 0.95}
+        set bar_right {2.83 3.53}
+        set run [list [expr {[lower $low_drain] + 0.10}] [expr {[upper $low_drain] - 0.10}]]
+        foreach {x side} [list $x_sink_left $bar_left $x_ref_left $bar_right \
+                               $x_ref_right $bar_left $x_sink_right $bar_right] {
+            set x1 [expr {$x + [lower $side]}]
+            set x2 [expr {$x + [upper $side]}]
+            rect m3 $x1 [lower $source] $x2 [upper $run]
+            via2 $x1 [lower $source] $x2 [upper $source]
+        }
+        foreach {x1 x2} [list \
+                [expr {[strip $x_sinkb_left 1 0] - 0.26}] [expr {$x_sink_left + [upper $bar_left]}] \
+                [expr {$x_ref_left + [lower $bar_right]}] [expr {$x_ref_right + [upper $bar_left]}] \
+                [expr {$x_sink_right + [lower $bar_right]}] [expr {[strip $x_sinkb_right 1 2] + 0.26}]] {
+            rect m3 $x1 [lower $run] $x2 [upper $run]
+        }
+        foreach {x nf} [list $x_sinkb_left 2 $x_refb 4 $x_sinkb_right 2] {
+            via2 [expr {[strip $x 1 0] - 0.13}] [lower $run] [expr {[strip $x 1 $nf] + 0.13}] [upper $run]
+        }
+
+        # sink drains up to sinkd
         foreach x [list $x_sink_left $x_sink_right] {
-            set x1 [expr {$x + 0.85}]
-            riser $x1 [expr {$x1 + 0.70}] [inside $drain] $sinkd_track
+            set x1 [expr {$x + 1.54}]
+            riser $x1 [expr {$x1 + 0.70}] [inside [above $y [top_strap 12.5]]] $sinkd_track
         }
 
         # DAC diode up to vbu
@@ -217,19 +299,19 @@ namespace eval bias {
 
         # The replica's 7 um fingers lower its drain strap and gate bar by
         # 3 um. Its lone lower gate bar is widened for M2.d.
-        set rep_drain [above $y {5.50 7.00}]
-        set rep_gate  [above $y {7.665 7.955}]
+        set rep_drain [above $y [top_strap 7]]
+        set rep_gate  [above $y [top_gate 7]]
         strip_vias $x_rep 0.45 1 0 0 $rep_drain
         strip_vias $x_rep 0.45 1 0 1 $source
         strap $x_rep 0.45 1 [lower $rep_drain] [upper $rep_gate]
         strap $x_rep 0.45 1 {*}[above $y $low_gate]
 
         # replica diode up to vcm
-        set x1 [expr {[strip $x_rep 0.45 1] - 0.40}]
-        riser $x1 [expr {$x1 + 0.65}] [inside $rep_drain] $vcm_track
+        set riser_rep [expr {[strip $x_rep 0.45 1] - 0.40}]
+        riser $riser_rep [expr {$riser_rep + 0.65}] [inside $rep_drain] $vcm_track
 
         # replica source to the Xrrep head
-        rect m2 [expr {$rx(7) - 0.43}] $head_low [expr {$rx(7) + 0.43}] [upper $source]
+        rect m2 [expr {$rx(7) - 0.43}] [lower $source] [expr {$rx(7) + 0.43}] [expr {$head_low + 0.37}]
         rect m2 [expr {$rx(7) - 0.43}] [lower $source] \
                 [expr {[strip $x_rep 0.45 1] + 0.26}] [upper $source]
 
@@ -238,7 +320,7 @@ namespace eval bias {
         # ================================================================
 
         set y $row_mid
-        set x_sinkc  $x_ref
+        set x_sinkc  $x_refb
         set x_cdiode [expr {$x_sinkc + [ring_width 1 2] + $ring_gap}]
         set x_dummy_mid [expr {$x_cdiode + [ring_width 1 1]}]
         mos nmos bias_sinkc  $x_sinkc  $y 10  1 2
@@ -288,9 +370,9 @@ namespace eval bias {
              [expr {$x_dummy_mid + 0.90}] [upper $strip_span]
 
         # rings down to the lower row, 0.3 um wide beside the gate bars
-        foreach x [list $x_sinkc [expr {$x_sinkc + [ring_width 1 2]}] \
-                        [expr {$x_dummy_mid + [ring_width 1 2] / 2.0}]] {
-            rect m1 [expr {$x - 0.15}] [expr {$row_low + [ring_height 10]}] \
+        foreach {x w} [list $x_sinkc 9 [expr {$x_sinkc + [ring_width 1 2]}] 9 \
+                            [expr {$x_dummy_mid + [ring_width 1 2] / 2.0}] 12.5] {
+            rect m1 [expr {$x - 0.15}] [expr {$nmos_low + [ring_height $w]}] \
                     [expr {$x + 0.15}] $y
         }
 
@@ -367,8 +449,8 @@ namespace eval bias {
 
         foreach {x1 track x2} [list \
                 [expr {$rx(5) - 0.40}]       $vbn_track   $right \
-                [expr {$x_sink_left + 0.85}] $sinkd_track [expr {$x_sink_right + 1.55}] \
-                $riser_vcm                   $vcm_track   $right \
+                [expr {$x_sink_left + 1.54}] $sinkd_track [expr {$x_sink_right + 2.24}] \
+                $riser_rep                   $vcm_track   $right \
                 $riser_vbu                   $vbu_track   $right \
                 0                            $iref_track  $iref_right \
                 $riser_vbc                   $vbc_track   $right \
@@ -376,15 +458,22 @@ namespace eval bias {
             rect m2 $x1 [lower $track] $x2 [upper $track]
         }
 
-        # vss under the column and the lower row's dummies
+        # vss under the column, the lower row's dummies and every ring that
+        # the gaps leave apart
         rect m3 0 [lower $vss_rail] $right [upper $vss_rail]
-        foreach {x1 x2} [list \
-                [expr {$column_x - 0.08}] $column_right \
-                [expr {$x_dummy_left - 0.08}] [expr {$x_rep - 0.23}] \
-                [expr {$x_dummy_right + 0.23}] [expr {$x_dummy_right + [ring_width 2 2] + 0.08}]] {
-            rect m1 $x1 0.50 $x2 $row_low
+        foreach {x1 x2 bottom} [list \
+                [expr {$column_x - 0.08}] $column_right $row_low \
+                [expr {$x_dummy_left - 0.08}] [expr {$x_rep - 0.23}] $nmos_low \
+                [expr {$x_dummy_right + 0.23}] [expr {$x_dummy_right + [ring_width 2 2] + 0.08}] $nmos_low] {
+            rect m1 $x1 0.50 $x2 $bottom
             via1 $x1 0.60 $x2 2.30
             via2 $x1 0.60 $x2 2.30
+        }
+        foreach {x nf} [list $x_sinkb_left 2 $x_sink_left 2 $x_refb 4 $x_ref_right 2 $x_sinkb_right 2] {
+            set centre [expr {$x + [ring_width 1 $nf] / 2.0}]
+            rect m1 [expr {$centre - 0.50}] 0.50 [expr {$centre + 0.50}] $nmos_low
+            via1 [expr {$centre - 0.50}] 0.60 [expr {$centre + 0.50}] 2.30
+            via2 [expr {$centre - 0.50}] 0.60 [expr {$centre + 0.50}] 2.30
         }
 
         # vdd over the upper row's dummies
