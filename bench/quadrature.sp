@@ -10,7 +10,7 @@
 
 .control
 set num_threads=1
-tran 0.25n 2.18u 0 0.25n
+tran 0.25n 1.24u 0 0.25n
 
 * Named probes
 let emf_wanted = v(rfa) - v(rfm)

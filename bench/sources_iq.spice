@@ -24,7 +24,7 @@ Rirefo  iref 0     100meg
 * A floating 200 ohm source, so the pins keep their own common mode.
 Vrf     rfa  rfm   dc 0 ac 1 sin(0 {rf_amp} {rf_mhz*1meg})
 Vrf2    rfm  rfi   dc 0 sin(0 {rf2_amp} {rf2_mhz*1meg})
-Vimage  rfi  rfb   dc 0 sin(0 {image_amp} {(rf_mhz+2*if_mhz+1.07)*1meg})   $ image plus two bins of the 20-period window
+Vimage  rfi  rfb   dc 0 sin(0 {image_amp} {(rf_mhz+2*if_mhz+2.14)*1meg})   $ image plus two bins of the 10-period window
 Rrfa    rfa  rfp   100
 Rrfb    rfb  rfn   100
 

@@ -14,7 +14,7 @@ namespace eval post {
     variable trim_start  0.2e-6
     variable lo_periods  4
     variable dac_codes   {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31}
-    variable iq_periods  20
+    variable iq_periods  10
     variable iip3_start  0.5e-6
     variable iip3_span   5e-6
 
@@ -213,27 +213,31 @@ proc post::dac_figures {offsets} {
 # RIBMIX-IQ
 # ------------------------------------------------------------------------
 
-# Image rejection over 20 IF periods, so the image tone 1.07 MHz off lies
+# Image rejection over 10 IF periods, so the image tone 2.14 MHz off lies
 # two bins from the wanted one
 proc post::quadrature {} {
+    dict for {name value} [quadrature_figures [load quadrature.raw]] {
+        figure $name $value
+    }
+}
+
+proc post::quadrature_figures {raw} {
     variable if_hz
     variable settle
     variable iq_periods
-    set raw [load quadrature.raw]
     set times [rawfile::vector $raw time]
     set stop [expr {$settle + $iq_periods / $if_hz}]
     foreach name {emf_wanted emf_image ifi ifq idd logi logq} {
         set wave($name) [rawfile::vector $raw $name]
     }
-    dict for {name value} [quadrature::figures $times $wave(emf_wanted) $wave(emf_image) $wave(ifi) $wave(ifq) $settle $stop] {
-        figure $name $value
-    }
-    figure idd_ma [expr {1e3 * [measure::mean $times $wave(idd) $settle 1 [expr {$stop - $settle}]]}]
+    set figures [quadrature::figures $times $wave(emf_wanted) $wave(emf_image) $wave(ifi) $wave(ifq) $settle $stop]
+    dict set figures idd_ma [expr {1e3 * [measure::mean $times $wave(idd) $settle 1 [expr {$stop - $settle}]]}]
     foreach path {i q} {
         set lo [measure::edges $times $wave(log$path) $settle $stop]
-        figure lo_swing_${path}_vpp [dict get $lo swing]
-        figure lo_edge_${path}_ns [expr {1e9 * [measure::worst largest [list [dict get $lo rise] [dict get $lo fall]]]}]
+        dict set figures lo_swing_${path}_vpp [dict get $lo swing]
+        dict set figures lo_edge_${path}_ns [expr {1e9 * [measure::worst largest [list [dict get $lo rise] [dict get $lo fall]]]}]
     }
+    return $figures
 }
 
 # Start-up: the later of I and Q to reach full swing at the quad gates

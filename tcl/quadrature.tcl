@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval quadrature {
     variable wanted_hz   10.7e6
-    variable image_hz    11.77e6
+    variable image_hz    12.84e6
     variable window      hann
 }
 

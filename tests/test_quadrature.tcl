@@ -4,7 +4,8 @@
 
 # Quadrature records
 # Both mixers are built from the mixing equations with a high-side LO at
-# 29.7 MHz, the wanted tone at 19 MHz and the image tone at 41.47 MHz.
+# 29.7 MHz, the wanted tone at 19 MHz and the image tone at the bench's
+# image IF above the LO (42.54 MHz).
 # theta is the extra lag of the Q LO and psi the extra lag of the Q IF
 # path, in degrees, and g the gain of Q over I. Time steps alternate
 # between 0.1 and 0.05 ns as on ngspice's uneven steps.
@@ -18,16 +19,19 @@ proc quadrature_records {theta psi g {wanted_gain 2.0} {image_gain 2.0}} {
     set wanted_q_shift [expr {(-90.0 - $theta - $psi) * $degree}]
     set image_q_shift  [expr {(90.0 + $theta - $psi) * $degree}]
 
+    set image_if $::quadrature::image_hz
+    set image_rf [expr {29.7e6 + $image_if}]
+
     set records [dict create times {} emf_wanted {} emf_image {} if_i {} if_q {}]
     set time 0.0
     set index 0
     while {$time <= 2.2e-6} {
         set wanted [expr {$tau * 10.7e6 * $time + $wanted_phase}]
-        set image  [expr {$tau * 11.77e6 * $time + $image_phase}]
+        set image  [expr {$tau * $image_if * $time + $image_phase}]
         set feedthrough [expr {4e-3 * cos($tau * 29.7e6 * $time)}]
         dict lappend records times $time
         dict lappend records emf_wanted [expr {$wanted_peak * sin($tau * 19e6 * $time + 0.3)}]
-        dict lappend records emf_image  [expr {$image_peak * cos($tau * 41.47e6 * $time - 1.1)}]
+        dict lappend records emf_image  [expr {$image_peak * cos($tau * $image_rf * $time - 1.1)}]
         dict lappend records if_i [expr {$wanted_gain * $wanted_peak * cos($wanted) \
             + $image_gain * $image_peak * cos($image) + $feedthrough + 2e-3}]
         dict lappend records if_q [expr {$g * $wanted_gain * $wanted_peak * cos($wanted + $wanted_q_shift) \
@@ -39,7 +43,7 @@ proc quadrature_records {theta psi g {wanted_gain 2.0} {image_gain 2.0}} {
 }
 
 proc quadrature_figures {records {start 0.3e-6}} {
-    set stop [expr {$start + 20 / 10.7e6}]
+    set stop [expr {$start + $::post::iq_periods / 10.7e6}]
     return [quadrature::figures [dict get $records times] [dict get $records emf_wanted] \
         [dict get $records emf_image] [dict get $records if_i] [dict get $records if_q] $start $stop]
 }
@@ -110,6 +114,38 @@ harness::case "swapped I and Q select the image" {
     harness::near $irr [quadrature_expected_irr 1.0 -0.3 -1.02] 0.1 "swapped IRR"
 }
 
+# The Hann window of 10 IF periods has 1.07 MHz bins and a main lobe of
+# two bins each side, so the image IF must lie two bins above 10.7 MHz.
+harness::case "image IF two bins from the wanted tone in the quadrature window" {
+    set start 0.3e-6
+    set stop [expr {$start + $::post::iq_periods / 10.7e6}]
+    set bin [expr {10.7e6 / $::post::iq_periods}]
+    harness::near [expr {($::quadrature::image_hz - 10.7e6) / $bin}] 2.0 1e-9 "image offset in bins"
+
+    set tau [expr {2 * 3.14159265358979324}]
+    set times {}
+    set wanted {}
+    set image {}
+    set time 0.0
+    set index 0
+    while {$time <= 1.3e-6} {
+        lappend times $time
+        lappend wanted [expr {cos($tau * 10.7e6 * $time + 0.4)}]
+        lappend image [expr {cos($tau * $::quadrature::image_hz * $time - 0.9)}]
+        set time [expr {$time + ($index % 2 ? 0.25e-9 : 0.125e-9)}]
+        incr index
+    }
+    set leak [measure::tone $times $wanted $::quadrature::image_hz $start $stop hann]
+    if {$leak > 1e-5} {
+        error "a unit wanted tone reads $leak at the image IF"
+    }
+    set leak [measure::tone $times $image 10.7e6 $start $stop hann]
+    if {$leak > 1e-5} {
+        error "a unit image tone reads $leak at the wanted IF"
+    }
+    harness::near [measure::tone $times $image $::quadrature::image_hz $start $stop hann] 1.0 1e-5 "image amplitude"
+}
+
 # ------------------------------------------------------------------------
 # Combination of known phasors
 # ------------------------------------------------------------------------
@@ -142,7 +178,7 @@ harness::case "exactly zero image response fails" {
 harness::case "truncated quadrature record fails" {
     set records $quadrature_perfect
     foreach name {times emf_wanted emf_image if_i if_q} {
-        dict set records $name [lrange [dict get $records $name] 0 20000]
+        dict set records $name [lrange [dict get $records $name] 0 12000]
     }
     harness::fails {quadrature_figures $records} *outside\ the\ record*
 }
