@@ -30,7 +30,7 @@ foreach code 0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31
   alter vtrim3 dc = $&level3
   alter vtrim4 dc = $&level4
   alter vtrim5 dc = $&level5
-  tran 0.1n 0.34u 0 0.1n
+  tran 0.25n 0.34u 0 0.25n
   let ifdiff = v(ifp) - v(ifn)
   write dac_{$code}.raw ifdiff
 end

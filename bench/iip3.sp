@@ -14,7 +14,7 @@
 
 .control
 set num_threads=1
-tran 0.1n 5.5u 0 0.1n
+tran 0.25n 5.5u 0 0.25n
 let emf    = v(rfa) - v(rfb)
 let ifdiff = v(ifp) - v(ifn)
 write iip3.raw emf ifdiff

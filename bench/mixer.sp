@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-tran 0.1n 1.3u 0 0.1n
+tran 0.25n 1.3u 0 0.25n
 
 * Named probes
 let emf    = v(rfa) - v(rfb)

@@ -115,6 +115,8 @@ proc run_transistors {} {
             "alter izin acmag = 0"
 
         # 4. Transient at the comparison point
+        # It keeps 0.1 ns steps, because the LO pole is fitted from edges
+        # read by linear interpolation between time points.
         ngspice::command $session \
             "alter vlo dc = 0" \
             "tran 0.1n 1.3u 0 0.1n" \

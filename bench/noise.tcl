@@ -30,7 +30,7 @@ set status [catch {
     # Conversion gain and quad-gate levels
     set raw [file join $folder noise_tran.raw]
     ngspice::command $session \
-        "tran 0.1n 1.3u 0 0.1n" \
+        "tran 0.25n 1.3u 0 0.25n" \
         "let emf = v(rfa) - v(rfb)" \
         "let ifdiff = v(ifp) - v(ifn)" \
         "let lopins = v(loa) - v(lob)" \

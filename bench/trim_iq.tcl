@@ -16,9 +16,6 @@ if {[catch {ngspice::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF
 set folder $env(SIGNOFF_DIR)
 set supply $env(SIGNOFF_VDD)
 
-# The variant's transients take 0.25 ns steps
-set trim::step 0.25n
-
 set deck [file join $folder trim_iq.sp]
 ngspice::deck $deck "RIBMIX-IQ trim session" \
     [concat [ngspice::fixture $root fixture_iq.spice] \

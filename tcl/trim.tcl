@@ -5,7 +5,7 @@
 namespace eval trim {
     variable largest      31
     variable repeat_volts 10e-6
-    variable step         0.1n
+    variable step         0.25n
     variable serial       0
 
     # Smallest LSB at the IF output over the corners, with margin. Every
