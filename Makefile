@@ -25,7 +25,7 @@ comma := ,
 # Conditions that override the corner
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim post iq mc trim crossings compression iip3-lo layout rules png model datasheet test check clean
+.PHONY: sim post iq mc trim crossings compression iip3-lo contribution layout rules png model datasheet test check clean
 
 # ------------------------------------------------------------------------
 # Simulation
@@ -73,6 +73,18 @@ compression: layout
 iip3-lo: layout
 	-signoff sim $(CONFIG) iip3 --corner tt,ss --samples 0 --at lo_amp=$(LO_LEVELS) --out build/records/iip3_lo
 	tclsh tcl/records.tcl iip3_lo build/records/iip3_lo build/records/iip3_lo.csv
+
+# I/Q phase error of each group of the LO path on its own, from the
+# schematics. tcl/contribution.tcl writes a netlist a group, with mm_ok=0
+# on every other device, and reads the runs into a table.
+CONTRIBUTION      := build/contribution
+CONTRIBUTION_JOBS ?= 3
+
+contribution:
+	tclsh tcl/contribution.tcl decks $(CONTRIBUTION)
+	SPICE_USERINIT_DIR=$(abspath $(CONTRIBUTION)) xargs -a $(CONTRIBUTION)/runs -P $(CONTRIBUTION_JOBS) -I {} \
+	    sh -c 'cd {} && ngspice -b deck.sp > run.log 2>&1 || touch failed'
+	tclsh tcl/contribution.tcl table $(CONTRIBUTION)
 
 # ------------------------------------------------------------------------
 # Layout
