@@ -90,24 +90,25 @@ proc ribmix::draw {} {
     }
 
     # LO buffer strap up to the top, and the bias over the LO buffer
-    rect m4 20.00 184.16 26.00 $top
+    rect m4 20.00 214.16 26.00 $top
     stack 4 5 20.00 [expr {$top - 6.00}] 26.00 $top
     stack 3 5 150.00 65.50 153.00 68.50
-    rect m5 150.00 65.50 153.00 188.16
-    stack 4 5 150.00 184.16 153.00 188.16
+    rect m5 150.00 65.50 153.00 218.16
+    stack 4 5 150.00 214.16 153.00 218.16
 
     # ====================================================================
     # LO pair
     # ====================================================================
     # Two equal lines from the LO buffer to the quad gates, between VSS
     # shields that keep them from the RF lines below and the loads above.
+    # Both lines are 1.50 um wide and 2.18 um from their shields.
     straps {
         {m3 199.00 128.12 262.00 129.62}
-        {m3 199.00 125.92 262.00 127.62}
-        {m3 203.00 122.40 258.00 123.90}
+        {m3 199.00 126.12 262.00 127.62}
+        {m3 203.00 122.44 258.00 123.94}
         {m3 203.00 131.80 258.00 133.30}
     }
-    stack 3 4 203.00 122.40 206.00 123.90
+    stack 3 4 203.00 122.44 206.00 123.94
     stack 3 4 203.00 131.80 206.00 133.30
 
     # ====================================================================
@@ -186,8 +187,8 @@ proc ribmix::draw {} {
     rect m3 0.00 [lower $if_outn] 231.00 [upper $if_outn]
     rect m3 377.00 [lower $if_outp] $width [upper $if_outp]
     straps {
-        {m3   0.00 110.02  11.00 111.52}
-        {m3   0.00 108.02  11.00 109.52}
+        {m3   0.00 120.02  11.00 121.52}
+        {m3   0.00 118.02  11.00 119.52}
         {m3   0.00  46.60 118.00  48.20}
     }
 
@@ -200,8 +201,8 @@ proc ribmix::draw {} {
     layout::pin iref  m3   0.00  46.60   2.00  48.20
     layout::pin rfp   m4 240.00   0.00 241.50   2.00
     layout::pin rfn   m4 236.00   0.00 237.50   2.00
-    layout::pin lop   m3   0.00 110.02   2.00 111.52
-    layout::pin lon   m3   0.00 108.02   2.00 109.52
+    layout::pin lop   m3   0.00 120.02   2.00 121.52
+    layout::pin lon   m3   0.00 118.02   2.00 119.52
     layout::pin ifp   m3 [expr {$width - 2.00}] [lower $if_outp] $width [upper $if_outp]
     layout::pin ifn   m3 0.00 [lower $if_outn] 2.00 [upper $if_outn]
     foreach {name x} {trim0 404.45 trim1 396.45 trim2 388.45 trim3 380.45 trim4 372.45 trim5 363.45} {
@@ -212,7 +213,7 @@ proc ribmix::draw {} {
     layout::tag drainp m3 290.00 111.00 291.50 112.50
     layout::tag drainn m3 314.00 114.00 315.50 115.50
     layout::tag logp   m3 230.00 128.12 232.00 129.62
-    layout::tag logn   m3 230.00 125.92 232.00 127.62
+    layout::tag logn   m3 230.00 126.12 232.00 127.62
     layout::tag loadp  m4 394.00 [expr {$if_y + 13.00}] 397.00 [expr {$if_y + 15.00}]
     layout::tag loadn  m4 211.00 [expr {$if_y + 23.00}] 214.00 [expr {$if_y + 25.00}]
     layout::tag vcm    m3 240.00 106.77 242.00 108.27
