@@ -90,20 +90,18 @@ proc ribmix::draw {} {
     }
 
     # LO buffer strap up to the top, and the bias over the LO buffer
-    rect m4 20.00 184.16 26.00 $top
+    rect m4 20.00 214.16 26.00 $top
     stack 4 5 20.00 [expr {$top - 6.00}] 26.00 $top
     stack 3 5 150.00 65.50 153.00 68.50
-    rect m5 150.00 65.50 153.00 188.16
-    stack 4 5 150.00 184.16 153.00 188.16
+    rect m5 150.00 65.50 153.00 218.16
+    stack 4 5 150.00 214.16 153.00 218.16
 
     # ====================================================================
     # LO pair
     # ====================================================================
     # Two equal lines from the LO buffer to the quad gates, between VSS
     # shields that keep them from the RF lines below and the loads above.
-    # Both lines are 1.50 um wide and 2.18 um from their shields. The
-    # LO buffer's outn pin lies 0.20 um below logn, which overlaps it by
-    # 1.30 um.
+    # Both lines are 1.50 um wide and 2.18 um from their shields.
     straps {
         {m3 199.00 128.12 262.00 129.62}
         {m3 199.00 126.12 262.00 127.62}
@@ -189,8 +187,8 @@ proc ribmix::draw {} {
     rect m3 0.00 [lower $if_outn] 231.00 [upper $if_outn]
     rect m3 377.00 [lower $if_outp] $width [upper $if_outp]
     straps {
-        {m3   0.00 110.02  11.00 111.52}
-        {m3   0.00 108.02  11.00 109.52}
+        {m3   0.00 120.02  11.00 121.52}
+        {m3   0.00 118.02  11.00 119.52}
         {m3   0.00  46.60 118.00  48.20}
     }
 
@@ -203,8 +201,8 @@ proc ribmix::draw {} {
     layout::pin iref  m3   0.00  46.60   2.00  48.20
     layout::pin rfp   m4 240.00   0.00 241.50   2.00
     layout::pin rfn   m4 236.00   0.00 237.50   2.00
-    layout::pin lop   m3   0.00 110.02   2.00 111.52
-    layout::pin lon   m3   0.00 108.02   2.00 109.52
+    layout::pin lop   m3   0.00 120.02   2.00 121.52
+    layout::pin lon   m3   0.00 118.02   2.00 119.52
     layout::pin ifp   m3 [expr {$width - 2.00}] [lower $if_outp] $width [upper $if_outp]
     layout::pin ifn   m3 0.00 [lower $if_outn] 2.00 [upper $if_outn]
     foreach {name x} {trim0 404.45 trim1 396.45 trim2 388.45 trim3 380.45 trim4 372.45 trim5 363.45} {
