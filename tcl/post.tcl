@@ -11,8 +11,10 @@ namespace eval post {
     variable lo_hz       29.7e6
     variable settle      0.3e-6
     variable if_periods  10
-    variable trim_start  0.2e-6
-    variable lo_periods  4
+    variable trim_start  0.15e-6
+    variable lo_periods  2
+    variable dac_start   0.2e-6
+    variable dac_periods 4
     variable dac_codes   {0 1 -1 2 -2 4 -4 8 -8 15 -15 16 -16 31 -31}
     variable iq_periods  10
     variable iip3_start  0.5e-6
@@ -143,17 +145,28 @@ proc post::noise_figures {gain_db densities gains} {
 }
 
 # Offset over whole LO periods
-proc post::offset {raw {output_name ifdiff}} {
+# The trim's window is the default. The dac benches keep their longer
+# window, because their weight error is a difference of a few microvolts
+# between full-scale steps, which settle last.
+proc post::offset {raw {output_name ifdiff} {start {}} {periods {}}} {
     variable lo_hz
     variable trim_start
     variable lo_periods
-    return [measure::mean [rawfile::vector $raw time] [rawfile::vector $raw $output_name] $trim_start $lo_periods [expr {1.0 / $lo_hz}]]
+    if {$start eq {}} {
+        set start $trim_start
+    }
+    if {$periods eq {}} {
+        set periods $lo_periods
+    }
+    return [measure::mean [rawfile::vector $raw time] [rawfile::vector $raw $output_name] $start $periods [expr {1.0 / $lo_hz}]]
 }
 
 proc post::dac {} {
     variable dac_codes
+    variable dac_start
+    variable dac_periods
     foreach code $dac_codes {
-        set offset($code) [offset [load dac_$code.raw]]
+        set offset($code) [offset [load dac_$code.raw] ifdiff $dac_start $dac_periods]
     }
     set result [dac_figures [array get offset]]
     dict for {name value} $result {
@@ -165,10 +178,12 @@ proc post::dac {} {
 # output's offset depends on its own code alone
 proc post::dac_iq {} {
     variable dac_codes
+    variable dac_start
+    variable dac_periods
     foreach code $dac_codes {
         set raw [load dac_$code.raw]
         foreach path {i q} {
-            dict set offsets $path $code [offset $raw if$path]
+            dict set offsets $path $code [offset $raw if$path $dac_start $dac_periods]
         }
     }
     foreach path {i q} {

@@ -6,6 +6,7 @@ namespace eval trim {
     variable largest      31
     variable repeat_volts 10e-6
     variable step         0.25n
+    variable stop         0.22u
     variable serial       0
 
     # Smallest LSB at the IF output over the corners, with margin. Every
@@ -169,6 +170,7 @@ proc trim::bits {code} {
 # both cases the circuit keeps its mismatch draw.
 proc trim::run_commands {codes supply raw {paths {""}} {after_reset {}}} {
     variable step
+    variable stop
     if {[llength $codes] != [llength $paths]} {
         error "[llength $codes] codes for [llength $paths] trim paths"
     }
@@ -188,7 +190,7 @@ proc trim::run_commands {codes supply raw {paths {""}} {after_reset {}}} {
         lappend commands "reset" {*}$after_reset
     }
 
-    lappend commands "tran $step 0.34u 0 $step"
+    lappend commands "tran $step $stop 0 $step"
     set outputs {}
     foreach path $paths {
         set output [expr {$path eq "" ? "ifdiff" : "if$path"}]

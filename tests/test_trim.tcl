@@ -137,7 +137,7 @@ harness::case "trim run commands of one mixer and of the I and Q pair" {
     set expected {
         {alter vtrim0 dc = 3.3} {alter vtrim1 dc = 0.0} {alter vtrim2 dc = 3.3}
         {alter vtrim3 dc = 0.0} {alter vtrim4 dc = 0.0} {alter vtrim5 dc = 3.3}
-        {tran 0.25n 0.34u 0 0.25n} {let ifdiff = v(ifp) - v(ifn)} {write one.raw ifdiff}
+        {tran 0.25n 0.22u 0 0.25n} {let ifdiff = v(ifp) - v(ifn)} {write one.raw ifdiff}
     }
     if {$single ne [list {*}$expected]} {
         error "one mixer gave $single"
