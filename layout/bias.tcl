@@ -470,8 +470,13 @@ namespace eval bias {
             via2 $x1 0.60 $x2 2.30
         }
         foreach {x nf} [list $x_sinkb_left 2 $x_sink_left 2 $x_refb 4 $x_ref_right 2 $x_sinkb_right 2] {
+            # The 1 um pad stops at 2.40 um and a 0.30 um neck joins it to
+            # the ring, so that no metal wider than 0.3 um faces the lower
+            # gate bars 0.185 um above the ring, nearer than the 0.22 um kept
+            # from wide Metal1.
             set centre [expr {$x + [ring_width 1 $nf] / 2.0}]
-            rect m1 [expr {$centre - 0.50}] 0.50 [expr {$centre + 0.50}] $nmos_low
+            rect m1 [expr {$centre - 0.50}] 0.50 [expr {$centre + 0.50}] 2.40
+            rect m1 [expr {$centre - 0.15}] 2.40 [expr {$centre + 0.15}] $nmos_low
             via1 [expr {$centre - 0.50}] 0.60 [expr {$centre + 0.50}] 2.30
             via2 [expr {$centre - 0.50}] 0.60 [expr {$centre + 0.50}] 2.30
         }
