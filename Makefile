@@ -177,7 +177,9 @@ test: $(MODEL_OSDI)
 # drawn blocks' configurations one after another on two more cores. The
 # pair's configuration, the longer, takes 8 cores and the single mixer's
 # 4, so the cores stay busy until the pair's ends. Each log but the single
-# mixer's is printed whole once every lane ends.
+# mixer's is printed whole once every lane ends, and then the phase
+# error's RMS and the worst image rejection of the pair's mismatch samples
+# at each corner.
 LANE := $(filter-out $(CONFIG) $(CONFIG_IQ),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 check: test rules model
@@ -199,6 +201,8 @@ check: test rules model
 	    cat build/check/$$name.log; \
 	    test ! -e build/check/$$name.failed || status=1; \
 	done; \
+	echo "RIBMIX-IQ image_rejection_mismatch samples:"; \
+	tclsh tcl/records.tcl quadrature build/signoff/$$(basename $(CONFIG_IQ) .toml) build/check/quadrature_mismatch.csv || status=1; \
 	exit $$status
 
 clean:

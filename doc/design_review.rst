@@ -251,8 +251,70 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
      - Each bench's cost was measured first (datasheet, section 11). A trrandom start-up source held for 0.1 ns set the transient's step, and it is now held for 1 ns. The variant takes 0.25 ns steps, and both variants measure IIP3 over 5 us, each shown to give the same figures first (design failure note "Start-up source setting the transient's time step", datasheet, section 11). The trim of both outputs runs in lock step, 10 transients a sample.
      - .ci/run prints each configuration's time. The CI runs of commits d623b7c and 754062e took 3822 s and 3532 s, beyond the 30 minutes, so the item stands in signoff/pending with the analysis of the datasheet, section 11.
 
-8 Planted faults
-----------------
+8 Review of the quadrature pair as built
+---------------------------------------
+
+The pair as first built (divider, drivers, two cores, the image-rejection bench, the start-up aids and the lock-step trim) and the whole single-mixer macro were read against the specification and the plan, with one probe bench that recorded the zero crossings of the 2 f_LO clock and of the LO buffer's stage-1 output on 8 tt mismatch samples of the schematic. The image-rejection measurement, the divider and the convergence aids held up. The ids of this section and the next are their own: R1 and R2 here are not those of section 2. The figures after each fix are from the runs named in the RIBMIX datasheet, section 13.3 and 13.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt with mismatch, 2 f_LO at 120 mV peak: the LO buffer's input offset was 4.1 mV RMS over 8 samples, almost all from stage 1, against the plan's 1.2 mV. The kit draws each instance's L with a fixed sigma of 3 nm, which at L = 0.45 um moves a device's Vgs by about 1.5 mV. The offset becomes duty error of the limited 2 f_LO and so I/Q phase error, 1.3 degrees RMS at tt and 1.6 at ff, and the worst of 8 ff samples read 32.96 dB against the 30 dB row, so about 2 percent of dies would fall below it.
+     - serious
+     - Stage 1 of the LO buffer at L = 0.9 um with W doubled (pair 600/0.9 um, cascodes 920/0.9 um, cross-coupled pair 40/0.9 um on an 8-unit tail), loads of 1.4 kohm, redrawn. Stage 2 keeps 0.45 um, because at 0.9 um the single mixer's LO edge at ss read 3.50 ns against 2.5 ns on the extracted macro (design failure note "LO buffer channel length against the LO edge"). The phase error over the 8 extracted samples is now 0.510, 0.518 and 0.517 degrees RMS at tt, ss and ff, and the worst image rejection 42.21, 41.97 and 42.11 dB.
+     - Rows image_rejection_mismatch at tt, ss and ff, with the phase error's RMS and the worst sample that ``make check`` prints after the pair's run; ``make contribution`` (the LO path with mismatch on one device group at a time); ``make iq-mc`` (32 samples at tt and ff, outside CI); rows lo_edge and lo_swing of both variants.
+   * - R2
+     - The 8 tt mismatch samples of the pair drew 8.61 to 9.06 mA against the specification's 9 mA, because one 20/1 um reference diode sets every tail (0.13 mA sigma). The supply_current row passed only on the nominal die.
+     - serious
+     - Drivers at 0.5 mA each (50 tail units), and the reference diode and its copies four times the gate area at L = 1 um (a stack of 50/1 and 36/1 um, each copy two half stacks about the diode). The 8 tt samples now draw 8.407 to 8.633 mA, with a sigma of 0.085 mA, and the nominal die 8.545 mA.
+     - Own row supply_current_mismatch of RIBMIX-IQ: quadrature.idd_ma of every tt mismatch sample, at most 9 mA.
+
+The macro's LO lines were also drawn unequal (logp 1.50 um, logn 1.70 um, 2.18 and 2.02 um from their shields), about 0.3 fF against 0.65 pF of quad gate. Both are now 1.50 um wide and 2.18 um from their shields. The pin table gives the IF output common mode of 0.8 to 1.8 V as the range that the IF amplifier's input must accept.
+
+9 Review of the plan for phase accuracy and run cost
+----------------------------------------------------
+
+The plan to cut the phase error and the run time was read with the landed netlists and benches and with schematic runs of the LO buffer loaded by the divider at four corners. The plan's behavioural model of the pair is not built yet, so its finding is not listed here (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The plan sized the LO buffer for area. With mismatch on one device group at a time (8 seeds), the stage-1 pair gave 1.10 degrees RMS at tt and 1.29 at ff, stage 2 0.43 and 0.42, the stage-1 cross-coupled pair 0.23 and the loads 0.16, so a larger stage-1 pair alone would have left about 0.5 degrees.
+     - serious
+     - Channel length of 0.9 um on stage 1, judged on a contribution run at tt and ff before and after the change. Stage 2 stays at 0.45 um (R1).
+     - ``make contribution``, whose tables before and after stand in the RIBMIX datasheet, section 13.3; rows image_rejection_mismatch.
+   * - P2
+     - An offset-cancelling loop nulls the mean of the buffer's output, not the offset of its own auxiliary pair (0.155 degrees per mV, 2.2 to 4.3 mV at L = 0.45 um), and an auxiliary pair of the stage-1 gm slowed the ss edge at 40.7 MHz from 2.70 to 2.93 ns.
+     - serious
+     - No offset-cancelling loop.
+     - Rows lo_edge and lo_swing of both variants.
+   * - P3
+     - With the loop closed, the buffer's DC gain of 96 (tt) to 260 (ff) and its pole at 22 to 44 MHz leave about 22 degrees of phase margin. A 45 degree margin needs a corner near 100 kHz, which settles in 0.2 to 0.8 us against the benches' 0.3 us, and the loop cuts the DC transfer that the noise benches invert to map the held gate levels.
+     - serious
+     - No offset-cancelling loop.
+     - Rows noise_figure of both variants.
+   * - P5
+     - The measured levers gave about 1.6 times, not the 2.15 times that 30 minutes of CI needs: KLU 1.37 times on a 0.6 us deck, the 10-period quadrature window 1.77 times and 0.25 ns steps in the single mixer 1.32 times.
+     - minor
+     - Each lever kept only where the same records read in both forms give the same figures (tcl/windows.tcl, RIBMIX datasheet, section 11): the 10-period quadrature window with the image tone 2.14 MHz above the image, 0.25 ns steps in the single mixer's transients but its gain bench, and trim transients of 0.22 us. KLU was not adopted, because its test on every trim sample at every corner was not run. The CI time stays in signoff/pending with its measured figure.
+     - .ci/run prints each configuration's time and its whole time.
+
+10 Planted faults
+-----------------
 
 Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, on the whole extracted IP for the single mixer and on the drawn blocks' extractions for RIBMIX-IQ. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11.
 
