@@ -60,7 +60,7 @@ RIBMIX-IQ has two Gilbert cores (I and Q) on the same RF pins and one LO path. I
  IREF --> bias --> VBN, VBC, VCM, VBU to every block
 ```
 
-Every figure below is from `signoff run signoff/ribmix_iq.toml` in the CI run named in section 1, with the four drawn blocks extracted. The RF is 19 MHz at 10 mV peak and 2 f_LO 59.4 MHz at 120 mV peak unless a row says otherwise. The image rejection is measured directly: a second tone at the image frequency plus 1.07 MHz, both IF outputs in one Hann window of 20 IF periods, and I and Q combined in quadrature in Tcl at each IF frequency. The datasheet, section 13, has the conditions and the reasons.
+Every figure below is from `signoff run signoff/ribmix_iq.toml` in the CI run named in section 1, with the four drawn blocks extracted. The RF is 19 MHz at 10 mV peak and 2 f_LO 59.4 MHz at 120 mV peak unless a row says otherwise. The image rejection is measured directly: a second tone at the image frequency plus 2.14 MHz, both IF outputs in one Hann window of 10 IF periods, and I and Q combined in quadrature in Tcl at each IF frequency. The datasheet, section 13, has the conditions and the reasons.
 
 The rows of RIBMIX-IQ are listed below.
 
@@ -102,6 +102,7 @@ The targets below cover the work.
 | `make mc SEED=1 CORNER=tt` | eight fixed-seed mismatch samples of the mixer bench |
 | `make trim SEED=4` | the production trim at 27 C at tt, ss and ff |
 | `make iq-mc` | RIBMIX-IQ's image rejection over 32 mismatch samples at tt and ff, into build/records/quadrature_mc.csv |
+| `make contribution` | the I/Q phase error of the LO path alone with mismatch on one device group at a time, at tt and ff, into build/contribution |
 | `make crossings` | the shortest bench of each block at the four crossings of the ranges, and RIBMIX-IQ's quadrature and divider benches there |
 | `make compression`, `make iip3-lo` | the long records on transistors |
 | `make datasheet` | the datasheet's curves in doc/plots/, from the last sign-off run and the records |
