@@ -28,12 +28,15 @@ set runs 0
 # The codes are set by alterparam and reset, so each run starts from the
 # parsed circuit with its mismatch draw, and its operating point is solved
 # at code 0 before the pins step (bench/sources_iq.spice). The temperature
-# is set again after reset, which clears it.
+# is set again after reset, which clears it. A gmin of 0.1 nS, beside the
+# configuration's 10 Gohm shunt, lets the operating point of ff sample 8
+# converge, where every solver step of ngspice ended in NaN without it;
+# 0.1 nA a volt is 1e-4 of the DAC's 1.1 uA unit.
 proc measure_offsets {codes} {
     global session runs supply folder paths temperature
     incr runs
     set raw [file join $folder trim_iq_$runs.raw]
-    ngspice::command $session {*}[trim::run_commands $codes $supply $raw $paths [list "option temp=$temperature"]]
+    ngspice::command $session {*}[trim::run_commands $codes $supply $raw $paths [list "option temp=$temperature" "option gmin=1e-10"]]
     set data [rawfile::read $raw]
     set offsets {}
     foreach path $paths {

@@ -139,7 +139,7 @@ proc records::quadrature {runs out} {
         error "no mismatch sample of quadrature in [file join $runs spec quadrature]"
     }
     foreach folder $folders {
-        if {![regexp {^([^_]+(?:_cold)?)_.*_sample_([0-9]+)$} [file tail $folder] -> corner sample]} {
+        if {![regexp {^([^_]+(?:_cold)?)(?:_.*)?_sample_([0-9]+)$} [file tail $folder] -> corner sample]} {
             error "unexpected run folder [file tail $folder]"
         }
         set figures [figures $folder]

@@ -44,6 +44,28 @@ harness::case "quadrature record of known samples" {
     }
 }
 
+# A sign-off run names its sample folders by corner alone
+harness::case "quadrature record of a sign-off run's sample folders" {
+    set runs [sample_runs [file join $work quadrature_signoff] {
+        ss_cold_sample_1  {"irr_db = 45" "phase_error_deg = 0.3" "gain_error_db = 0.01" "idd_ma = 8.6"}
+        tt_sample_1       {"irr_db = 41" "phase_error_deg = 0.6" "gain_error_db = 0.02" "idd_ma = 8.7"}
+        tt_sample_2       {"irr_db = 39" "phase_error_deg = -0.8" "gain_error_db = 0.03" "idd_ma = 8.5"}
+    }]
+    set out [file join $work quadrature_signoff.csv]
+    records::quadrature $runs $out
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    foreach expected {
+        "ss_cold: 1 samples, phase error 0.300 degrees RMS, worst 45.00 dB (sample 1), 0 below 40 dB, 0 below 30 dB"
+        "tt: 2 samples, phase error 0.707 degrees RMS, worst 39.00 dB (sample 2), 1 below 40 dB, 0 below 30 dB"
+    } {
+        if {[string first $expected $text] < 0} {
+            error "record lacks \"$expected\""
+        }
+    }
+}
+
 harness::case "quadrature record lists a sample without figures" {
     set runs [sample_runs [file join $work quadrature_failed] {
         tt_lo_amp_0.12_rf_mhz_19.0_sample_1  {"irr_db = 45" "phase_error_deg = 0.3" "gain_error_db = 0.01" "idd_ma = 8.6"}
