@@ -233,7 +233,7 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
    * - Q1
      - The IF followers drew 1.75 mA each, 3.5 mA of the 6.06 mA at tt. A quadrature pair with two cores and two such IF buffers would draw about 13 mA against the 9 mA that the specification allows at typical.
      - serious
-     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept. The pair keeps the single mixer's LO buffer (1.2 mA, not the 0.8 mA of the plan), so its drivers run at 0.6 mA each and the divider at 0.57 mA, and the pair draws 8.789 mA at tt.
+     - Each follower runs at 0.8 mA (w 800u, 80 fingers, on a sink of 78 bias units), for a gm near 14 mS. The gain fell by about 0.25 dB at every corner, which leaves at least 1.5 dB inside both gain limits, so R_D and the roll-off capacitors were kept. The pair keeps the single mixer's LO buffer (1.2 mA, not the 0.8 mA of the plan), so its drivers ran at 0.6 mA each and the divider at 0.57 mA, and the pair drew 8.789 mA at tt. The drivers now run at 0.5 mA each, and the pair draws 8.545 mA at tt (section 8, R2).
      - Row supply_current of both variants; rows function and conversion_gain at every corner; iip3 and the IF output common mode at ss_cold.
    * - Q2
      - The image rejection computed from the wanted tone's phase and gain errors alone is wrong once the two IF paths differ in phase, because the LO phase error enters the image with the opposite sign to the IF paths' phase difference.
@@ -249,10 +249,10 @@ The plan to draw the whole IP and to add the quadrature pair was read with the l
      - The variant's runs would take CI far beyond 30 minutes.
      - serious
      - Each bench's cost was measured first (datasheet, section 11). A trrandom start-up source held for 0.1 ns set the transient's step, and it is now held for 1 ns. The variant takes 0.25 ns steps, and both variants measure IIP3 over 5 us, each shown to give the same figures first (design failure note "Start-up source setting the transient's time step", datasheet, section 11). The trim of both outputs runs in lock step, 10 transients a sample.
-     - .ci/run prints each configuration's time. The CI runs of commits d623b7c and 754062e took 3822 s and 3532 s, beyond the 30 minutes, so the item stands in signoff/pending with the analysis of the datasheet, section 11.
+     - .ci/run prints each configuration's time. The CI runs of commits d623b7c and 754062e took 3822 s and 3532 s, and that of commit e31d0cd 1844 s, beyond the 30 minutes, so the item stands in signoff/pending with the analysis of the datasheet, section 11 (section 9, P5).
 
 8 Review of the quadrature pair as built
----------------------------------------
+----------------------------------------
 
 The pair as first built (divider, drivers, two cores, the image-rejection bench, the start-up aids and the lock-step trim) and the whole single-mixer macro were read against the specification and the plan, with one probe bench that recorded the zero crossings of the 2 f_LO clock and of the LO buffer's stage-1 output on 8 tt mismatch samples of the schematic. The image-rejection measurement, the divider and the convergence aids held up. The ids of this section and the next are their own: R1 and R2 here are not those of section 2. The figures after each fix are from the runs named in the RIBMIX datasheet, section 13.3 and 13.4.
 
@@ -311,12 +311,12 @@ The plan to cut the phase error and the run time was read with the landed netlis
      - The measured levers gave about 1.6 times, not the 2.15 times that 30 minutes of CI needs: KLU 1.37 times on a 0.6 us deck, the 10-period quadrature window 1.77 times and 0.25 ns steps in the single mixer 1.32 times.
      - minor
      - Each lever kept only where the same records read in both forms give the same figures (tcl/windows.tcl, RIBMIX datasheet, section 11): the 10-period quadrature window with the image tone 2.14 MHz above the image, 0.25 ns steps in the single mixer's transients but its gain bench, and trim transients of 0.22 us. KLU was not adopted, because its test on every trim sample at every corner was not run. The CI time stays in signoff/pending with its measured figure.
-     - .ci/run prints each configuration's time and its whole time.
+     - .ci/run prints each configuration's time and its whole time: 1844 s in the clean-clone CI run of commit e31d0cd.
 
 10 Planted faults
 -----------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, on the whole extracted IP for the single mixer and on the drawn blocks' extractions for RIBMIX-IQ. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11.
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, on the whole extracted IP for the single mixer and on the drawn blocks' extractions for RIBMIX-IQ. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11. The after figures were run on earlier versions, before the LO buffer's stage 1 went to 0.9 um, the drivers to 0.5 mA and the reference diode grew, and were not run again; the fault runs of that CI run saw every fault fail.
 
 .. list-table::
    :header-rows: 1
@@ -328,17 +328,17 @@ Each planted fault is a patch in tests/faults/ that the sign-off run applies to 
      - After
    * - rolloff_capacitor
      - Every load capacitor unit four times too large (16 units a side instead of 4, drawn as columns of four).
-     - ss: fitted cd 3.197 pF, model 11.591 dB, transistors 11.651 dB.
+     - ss: fitted cd 3.196 pF, model 11.549 dB, transistors 11.618 dB.
      - ss: fitted cd 10.12 pF, model 8.426 dB, transistors 8.534 dB, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``. The model follows the transistors within 0.108 dB.
    * - tail_cascode_bias
      - Tail cascode gate tied to VBN instead of VBC, in schematic and layout alike.
-     - ss: conversion gain 11.651 dB, supply current 4.10 mA.
+     - ss: conversion gain 11.616 dB, supply current 4.03 mA.
      - ss: conversion gain 8.760 dB and supply current 3.63 mA, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``.
    * - q_driver_polarity
      - The Q driver fed from the divider's Q outputs crossed (RIBMIX-IQ), so Q leads I and the pair selects the image sideband.
-     - tt: irr_db 88.95 dB, both gains 13.87 dB (CI run).
+     - tt: irr_db 78.57 dB, both gains 13.86 dB (CI run).
      - tt: irr_db -93.02 dB with both gains at 13.88 dB and a phase error of 180 degrees, so rows function_iq_typical and function_iq fail (at least 30 dB), from ``signoff sim signoff/ribmix_iq.toml quadrature --corner tt --samples 0 --at rf_mhz=19 --at lo_amp=0.12`` in a copy with the patch applied, made before the trim pins of the fixture became step sources. The fault run of ``signoff run signoff/ribmix_iq.toml`` sees function_iq_typical fail.
    * - quad_substrate_tie
      - Substrate tie ring around the quad left out of the layout script.
-     - Worst LU.b distance 9.756 um on build/gds/ribmix.gds.
+     - Worst LU.b distance 10.444 um on build/gds/ribmix.gds.
      - Worst LU.b distance 35.02 um, so the own rule script (``make rules``, on the rebuilt macro) reports FAIL LU.b in the fault run of signoff/gilbert_core.toml.

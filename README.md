@@ -18,33 +18,33 @@ The trim is ratiometric. The DAC's unit current is mirrored from the same IREF t
 
 ## 1 Results
 
-Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit d623b7c, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
+Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit e31d0cd, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
 
 | Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
-| function (conversion gain, dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP |
-| conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 13.95 to 14.07 | 11.60 to 11.76 | 14.89 to 14.98 | 15.91 to 16.01 | whole extracted IP |
-| iip3 (mV peak) | at least 150, stretch 300 | 477.5 | 534.8 | 457.8 | 434.7 | whole extracted IP |
-| noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.24 | 7.27 | 5.66 | 5.40 | whole extracted IP |
-| noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.20 | 7.26 | 5.63 | 5.38 | schematic, `signoff sim signoff/ribmix.toml noise --corner tt,ss,ss_cold,ff --schematic` |
-| offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 9.38 | 7.53 | | 11.17 | whole extracted IP, stretch not met |
-| offset_trimmed, worst of 8 samples (mV) | at most 3 | 0.637 | 0.715 | | 0.942 | whole extracted IP |
-| offset_held at -20 and 85 C (mV) | at most 8 | 0.637 | 0.715 | | 1.097 | whole extracted IP |
-| trim_lsb (mV) | at most 2 | 1.497 | 1.285 | 1.628 | 1.721 | whole extracted IP |
-| supply_current (mA) | at most 9 at tt | 4.14 | 4.10 | 4.02 | 4.19 | whole extracted IP |
-| model_agreement (dB) | at most 0.5 | 0.032 | 0.059 | 0.052 | 0.095 | model against the whole extracted IP |
-| model IF offset error at codes 0, +16, -16 (mV) | printed | 0.016 | 0.015 | 0.022 | 0.018 | model against the whole extracted IP |
-| trim_bit_weight, own (LSB) | at most 0.5 | 0.0105 | 0.0120 | 0.0136 | 0.0103 | whole extracted IP |
-| lo_swing at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.155 | 1.048 | 1.254 | 1.262 | whole extracted IP |
-| lo_edge at 40.7 MHz LO, own (ns) | at most 2.5 | 2.05 | 2.43 | 1.92 | 1.91 | whole extracted IP |
-| lo_buffer_mismatch_gain, 8 samples, own (dB) | 10 to 18 | | | 14.68 to 15.13 | 15.68 to 16.17 | whole extracted IP |
-| core_conversion_gain (dB) | 10 to 18 | 14.04 | 11.70 | 14.98 | 16.00 | extracted core, `signoff run signoff/gilbert_core.toml` |
-| lo_buffer_conversion_gain (dB) | 10 to 18 | 14.10 | 11.75 | 15.05 | 16.06 | extracted LO buffer, `signoff run signoff/lo_buffer.toml` |
-| if_buffer_conversion_gain (dB) | 10 to 18 | 14.07 | 11.72 | 15.01 | 16.03 | extracted IF buffer, `signoff run signoff/if_buffer.toml` |
-| bias_conversion_gain (dB) | 10 to 18 | 14.11 | 11.76 | 15.05 | 16.07 | extracted bias, `signoff run signoff/bias.toml` |
-| macro_conversion_gain (dB) | 10 to 18 | 13.99 | 11.65 | 14.92 | 15.95 | whole extracted IP, `signoff run signoff/ribmix_macro.toml` |
+| function (conversion gain, dB) | 10 to 18 | 13.99 | 11.62 | 14.96 | 15.96 | whole extracted IP |
+| conversion_gain, RF 8 to 30 MHz, LO 120 and 400 mV (dB) | 10 to 18 | 13.95 to 14.06 | 11.57 to 11.72 | 14.93 to 15.02 | 15.92 to 16.03 | whole extracted IP |
+| iip3 (mV peak) | at least 150, stretch 300 | 477.6 | 532.8 | 458.9 | 436.1 | whole extracted IP |
+| noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.21 | 7.27 | 5.62 | 5.37 | whole extracted IP |
+| noise_figure, .noise estimate over 64 quad-gate states (dB) | at most 16, stretch 12 | 6.24 | 7.27 | 5.64 | 5.39 | schematic, `signoff sim signoff/ribmix.toml noise --corner C --schematic`, one corner a run |
+| offset_untrimmed, worst of 8 samples (mV) | stretch, at most 3 | 8.52 | 6.83 | | 10.11 | whole extracted IP, stretch not met |
+| offset_trimmed, worst of 8 samples (mV) | at most 3 | 0.591 | 0.619 | | 0.471 | whole extracted IP |
+| offset_held at -20 and 85 C (mV) | at most 8 | 0.678 | 0.672 | | 0.527 | whole extracted IP |
+| trim_lsb (mV) | at most 2 | 1.491 | 1.288 | 1.621 | 1.701 | whole extracted IP |
+| supply_current (mA) | at most 9 at tt | 4.10 | 4.03 | 4.01 | 4.17 | whole extracted IP |
+| model_agreement (dB) | at most 0.5 | 0.036 | 0.069 | 0.056 | 0.098 | model against the whole extracted IP |
+| model IF offset error at codes 0, +16, -16 (mV) | printed | 0.015 | 0.015 | 0.023 | 0.018 | model against the whole extracted IP |
+| trim_bit_weight, own (LSB) | at most 0.5 | 0.0104 | 0.0118 | 0.0139 | 0.0103 | whole extracted IP |
+| lo_swing at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.167 | 1.049 | 1.279 | 1.286 | whole extracted IP |
+| lo_edge at 40.7 MHz LO, own (ns) | at most 2.5 | 2.07 | 2.36 | 1.99 | 1.96 | whole extracted IP |
+| lo_buffer_mismatch_gain, 8 samples, own (dB) | 10 to 18 | | | 14.82 to 15.12 | 15.82 to 16.15 | whole extracted IP |
+| core_conversion_gain (dB) | 10 to 18 | 14.04 | 11.66 | 15.02 | 16.02 | extracted core, `signoff run signoff/gilbert_core.toml` |
+| lo_buffer_conversion_gain (dB) | 10 to 18 | 14.10 | 11.72 | 15.09 | 16.08 | extracted LO buffer, `signoff run signoff/lo_buffer.toml` |
+| if_buffer_conversion_gain (dB) | 10 to 18 | 14.07 | 11.69 | 15.05 | 16.05 | extracted IF buffer, `signoff run signoff/if_buffer.toml` |
+| bias_conversion_gain (dB) | 10 to 18 | 14.10 | 11.72 | 15.09 | 16.08 | extracted bias, `signoff run signoff/bias.toml` |
+| macro_conversion_gain (dB) | 10 to 18 | 13.99 | 11.62 | 14.96 | 15.96 | whole extracted IP, `signoff run signoff/ribmix_macro.toml` |
 
-The six configurations of the single mixer and its drawn blocks ended SIGNOFF PASS in that run, and signoff/ribmix_iq.toml ended SIGNOFF OPEN, with only its pending row failing (section 2). The run's .ci/run took 3822 s on 8 cores, and the clean-clone run of commit 754062e, which moved shared bench code and printed the same figures, 3532 s, both beyond the 30 minutes that the specification aims at (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
+The six configurations of the single mixer and its drawn blocks ended SIGNOFF PASS in that run, and signoff/ribmix_iq.toml ended SIGNOFF OPEN, with only its pending model row failing (section 2). The run's .ci/run took 1844 s on 8 cores, 44 s beyond the 30 minutes that the specification aims at, against 3822 s and 3532 s for commits d623b7c and 754062e (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
 
 ## 2 RIBMIX-IQ
 
@@ -66,23 +66,25 @@ The rows of RIBMIX-IQ are listed below.
 
 | Row | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| function_iq, image rejection (dB) | at least 30, stretch 40 | 88.95 | 87.21 | 84.68 | 82.06 |
-| image_rejection, RF 8 to 30 MHz, 2 f_LO 120 and 400 mV (dB) | at least 30 | 76.93 to 95.03 | 76.41 to 93.66 | 75.05 to 95.48 | 75.48 to 93.68 |
-| image_rejection_mismatch, 8 samples (dB) | at least 30 | 34.91 to 45.83 | 37.65 to 53.66 | | 32.96 to 44.77 |
-| conversion_gain_i and _q, RF 8 to 30 MHz (dB) | 10 to 18 | 13.85 to 13.90 | 11.54 to 11.58 | 14.77 to 14.82 | 15.76 to 15.84 |
-| iip3_i, iip3_q (mV peak) | at least 150, stretch 300 | 486.2, 483.6 | 545.0, 542.6 | 464.5, 462.5 | 442.5, 440.8 |
-| noise_figure_i and _q, estimate with the divider replaced (dB) | at most 16, stretch 12 | 6.415 | 7.492 | 5.785 | 5.525 |
-| offset_trimmed_i, _q, worst of 8 samples (mV) | at most 3 | 0.755, 0.809 | 0.509, 0.513 | | 0.825, 0.779 |
-| offset_held_i, _q at -20 and 85 C (mV) | at most 8 | 0.918, 0.957 | 0.621, 0.528 | | 0.906, 0.902 |
-| offset_untrimmed_i, _q (mV) | stretch, at most 3 | 6.69, 9.19 | 5.23, 7.47 | | 8.75, 11.21 |
-| trim_lsb_i and _q (mV) | at most 2 | 1.512 | 1.301 | 1.639 | 1.729 |
-| supply_current (mA) | at most 9 at tt | 8.789 | 8.710 | 8.531 | 8.899 |
-| divider_startup at 2 f_LO 37.4 and 81.4 MHz (us) | at most 0.2 | 0.0015 | 0.0016 | 0.0015 | 0.0015 |
-| lo_swing_i and _q at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.249 | 1.134 | 1.352 | 1.353 |
-| lo_edge_i and _q at 40.7 MHz LO, own (ns) | at most 2.5 | 1.105 | 0.940 | 1.226 | 1.435 |
+| function_iq, image rejection (dB) | at least 30, stretch 40 | 78.57 | 79.74 | 80.52 | 77.30 |
+| image_rejection, RF 8 to 30 MHz, 2 f_LO 120 and 400 mV (dB) | at least 30 | 78.57 to 96.42 | 79.74 to 96.15 | 80.52 to 104.07 | 77.30 to 93.33 |
+| image_rejection_mismatch, 8 samples (dB) | at least 30 | 42.21 to 54.71 | 41.97 to 53.20 | | 42.11 to 54.09 |
+| phase error over the 8 samples, RMS (degrees) | printed | 0.510 | 0.518 | | 0.517 |
+| conversion_gain_i and _q, RF 8 to 30 MHz (dB) | 10 to 18 | 13.83 to 13.89 | 11.49 to 11.54 | 14.80 to 14.86 | 15.77 to 15.86 |
+| iip3_i, iip3_q (mV peak) | at least 150, stretch 300 | 484.9, 484.5 | 541.4, 542.1 | 464.9, 465.0 | 442.5, 442.8 |
+| noise_figure_i and _q, estimate with the divider replaced (dB) | at most 16, stretch 12 | 6.371 | 7.455 | 5.754 | 5.514 |
+| offset_trimmed_i, _q, worst of 8 samples (mV) | at most 3 | 0.704, 0.730 | 0.499, 0.312 | | 0.517, 0.762 |
+| offset_held_i, _q at -20 and 85 C (mV) | at most 8 | 0.739, 0.872 | 0.517, 0.468 | | 0.566, 0.933 |
+| offset_untrimmed_i, _q (mV) | stretch, at most 3 | 7.53, 9.87 | 6.32, 8.22 | | 9.61, 11.38 |
+| trim_lsb_i and _q (mV) | at most 2 | 1.504 | 1.302 | 1.630 | 1.706 |
+| supply_current (mA) | at most 9 at tt | 8.545 | 8.413 | 8.359 | 8.693 |
+| supply_current_mismatch, 8 samples, own (mA) | at most 9 at tt | 8.407 to 8.633 | | | |
+| divider_startup at 2 f_LO 37.4 and 81.4 MHz (us) | at most 0.2 | 0.0015 | 0.0016 | 0.0014 | 0.0014 |
+| lo_swing_i and _q at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.249 | 1.128 | 1.361 | 1.356 |
+| lo_edge_i and _q at 40.7 MHz LO, own (ns) | at most 2.5 | 1.28 | 1.08 | 1.43 | 1.61 |
 | model_agreement (dB) | at most 0.5 | pending | pending | pending | pending |
 
-Every binding row is met at every corner, and the planted fault (the Q driver fed crossed, so the pair selects the image) fails function_iq_typical in the same run. The image rejection under mismatch leaves 2.96 dB of margin in its worst sample at ff, because the LO buffer's offset turns into a duty error of the 2 f_LO that the divider passes on as I and Q phase error, about twice the plan's budget. The supply current at tt leaves 0.21 mA. The variant has no model and no layout of its own yet, and both stand in signoff/pending.
+Every binding row is met at every corner, and the planted fault (the Q driver fed crossed, so the pair selects the image) fails function_iq_typical in the same run. The LO buffer's stage 1 runs at L = 0.9 um, which cut the I/Q phase error over the 8 mismatch samples to 0.510, 0.518 and 0.517 degrees RMS at tt, ss and ff (1.3 and 1.6 degrees at tt and ff before), so the worst sample of the mismatch row reads 41.97 dB or more against 30 dB; the aim of 0.5 degrees stays in signoff/pending after three recorded attempts, since stage 2 at 0.9 um misses the single mixer's LO edge. Over 32 samples (`make iq-mc`, outside CI) the phase error is 0.428 degrees RMS at tt and 0.462 at ff, and no sample falls below 40 dB. With 0.5 mA drivers and a reference diode of four times the gate area, the 8 tt samples draw 8.407 to 8.633 mA against 9 mA (own row supply_current_mismatch). The variant has no model and no layout of its own yet, and both stand in signoff/pending.
 
 ## 3 Use
 
