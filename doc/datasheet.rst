@@ -516,7 +516,7 @@ Blank cells are corners at which the row does not run. The trimmed and held offs
 13.3 Image rejection
 ~~~~~~~~~~~~~~~~~~~~
 
-The quadrature bench (bench/quadrature.sp) feeds the wanted tone and a tone at the image frequency plus 2.14 MHz through the same 200 ohm source, so that both fall on bins of one Hann window of 10 IF periods after 0.3 us (10.7 and 12.84 MHz, four bins apart), and the transient stops at 1.24 us. The I and Q phasors of each tone are combined as Y = I + jQ, the combination that a receiver's IF section makes for a high-side LO with Q lagging I, and irr_db is the wanted response over the image response, each referred to its own source (tcl/quadrature.tcl). The phase error is the wanted tone's I phase less its Q phase less 90 degrees.
+The quadrature bench (bench/quadrature.sp) feeds the wanted tone and a tone at the image frequency plus 2.14 MHz through the same 200 ohm source, so that both fall on bins of one Hann window of 10 IF periods after 0.3 us (10.7 and 12.84 MHz, two bins of that window apart), and the transient stops at 1.24 us. The I and Q phasors of each tone are combined as Y = I + jQ, the combination that a receiver's IF section makes for a high-side LO with Q lagging I, and irr_db is the wanted response over the image response, each referred to its own source (tcl/quadrature.tcl). The phase error is the wanted tone's I phase less its Q phase less 90 degrees.
 
 Until this version the window was 20 IF periods with the image tone 1.07 MHz above the image. The worst tt and ff samples of the mismatch row (sample 8 at both) were run for 2.18 us, once with each image tone, by their CI decks with only the stop time and the image tone changed, and tcl/windows.tcl read each record in both windows. The figures are listed below.
 
