@@ -21,94 +21,10 @@ namespace eval lo_buffer {
     # ====================================================================
 
     namespace import ::layout::um ::layout::rect ::layout::lower ::layout::upper \
+        ::layout::via1 ::layout::via2 ::layout::via3 ::layout::source_span ::layout::drain_span \
+        ::layout::strap ::layout::drop ::layout::dummy_w ::layout::tie ::layout::rppd \
+        ::layout::head ::layout::chain ::layout::pad_via2 \
         ::layout::ring_width ::layout::nmos ::layout::dummy ::layout::strip_vias
-
-    proc via1 {x1 y1 x2 y2} {layout::via via1 m1 m2 $x1 $y1 $x2 $y2}
-    proc via2 {x1 y1 x2 y2} {layout::via via2 m2 m3 $x1 $y1 $x2 $y2}
-    proc via3 {x1 y1 x2 y2} {layout::via via3 m3 m4 $x1 $y1 $x2 $y2}
-
-    # Strap spans above a ring bottom for a finger width w
-    proc source_span {y} {
-        return [list [expr {$y + 1.0}] [expr {$y + 2.6}]]
-    }
-    proc drain_span {y w} {
-        return [list [expr {$y + $w - 1.6}] [expr {$y + $w}]]
-    }
-
-    # Strip vias joined by a Metal2 strap across the device
-    proc strap {x l nf mirror parity span} {
-        strip_vias $x $l $nf $mirror $parity $span
-        rect m2 [expr {$x + 0.30}] [lower $span] \
-                [expr {$x + [ring_width $l $nf] - 0.30}] [upper $span]
-    }
-
-    # Metal3 drop at x, 1.5 um wide unless told, landed on every listed span
-    proc drop {x bottom top landings {half 0.75}} {
-        set x1 [expr {$x - $half}]
-        set x2 [expr {$x + $half}]
-        rect m3 $x1 $bottom $x2 $top
-        foreach span $landings {
-            via2 $x1 [lower $span] $x2 [upper $span]
-        }
-    }
-
-    # Dummy of finger width w with every terminal on its ring
-    proc dummy_w {name x y l w} {
-        nmos $name $x $y 0 w $w l $l nf 2 viagate 0 viasrc 0 viadrn 0
-        rect m1 [expr {$x - 0.08}] [expr {$y - 0.08}] \
-                [expr {$x + [ring_width $l 2] + 0.08}] [expr {$y + $w + 1.26}]
-    }
-
-    # Metal1 tie of 0.3 um, kept narrow to clear the gate bars
-    proc tie {x y1 y2} {
-        rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    }
-
-    # rppd with its ring's lower left centre at x y
-    proc rppd {name x y w l} {
-        box values [um $x] [um $y] [um $x] [um $y]
-        magic::gencell sg13g2::rppd $name w $w l $l bar 0
-    }
-
-    # Metal2 pad over one head of an rppd, wide enough for a via2
-    proc head {x y w l end} {
-        set centre [expr {$x + 0.56 + $w / 2.0}]
-        set half [expr {max(0.36, $w / 2.0 - 0.07)}]
-        if {$end eq "bottom"} {
-            set y1 [expr {$y + 0.40}]
-            set y2 [expr {$y + 1.10}]
-        } else {
-            set y1 [expr {$y + $l + 0.88}]
-            set y2 [expr {$y + $l + 1.58}]
-        }
-        set pad [list [expr {$centre - $half}] $y1 [expr {$centre + $half}] $y2]
-        rect m2 {*}$pad
-        return $pad
-    }
-
-    # Series chain of equal segments at the listed x, entered at one end of
-    # the first. Returns the pads of the two free ends.
-    proc chain {prefix xs y w l first} {
-        set end $first
-        set index 0
-        set previous {}
-        foreach x $xs {
-            rppd ${prefix}_$index $x $y $w $l
-            set in [head $x $y $w $l $end]
-            set end [expr {$end eq "top" ? "bottom" : "top"}]
-            set out [head $x $y $w $l $end]
-            if {$index == 0} {
-                set start $in
-            } else {
-                rect m2 [lindex $previous 0] [lindex $in 1] [lindex $in 2] [lindex $in 3]
-            }
-            set previous $out
-            incr index
-        }
-        return [list $start $out]
-    }
-
-    proc pad_via2 {pad} {via2 {*}$pad}
 
     # ====================================================================
     # Drawing

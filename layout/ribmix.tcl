@@ -9,17 +9,8 @@ foreach block {gilbert_core lo_buffer if_buffer bias} {
 
 namespace eval ribmix {
     namespace import ::layout::rect ::layout::straps ::layout::above ::layout::lower \
-        ::layout::upper
+        ::layout::upper ::layout::stack
 
-    # Stack of vias from one metal up to another over one rectangle
-    proc stack {from to x1 y1 x2 y2} {
-        set metals {m1 m2 m3 m4 m5}
-        set vias {via1 via2 via3 via4}
-        for {set level [expr {$from - 1}]} {$level < $to - 1} {incr level} {
-            layout::via [lindex $vias $level] [lindex $metals $level] \
-                [lindex $metals [expr {$level + 1}]] $x1 $y1 $x2 $y2
-        }
-    }
 }
 
 proc ribmix::draw {} {
