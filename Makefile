@@ -13,11 +13,11 @@ BENCHES_IQ := quadrature iip3_iq noise_iq dac_iq divider
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS     := gilbert_core lo_buffer if_buffer bias lo_divider lo_driver
-TOP        := ribmix
-GDS        := $(foreach cell,$(BLOCKS) $(TOP),build/gds/$(cell).gds)
-MERGED     := $(foreach cell,$(BLOCKS) $(TOP),build/extracted/$(cell)_merged.spice)
-TOP_GDS    := build/gds/$(TOP).gds
-TOP_LEF    := build/lef/$(TOP).lef
+TOPS       := ribmix ribmix_iq
+GDS        := $(foreach cell,$(BLOCKS) $(TOPS),build/gds/$(cell).gds)
+MERGED     := $(foreach cell,$(BLOCKS) $(TOPS),build/extracted/$(cell)_merged.spice)
+TOP_GDS    := $(foreach cell,$(TOPS),build/gds/$(cell).gds)
+TOP_LEF    := $(foreach cell,$(TOPS),build/lef/$(cell).lef)
 MODEL_OSDI := build/model/ribmix.osdi
 
 comma := ,
@@ -98,9 +98,9 @@ contribution:
 # ------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------
-# Each drawn block is drawn in its own Magic session and folder, and the
-# top cell ribmix draws all of them again in one session, so that its GDS
-# and LEF hold the whole IP.
+# Each drawn block is drawn in its own Magic session and folder, and each
+# top cell (ribmix, ribmix_iq) draws its blocks again in one session, so
+# that its GDS and LEF hold the whole macro.
 
 layout: $(GDS) $(MERGED) $(TOP_LEF)
 
@@ -112,7 +112,8 @@ build/gds/%.gds: layout/*.tcl layout/extblock.py
 	! grep -B5 '^Error' build/mag/$*/magic.log
 	$(PYTHON_EXE) layout/extblock.py $@
 
-$(TOP_LEF): $(TOP_GDS)
+build/lef/%.lef: build/gds/%.gds
+	test -s $@
 
 .SECONDARY: $(GDS)
 
@@ -126,10 +127,11 @@ build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.tcl layout/
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 rules: $(TOP_GDS)
-	$(PYTHON_EXE) layout/rules.py $(TOP_GDS)
+	for gds in $(TOP_GDS); do $(PYTHON_EXE) layout/rules.py $$gds || exit 1; done
 
 png: $(TOP_GDS)
-	$(PYTHON_EXE) layout/render.py $(TOP_GDS) doc/plots/layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/ribmix.gds doc/plots/layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/ribmix_iq.gds doc/plots/layout_iq.png
 
 # ------------------------------------------------------------------------
 # Model

@@ -26,7 +26,5 @@ destroy all
 tran 0.25n 0.4u 0 0.25n
 let logi = v(xdut.logip) - v(xdut.login)
 let logq = v(xdut.logqp) - v(xdut.logqn)
-let trackvds = v(xdut.xdiv.xmaster.ctrack) - v(xdut.xdiv.xmaster.tail)
-let holdvds  = v(xdut.xdiv.xmaster.chold) - v(xdut.xdiv.xmaster.tail)
-write divider.raw logi logq trackvds holdvds
+write divider.raw logi logq
 .endc

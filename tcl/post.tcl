@@ -264,15 +264,6 @@ proc post::divider {} {
         lappend starts [measure::full_swing_time $times [rawfile::vector $raw $name] 0.9]
     }
     figure start_us [expr {1e6 * [measure::worst largest $starts]}]
-
-    # Master's clock pair once the ring runs
-    set stop [lindex $times end]
-    set start [expr {$stop / 2.0}]
-    set lowest {}
-    foreach name {trackvds holdvds} {
-        lappend lowest [measure::minimum $times [rawfile::vector $raw $name] $start $stop]
-    }
-    figure clock_vds_min_v [measure::worst smallest $lowest]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
