@@ -90,6 +90,21 @@ proc ribmix_iq::port {name layer x1 y1 x2 y2} {
     layout::pin $name $layer $x1 $y1 $x2 $y2 [expr {[lsearch -exact $ports $name] + 1}]
 }
 
+# Rectangle and via2 at offsets from the axis, outward in either half
+proc ribmix_iq::ar {layer x1 d1 x2 d2} {
+    variable axis
+    variable side
+    rect $layer $x1 [expr {$axis + $side * $d1}] $x2 [expr {$axis + $side * $d2}]
+}
+
+proc ribmix_iq::av2 {x1 d1 x2 d2} {
+    variable axis
+    variable side
+    set a [expr {$axis + $side * $d1}]
+    set b [expr {$axis + $side * $d2}]
+    layout::via via2 m2 m3 $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
+}
+
 # Instance with its bounding box's lower left at x y, flipped upside down
 # in the Q half
 proc ribmix_iq::place {cell name x y} {
@@ -155,6 +170,40 @@ proc ribmix_iq::half {path} {
         st 3 5 $xv [lower $if_vdd] [expr {$xv + 6.00}] [upper $if_vdd]
         r m5 $xv [lower $if_vdd] [expr {$xv + 6.00}] $top_r
     }
+
+    # ====================================================================
+    # LO driver
+    # ====================================================================
+    # The driver stands left of the channel with its outn level with the
+    # LO line. Its outp sits 1.5 um above logp, so a short bridge joins
+    # them inside the driver's pin.
+
+    place lo_driver drv$path [x 116.00] [lindex [span 92.44 147.74] 0]
+    r m3 197.00 128.12 199.00 131.12
+
+    r m3 199.00 92.44 206.00 94.94
+    st 3 4 203.00 92.44 206.00 94.94
+    st 3 5 150.00 145.04 153.00 147.74
+    r m5 150.00 145.04 153.00 $top_r
+
+    # Divider outputs to the driver inputs, offsets from the axis. The
+    # positive line rises on the left, so the two lines never cross.
+    set positive {99.24 100.74}
+    set negative {97.24 98.74}
+    ar m3 283.00 21.30 301.00 22.30
+    ar m2 300.00 21.30 301.00 [upper $positive]
+    av2 300.00 21.30 301.00 22.30
+    av2 300.00 [lower $positive] 301.00 [upper $positive]
+    ar m3 300.00 [lower $positive] 374.00 [upper $positive]
+    ar m3 283.00 19.70 305.00 20.70
+    ar m2 304.00 19.70 305.00 [upper $negative]
+    av2 304.00 19.70 305.00 20.70
+    av2 304.00 [lower $negative] 305.00 [upper $negative]
+    ar m3 304.00 [lower $negative] 374.00 [upper $negative]
+
+    # driver bias from the vbn riser
+    ar m3 368.50 101.24 374.00 102.44
+    av2 368.50 101.24 370.00 102.44
 
     # ====================================================================
     # LO lines
@@ -261,8 +310,84 @@ proc ribmix_iq::draw {} {
     variable width
     layout::begin ribmix_iq
 
+    set top [expr {2 * $axis}]
+
+    # ====================================================================
+    # LO path and bias on the axis
+    # ====================================================================
+
+    layout::place lo_buffer  lobuf   9.00 [expr {$axis - 51.71}]
+    layout::place lo_divider div   204.00 [expr {$axis - 44.10}]
+    layout::place bias       biasc 372.00 [expr {$axis - 29.25}]
+
     half i
     half q
+
+    # ====================================================================
+    # LO buffer and divider
+    # ====================================================================
+
+    # LO pins to the buffer, and the buffer's outputs to the clock pairs
+    rect m3 0.00 [expr {$axis - 7.85}] 11.00 [expr {$axis - 6.35}]
+    rect m3 0.00 [expr {$axis - 9.85}] 11.00 [expr {$axis - 8.35}]
+    rect m3 198.00 [expr {$axis + 0.30}] 206.00 [expr {$axis + 1.30}]
+    rect m3 198.00 [expr {$axis - 1.30}] 206.00 [expr {$axis - 0.30}]
+
+    # VDD risers of the buffer and the divider
+    rect m4 20.00 [expr {$axis + 86.29}] 26.00 $top
+    stack 4 5 20.00 [expr {$top - 6.00}] 26.00 $top
+    stack 3 5 240.00 [expr {$axis + 42.10}] 243.00 [expr {$axis + 44.10}]
+    rect m5 240.00 [expr {$axis + 42.10}] 243.00 $top
+
+    # VSS under the divider, from the buffer's rail to the channel riser
+    rect m4 200.00 [expr {$axis - 51.71}] 462.00 [expr {$axis - 47.71}]
+    rect m4 282.00 [expr {$axis - 47.71}] 284.00 [expr {$axis - 41.60}]
+
+    # vbn below the buffer and the divider, from the channel trunk to the
+    # buffer, and risers to the divider and both drivers
+    rect m3 21.00 [expr {$axis - 56.00}] 23.00 [expr {$axis - 49.71}]
+    stack 3 4 21.00 [expr {$axis - 56.00}] 23.00 [expr {$axis - 54.50}]
+    rect m4 21.00 [expr {$axis - 56.00}] 450.00 [expr {$axis - 54.50}]
+    stack 3 4 448.00 [expr {$axis - 56.00}] 450.00 [expr {$axis - 54.50}]
+    rect m3 448.00 [expr {$axis - 56.00}] 464.50 [expr {$axis - 54.50}]
+    layout::via via2 m2 m3 463.00 [expr {$axis - 56.00}] 464.50 [expr {$axis - 54.50}]
+    rect m2 201.00 [expr {$axis - 56.00}] 202.00 [expr {$axis + 39.20}]
+    stack 2 4 201.00 [expr {$axis - 56.00}] 202.00 [expr {$axis - 54.50}]
+    layout::via via2 m2 m3 201.00 [expr {$axis + 38.20}] 202.00 [expr {$axis + 39.20}]
+    rect m3 201.00 [expr {$axis + 38.20}] 206.00 [expr {$axis + 39.20}]
+    rect m2 368.50 [expr {$axis - 102.44}] 370.00 [expr {$axis + 102.44}]
+    stack 2 4 368.50 [expr {$axis - 56.00}] 370.00 [expr {$axis - 54.50}]
+
+    # ====================================================================
+    # Bias
+    # ====================================================================
+
+    # Outputs to the channel trunks
+    foreach {low high end} {-12.65 -11.05 464.50  -8.65 -7.05 472.50
+                             -6.65  -5.05 482.50   8.75 10.35 477.50} {
+        rect m3 444.00 [expr {$axis + $low}] $end [expr {$axis + $high}]
+        layout::via via2 m2 m3 [expr {$end - 1.50}] [expr {$axis + $low}] $end [expr {$axis + $high}]
+    }
+
+    # Supplies
+    rect m3 444.00 [expr {$axis - 29.25}] 462.00 [expr {$axis - 26.75}]
+    stack 3 4 459.00 [expr {$axis - 29.25}] 462.00 [expr {$axis - 26.75}]
+    stack 3 5 406.00 [expr {$axis + 26.25}] 409.00 [expr {$axis + 29.25}]
+    rect m5 406.00 [expr {$axis + 26.25}] 409.00 [expr {$axis + 149.74}]
+
+    # IREF over the LO path on Metal5, to a Metal4 pin past the VDD strap
+    rect m3 364.00 [expr {$axis + 7.35}] 374.00 [expr {$axis + 8.95}]
+    stack 3 5 364.00 [expr {$axis + 7.35}] 366.00 [expr {$axis + 8.95}]
+    rect m5 10.00 [expr {$axis + 7.35}] 366.00 [expr {$axis + 8.95}]
+    stack 4 5 10.00 [expr {$axis + 7.35}] 12.00 [expr {$axis + 8.95}]
+    rect m4 0.00 [expr {$axis + 7.35}] 12.00 [expr {$axis + 8.95}]
+
+    # ====================================================================
+    # Channel and axis
+    # ====================================================================
+
+    # VDD from the bottom strap to the top one along the left edge
+    rect m5 3.00 0.00 9.00 $top
 
     # VSS along the axis, from the channel to the far edge
     rect m3 459.00 [expr {$axis - 3.00}] $width [expr {$axis + 3.00}]
@@ -273,10 +398,33 @@ proc ribmix_iq::draw {} {
     rect m4 496.00 [expr {$axis + 0.75}] $width [expr {$axis + 2.25}]
     rect m5 492.00 [expr {$axis - 2.25}] $width [expr {$axis - 0.75}]
     stack 4 5 492.00 [expr {$axis - 2.25}] 493.50 [expr {$axis - 0.75}]
-    port rfp m4 [expr {$width - 2.00}] [expr {$axis + 0.75}] $width [expr {$axis + 2.25}]
-    port rfn m5 [expr {$width - 2.00}] [expr {$axis - 2.25}] $width [expr {$axis - 0.75}]
 
-    port vss m3 [expr {$width - 2.00}] [expr {$axis - 3.00}] $width [expr {$axis + 3.00}]
+    # ====================================================================
+    # Pins
+    # ====================================================================
+
+    port vdd  m5 230.00 [expr {$top - 2.00}] 240.00 $top
+    port vss  m3 [expr {$width - 2.00}] [expr {$axis - 3.00}] $width [expr {$axis + 3.00}]
+    port iref m4 0.00 [expr {$axis + 7.35}] 2.00 [expr {$axis + 8.95}]
+    port rfp  m4 [expr {$width - 2.00}] [expr {$axis + 0.75}] $width [expr {$axis + 2.25}]
+    port rfn  m5 [expr {$width - 2.00}] [expr {$axis - 2.25}] $width [expr {$axis - 0.75}]
+    port lop  m3 0.00 [expr {$axis - 7.85}] 2.00 [expr {$axis - 6.35}]
+    port lon  m3 0.00 [expr {$axis - 9.85}] 2.00 [expr {$axis - 8.35}]
+
+    # ====================================================================
+    # Probes
+    # ====================================================================
+
+    layout::tag clkp  m3 198.00 [expr {$axis + 0.30}] 200.00 [expr {$axis + 1.30}]
+    layout::tag clkn  m3 198.00 [expr {$axis - 1.30}] 200.00 [expr {$axis - 0.30}]
+    layout::tag divip m3 290.00 [expr {$axis + 21.30}] 292.00 [expr {$axis + 22.30}]
+    layout::tag divin m3 290.00 [expr {$axis + 19.70}] 292.00 [expr {$axis + 20.70}]
+    layout::tag divqp m3 290.00 [expr {$axis - 22.30}] 292.00 [expr {$axis - 21.30}]
+    layout::tag divqn m3 290.00 [expr {$axis - 20.70}] 292.00 [expr {$axis - 19.70}]
+    layout::tag vbn   m3 450.00 [expr {$axis - 12.65}] 452.00 [expr {$axis - 11.05}]
+    layout::tag vcm   m3 450.00 [expr {$axis - 8.65}] 452.00 [expr {$axis - 7.05}]
+    layout::tag vbu   m3 450.00 [expr {$axis - 6.65}] 452.00 [expr {$axis - 5.05}]
+    layout::tag vbc   m3 450.00 [expr {$axis + 8.75}] 452.00 [expr {$axis + 10.35}]
 }
 
 ribmix_iq::draw
