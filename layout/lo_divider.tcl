@@ -108,13 +108,9 @@ namespace eval lo_divider {
         drop $x $y1 $y2 $spans $half
     }
 
-    # Gate tab: Metal2 from a gate bar to a pad beside the ring, then a
-    # Metal3 lane from the pad to a rail. The Metal2 spans the lane unless
-    # a wider reach is given.
-    proc tab {x half bar pad rail {reach {}}} {
-        if {$reach eq ""} {
-            set reach [list [expr {$x - $half}] [expr {$x + $half}]]
-        }
+    # Gate tab: Metal2 across reach from a gate bar to a pad beside the
+    # ring, then a Metal3 lane from the pad to a rail
+    proc tab {x half reach bar pad rail} {
         paint m2 {*}$reach [hull $bar $pad]
         lane $x $half [hull $pad $rail] [list $pad $rail]
     }
@@ -166,21 +162,16 @@ namespace eval lo_divider {
             lane [expr {$hx + $width / 2.0}] 0.35 [hull [outer_span $pair_row] $rail] \
                 [list [outer_span $pair_row] $rail]
 
-            # Inward tabs of the master and the slave take different lanes,
-            # because the clock tabs of both cross the centre line. An
-            # outward tab narrower than the bar leaves a notch at its via
-            # pads, so its Metal2 covers the bar.
-            lassign [dict get $gates [string index $half 0]] rail lane_left
+            # Gate tab on its lane. Its Metal2 covers the whole bar in
+            # every half alike, because a tab narrower than the bar leaves
+            # a notch at the bar's via pads.
+            lassign [dict get $gates [string index $half 0]] rail offset tab_half
+            set tab_x [expr {$mirror ? $hx + $width - $offset : $hx + $offset}]
+            set reach [list [expr {$hx + 0.25}] [expr {$hx + $width - 0.25}]]
             if {$pad eq "outer"} {
-                set offset 0.475
-                set reach [expr {$mirror ? [list [expr {$hx + 0.51}] [expr {$hx + 2.43}]]
-                                         : [list [expr {$hx + 0.25}] [expr {$hx + 2.17}]]}]
-                set tab_x [expr {$mirror ? $hx + $width - $offset : $hx + $offset}]
-                tab $tab_x 0.225 [outer_bar $pair_row] $outer_pad $rail $reach
+                tab $tab_x $tab_half $reach [outer_bar $pair_row] $outer_pad $rail
             } else {
-                set offset [expr {$lane_left ? 0.65 : 2.03}]
-                set tab_x [expr {$mirror ? $hx + $width - $offset : $hx + $offset}]
-                tab $tab_x 0.35 [inner_bar $pair_row] $inner_pad $rail
+                tab $tab_x $tab_half $reach [inner_bar $pair_row] $inner_pad $rail
             }
         }
         paint m2 [expr {$x + 0.30}] [expr {$x + 4 * $width - 0.30}] [inner_span $pair_row]
@@ -206,7 +197,6 @@ namespace eval lo_divider {
             variable $var
         }
         set prefix lod_$name
-        set lane_left [expr {$direction > 0}]
         set half_width [ring_width 0.45 2]
         set group_width [expr {4 * $half_width}]
         set clock_x [expr {$pair_x + $half_width}]
@@ -222,19 +212,22 @@ namespace eval lo_divider {
         dummy ${prefix}_dummy_pair_left $pair_x $pair_y 0.45
         dummy ${prefix}_dummy_pair_right [expr {$pair_end - $half_width}] $pair_y 0.45
 
-        # The tail lanes run on to the cascode's drain strap
+        # The clock tabs of both latches cross the centre line, so the
+        # master's take the left lane of each half and the slave's the
+        # right. The tail lanes run on to the cascode's drain strap.
+        set clock_lane [expr {$direction > 0 ? 0.65 : 2.03}]
         pair_group ${prefix}_clk $clock_x clkt clkh inner \
             [dict create a $ctrack_rail b $chold_rail] \
             [list 1 [inner_span $tail_row] 2 [inner_span $tail_row] 3 [inner_span $tail_row]] \
-            [dict create a [list $clock_line $lane_left] b [list $far_clock $lane_left]]
+            [dict create a [list $clock_line $clock_lane 0.35] b [list $far_clock $clock_lane 0.35]]
         pair_group ${prefix}_track $track_x trackp trackn inner \
             [dict create a $outn_rail b $outp_rail] \
             [list 1 $ctrack_rail 2 $ctrack_rail 3 $ctrack_rail] \
-            [dict create a [list $dp_rail $lane_left] b [list $dn_rail $lane_left]]
+            [dict create a [list $dp_rail 1.34 0.35] b [list $dn_rail 1.34 0.35]]
         pair_group ${prefix}_hold $hold_x holdp holdn outer \
             [dict create a $outn_rail b $outp_rail] \
             [list 2 $chold_rail] \
-            [dict create a [list $outp_rail 0] b [list $outn_rail 0]]
+            [dict create a [list $outp_rail 0.475 0.225] b [list $outn_rail 0.475 0.225]]
 
         # ----------------------------------------------------------------
         # Rails beside the pair row
@@ -242,8 +235,8 @@ namespace eval lo_divider {
 
         set crossing_end [expr {[lindex $crossings end] + 0.50}]
         paint m2 0 [expr {$track_x - 0.30}] $clock_line
-        paint m2 [expr {$track_x + 0.20}] $crossing_end $dn_rail
-        paint m2 [expr {$track_x + 0.20}] $crossing_end $dp_rail
+        paint m2 [expr {$track_x + 0.60}] $crossing_end $dn_rail
+        paint m2 [expr {$track_x + 0.60}] $crossing_end $dp_rail
         paint m2 [expr {$track_x + 0.60}] $right $outn_rail
         paint m2 [expr {$track_x + 0.60}] $right $outp_rail
         paint m2 [expr {$clock_x + 0.80}] [expr {$hold_x - 0.20}] $ctrack_rail
