@@ -130,6 +130,11 @@ namespace eval lo_divider {
         return [list [expr {$row + 8.40}] [expr {$row + 10.00}]]
     }
 
+    # Ring height of an rppd of length l
+    proc rppd_height {l} {
+        return [expr {$l + 1.98}]
+    }
+
     # ====================================================================
     # Pair row
     # ====================================================================
@@ -245,8 +250,9 @@ namespace eval lo_divider {
         # ----------------------------------------------------------------
         # Tail row
         # ----------------------------------------------------------------
-        # Xmcas and Xmtail share the outer strap (tailc). Only the bias side
-        # holds Xmcasbot and Xmcastop; the other side has dummies there.
+        # Xmcas and Xmtail share the outer strap (tailc). Xmcasbot and
+        # Xmcastop stand on the bias side only, and dummies take their place
+        # on the other.
 
         set tail_y [bottom $tail_row $row_height]
         set mcas_width [ring_width 0.45 28]
@@ -317,7 +323,7 @@ namespace eval lo_divider {
         # The output head is the one away from the centre line, and vdd
         # comes down on Metal4 to the head near it.
 
-        set load_y [bottom $pair_row [expr {$load_l + 1.98}]]
+        set load_y [bottom $pair_row [rppd_height $load_l]]
         set outer_end [expr {$direction > 0 ? "top" : "bottom"}]
         set inner_end [expr {$direction > 0 ? "bottom" : "top"}]
         set far_head [expr {$pair_row + $load_l + 0.88}]
@@ -353,7 +359,7 @@ namespace eval lo_divider {
             tie $x {*}[span [list $pair_top $tail_row]]
             tie $x {*}[span [list 0 $pair_row]]
         }
-        tie [expr {$load_x + 3.12}] {*}[span [list [expr {$pair_row + $load_l + 1.98}] $tail_row]]
+        tie [expr {$load_x + 3.12}] {*}[span [list [expr {$pair_row + [rppd_height $load_l]}] $tail_row]]
     }
 
     # ====================================================================
@@ -364,6 +370,7 @@ namespace eval lo_divider {
         variable axis
         variable right
         variable side
+        variable row_height
         foreach var {column_x column_pitch column_l mcas_x vbn_track vss_rail vdd_rail
                      dn_rail dp_rail outn_rail outp_rail clock_line tail_row crossings
                      load_x} {
@@ -381,7 +388,8 @@ namespace eval lo_divider {
         # bottom of the last, next to Xmcastop in the slave's tail row.
 
         set side 1
-        set column_y [expr {$axis - ($column_l + 1.98) / 2.0}]
+        set column_half [expr {[rppd_height $column_l] / 2.0}]
+        set column_y [expr {$axis - $column_half}]
         set xs {}
         for {set k 0} {$k < 7} {incr k} {
             lappend xs [expr {$column_x + $k * $column_pitch}]
@@ -395,7 +403,7 @@ namespace eval lo_divider {
         via3 $x1 [expr {[at [lower $vdd_rail]] + 0.20}] $x2 [expr {[at [upper $vdd_rail]] - 0.20}]
 
         # vcas line from the slave's cascode bar over the bias head to the master's
-        set ring_line [expr {$tail_row + 11.18}]
+        set ring_line [expr {$tail_row + $row_height}]
         set gate_rail [list [expr {$ring_line - 0.515}] [expr {$ring_line + 0.515}]]
         lassign $vcas_head x1 y1 x2 y2
         set vcas_x [expr {($x1 + $x2) / 2.0}]
@@ -405,8 +413,8 @@ namespace eval lo_divider {
 
         # column rings to both tail rows
         set tie_x [expr {$column_x + 2 * $column_pitch}]
-        tie $tie_x {*}[span [list [expr {($column_l + 1.98) / 2.0}] $tail_row]]
-        tie $tie_x {*}[span [list [expr {-($column_l + 1.98) / 2.0}] [expr {-$tail_row}]]]
+        tie $tie_x {*}[span [list $column_half $tail_row]]
+        tie $tie_x {*}[span [list [expr {-$column_half}] [expr {-$tail_row}]]]
 
         # ----------------------------------------------------------------
         # Output crossings
