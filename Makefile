@@ -137,7 +137,7 @@ png: $(TOP_GDS)
 
 model: $(MODEL_OSDI)
 
-$(MODEL_OSDI): model/ribmix.va
+$(MODEL_OSDI): model/ribmix.va model/ribmix_functions.vams
 	mkdir -p build/model
 	openvaf $< -o $@
 

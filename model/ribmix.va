@@ -53,20 +53,15 @@ module ribmix_model(vdd, vss, iref, rfp, rfn, lop, lon, ifp, ifn,
     parameter real viref  = 1.7;                    // IREF pin level at no current
     parameter real riref  = 50e3   from (0:inf);    // IREF pin resistance
 
-    real x, v0, xpeak, di, s, vd, vo, vcm_out;
-    real half, magnitude, negative, trim;
+    real di, s, vd, vo, vcm_out, trim;
+
+`include "ribmix_functions.vams"
 
     analog begin
         // Bias and trim pins
         I(iref, vss) <+ (V(iref, vss) - viref) / riref;
-        half = V(vdd, vss) / 2;
-        magnitude = 0.5 * (1 + tanh((V(trim0, vss) - half) / vlogic))
-                  + 1.0 * (1 + tanh((V(trim1, vss) - half) / vlogic))
-                  + 2.0 * (1 + tanh((V(trim2, vss) - half) / vlogic))
-                  + 4.0 * (1 + tanh((V(trim3, vss) - half) / vlogic))
-                  + 8.0 * (1 + tanh((V(trim4, vss) - half) / vlogic));
-        negative = 0.5 * (1 + tanh((V(trim5, vss) - half) / vlogic));
-        trim = magnitude * ((1 - negative) * lsb_pos - negative * lsb_neg);
+        trim = trim_offset(V(trim0, vss), V(trim1, vss), V(trim2, vss), V(trim3, vss),
+                           V(trim4, vss), V(trim5, vss), V(vdd, vss) / 2, vlogic, lsb_pos, lsb_neg);
 
         // RF and LO pins
         I(rfp, vss) <+ (V(rfp, vss) - vcm_rf) / (rin / 2);
@@ -74,18 +69,8 @@ module ribmix_model(vdd, vss, iref, rfp, rfn, lop, lon, ifp, ifn,
         I(lop, vss) <+ (V(lop, vss) - vcm_lo) / (rlo / 2);
         I(lon, vss) <+ (V(lon, vss) - vcm_lo) / (rlo / 2);
 
-        // RF pair: bounded pair law, clipped at the tail current
-        x = V(rfp, rfn);
-        v0 = sqrt(-a1 / (2 * a3));
-        xpeak = v0 / sqrt(2);
-        if (abs(x) < xpeak)
-            di = a1 * x * sqrt(1 - x * x / (v0 * v0));
-        else
-            di = a1 * xpeak * sqrt(0.5) * (x > 0 ? 1 : -1);
-        if (di > itail)
-            di = itail;
-        if (di < -itail)
-            di = -itail;
+        // RF pair
+        di = pair_current(V(rfp, rfn), a1, a3, itail);
 
         // LO buffer and quad commutation
         I(g) <+ V(g) - vs * tanh(V(lop, lon) / vwb);

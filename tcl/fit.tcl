@@ -124,6 +124,12 @@ proc fit::tanh_width {xs ys ysat} {
     return [expr {1.0 / $slope}]
 }
 
+# Values of a sweep with the mean of its two ends removed
+proc fit::centred {values} {
+    set middle [expr {([lindex $values 0] + [lindex $values end]) / 2.0}]
+    return [lmap value $values {expr {$value - $middle}}]
+}
+
 # Saturated half swing: half the difference of the ends of a sweep
 proc fit::half_swing {ys} {
     return [expr {([lindex $ys end] - [lindex $ys 0]) / 2.0}]
