@@ -135,9 +135,11 @@ png: $(TOP_GDS)
 # Model
 # ------------------------------------------------------------------------
 
-model: $(MODEL_OSDI)
+MODEL_IQ_OSDI := build/model/ribmix_iq.osdi
 
-$(MODEL_OSDI): model/ribmix.va model/ribmix_functions.vams
+model: $(MODEL_OSDI) $(MODEL_IQ_OSDI)
+
+build/model/%.osdi: model/%.va model/ribmix_functions.vams
 	mkdir -p build/model
 	openvaf $< -o $@
 
@@ -169,7 +171,7 @@ $(RECORDS)/model_gain_tt.csv: $(SIGNOFF_RUN)/report.json $(MODEL_OSDI)
 # Tests and sign-off
 # ------------------------------------------------------------------------
 
-test: $(MODEL_OSDI)
+test: $(MODEL_OSDI) $(MODEL_IQ_OSDI)
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/, whole, after the Tcl tests and the own

@@ -260,11 +260,13 @@ proc modelbench::model_lines {card name} {
         ".include \"[file join $root bench $name]\""]
 }
 
-proc modelbench::run_model {name title card bench_deck commands} {
+# A batch run of the model; lines follow the model's and precede the
+# control section of the commands
+proc modelbench::run_model {name title card bench_deck commands {lines {}}} {
     variable folder
     variable osdi
     set deck [file join $folder $name.sp]
-    ngspice::deck $deck $title [concat [model_lines $card $bench_deck] \
+    ngspice::deck $deck $title [concat [model_lines $card $bench_deck] $lines \
         [list ".control" "pre_osdi $osdi" "set num_threads=1"] $commands [list ".endc"]]
     ngspice::batch $deck [file join $folder $name.log]
 }
