@@ -4,11 +4,10 @@
 # A path is the suffix of one mixer's nets and vectors: "" for the single
 # mixer (loadp, ifp, izlp), i or q for the pair (loadip, ifqp, izlqp).
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here post.tcl]
-source [file join $here fit.tcl]
-source [file join $here trim.tcl]
-source [file join $here ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval modelbench {
     variable root   [file dirname [file dirname [file normalize [info script]]]]

@@ -52,6 +52,25 @@ harness::case "tanh width returns its width" {
     harness::near [fit::tanh_width $xs $ys [fit::half_swing $ys]] 0.012 1e-5 width
 }
 
+# A falling transfer on a common mode, as the LO buffer's clock output
+# may be, and its mirror image
+harness::case "limiter returns the half swing and width of an offset tanh" {
+    source [file join $root tcl model_bench.tcl]
+    set xs {}
+    set ys {}
+    for {set i -100} {$i <= 100} {incr i} {
+        set x [expr {$i * 0.5e-3}]
+        lappend xs $x
+        lappend ys [expr {1.9 - 0.57 * tanh($x / 0.0074)}]
+    }
+    lassign [modelbench::limiter $xs $ys] half width
+    harness::near $half -0.57 1e-4 "half swing"
+    harness::near $width 0.0074 1e-6 width
+    lassign [modelbench::limiter $xs [lmap y $ys {expr {3.8 - $y}}]] half width
+    harness::near $half 0.57 1e-4 "mirrored half swing"
+    harness::near $width 0.0074 1e-6 "mirrored width"
+}
+
 harness::case "LO pole returns the pole that made the edge" {
     set edge [fit::LimiterEdge 29.7e6 0.12 0.01 1.1e-9]
     harness::near [fit::lo_pole $edge 29.7e6 0.12 0.01] 1.1e-9 1e-12 pole
