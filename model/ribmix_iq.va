@@ -47,8 +47,8 @@ module ribmix_iq_model(vdd, vss, iref, rfp, rfn, lop, lon, ifip, ifin, ifqp, ifq
 
     // The all-zero state solves the latch pair exactly and no source
     // reaches these nodes, so a transient would stay there. start holds
-    // the master slightly off zero, which moves the I/Q phase by far less
-    // than 0.01 degrees.
+    // the master slightly off zero, which moves the I/Q phase by less than
+    // 0.01 degrees.
     parameter real start       = 1e-6   from (0:0.01];
 
     // A die's quadrature errors: extra lag of Q in degrees of the LO, and
@@ -57,6 +57,10 @@ module ribmix_iq_model(vdd, vss, iref, rfp, rfn, lop, lon, ifip, ifin, ifqp, ifq
     parameter real gain_error  = 0.0;                    // dB
 
     // I path
+    // A static divider cannot sweep the quad gates, so the switching width
+    // is not fitted and keeps the single mixer's value at tt (191 to 198 mV
+    // in its fits). It enters the gain through tanh(vs/vq), and at tt a
+    // width of 0.1 or 0.3 V moves the gain by +0.04 or -0.25 dB.
     parameter real a1_i      = 10e-3  from (0:inf);      // pair transconductance
     parameter real a3_i      = -0.1   from (-inf:0);     // pair cubic term
     parameter real itail_i   = 2e-3   from (0:inf);      // tail current
