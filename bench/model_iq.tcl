@@ -35,27 +35,16 @@ proc run_transistors {} {
     set fixture [concat [ngspice::fixture $root fixture_iq.spice] \
         [list ".include \"[file join $root bench nodeset_iq.spice]\""]]
 
-    # LO sweep at the LO buffer's output
-    set lo_sweep [list \
-        "dc vlo -0.05 0.05 0.25m" \
-        "let vlo = v(lop) - v(lon)" \
-        "let ilo = i(vlo)" \
-        "let locm = (v(lop) + v(lon)) / 2" \
-        "let clock = v(xdut.clkp) - v(xdut.clkn)" \
-        "write [file join $folder fit_lo.raw] vlo ilo locm clock"]
-
     # With the LO pins at DC the ring's symmetric state also solves the
     # operating point, and Newton found it even from the latched node set,
     # with neither quad switched. 20 uA through each start source tips
     # both latches into one state for the DC and AC runs. At tt 3 uA left
     # the latches near their middle and 10 uA latched them, and the quad
-    # gates moved by 0.2 mV from 10 to 30 uA, since the drivers limit. The
-    # LO sweep comes first, since the tipped master took gmin stepping at
-    # many points when the clock crossed zero.
+    # gates moved by 0.2 mV from 10 to 30 uA, since the drivers limit.
     set tip [list "alter istarti dc = 20u" "alter istartq dc = 20u"]
     modelbench::session fit "RIBMIX-IQ model fit on transistors" \
         [concat $fixture [list ".include \"[file join $root bench model_fit_iq.spice]\""]] \
-        [list $lo_sweep $tip [modelbench::rf_sweep $paths] [modelbench::impedances $paths]]
+        [list $tip [modelbench::rf_sweep $paths] [modelbench::impedances $paths]]
 
     # Quadrature run, as the quadrature bench makes it
     set deck [file join $folder quadrature.sp]
@@ -79,19 +68,21 @@ proc run_transistors {} {
 # Fit
 # ------------------------------------------------------------------------
 
-set shared_keys {rin vcm_rf rlo vcm_lo vwb viref riref}
+set shared_keys {rin vcm_rf rlo vcm_lo viref riref}
 set path_keys   {a1 a3 itail rd cd vs taulo gf g3f rof vshift voff lsb_pos lsb_neg}
 
 proc fit_parameters {} {
     global paths transistor_offsets quadrature
     set p [modelbench::fit_pins]
 
-    # LO buffer
-    set lo [modelbench::raw fit_lo.raw]
-    set vlo [rawfile::vector $lo vlo]
-    dict set p vwb [lindex [modelbench::limiter $vlo [rawfile::vector $lo clock]] 1]
-    dict set p rlo [expr {abs([lindex [fit::line [rawfile::vector $lo ilo] $vlo] 0])}]
-    dict set p vcm_lo [fit::interpolate $vlo [rawfile::vector $lo locm] 0.0]
+    # LO pins, held
+    set rf [modelbench::raw fit_rf.raw]
+    set vin [rawfile::vector $rf vin]
+    foreach name {vlo ilo locm} {
+        set held($name) [fit::interpolate $vin [rawfile::vector $rf $name] 0.0]
+    }
+    dict set p rlo [expr {abs($held(vlo) / $held(ilo))}]
+    dict set p vcm_lo $held(locm)
 
     # Each path
     # The quad gates' swing and edge come from the quadrature run, where
@@ -99,9 +90,8 @@ proc fit_parameters {} {
     # as a single pole would make it from a step, leaving out the latch's
     # own edge.
     set quadrature [post::quadrature_figures [modelbench::raw quadrature.raw]]
-    set rf [modelbench::raw fit_rf.raw]
     foreach path $paths {
-        set gate [fit::interpolate [rawfile::vector $rf vin] [rawfile::vector $rf gate$path] 0.0]
+        set gate [fit::interpolate $vin [rawfile::vector $rf gate$path] 0.0]
         if {abs($gate) < 0.1} {
             error [format "the divider holds no state in the RF sweep: %s quad gates at %.3g V" \
                 [string toupper $path] $gate]
@@ -204,7 +194,6 @@ if {[catch {
         post::figure lo_half_swing_${path}_v  [dict get $fitted_path vs]
         post::figure lo_pole_${path}_ns       [expr {1e9 * [dict get $fitted_path taulo]}]
     }
-    post::figure lo_width_mv                [expr {1e3 * [dict get $p vwb]}]
     post::figure rin_kohm                   [expr {1e-3 * [dict get $p rin]}]
 } message]} {
     puts stderr "model_iq: $message"

@@ -34,11 +34,17 @@ module ribmix_iq_model(vdd, vss, iref, rfp, rfn, lop, lon, ifip, ifin, ifqp, ifq
     electrical master, slave, gi, gq, qi, qq;
 
     // Pins and divider
+    // The LO buffer's limiting width is not fitted and keeps the single
+    // mixer's value at tt. A DC sweep of the LO pins turns the master
+    // over as the clock crosses zero, which ran for more than 6 minutes at
+    // a tt mismatch sample, and the width shapes only the clock's edge,
+    // which I and Q share. From 4.2 to 13.4 mV it moved the gain by
+    // 0.003 dB and the I/Q phase by less than 0.001 degrees at tt.
     parameter real rin         = 5e3    from (0:inf);    // RF input, differential, both cores
     parameter real vcm_rf      = 1.4;                    // RF pin self-bias
     parameter real rlo         = 20e3   from (0:inf);    // LO input, differential
     parameter real vcm_lo      = 2.0;                    // LO pin self-bias
-    parameter real vwb         = 0.01   from (0:inf);    // LO buffer limiting width
+    parameter real vwb         = 7.4e-3 from (0:inf);    // LO buffer limiting width
     parameter real taul        = 0.2e-9 from (0:inf);    // latch time constant
     parameter real gl          = 4      from (1:inf);    // latch gain, tracking and holding
     parameter real vlogic      = 0.05   from (0:inf);    // trim pin threshold width

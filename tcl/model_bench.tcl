@@ -103,8 +103,11 @@ proc modelbench::rf_sweep {paths} {
         "let vin = v(rfp) - v(rfn)" \
         "let irf = i(vrf)" \
         "let rfcm = (v(rfp) + v(rfn)) / 2" \
-        "let vref = v(iref)"]
-    set names {vin irf rfcm vref}
+        "let vref = v(iref)" \
+        "let vlo = v(lop) - v(lon)" \
+        "let ilo = i(vlo)" \
+        "let locm = (v(lop) + v(lon)) / 2"]
+    set names {vin irf rfcm vref vlo ilo locm}
     foreach path $paths {
         set load "xdut.load$path"
         lappend commands \
