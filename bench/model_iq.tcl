@@ -98,8 +98,7 @@ proc fit_parameters {} {
         }
         set fitted [modelbench::fit_path $path [dict get $transistor_offsets $path]]
         dict set fitted vs [expr {[dict get $quadrature lo_swing_${path}_vpp] / 2.0}]
-        dict set fitted lo_edge [expr {1e-9 * [dict get $quadrature lo_edge_${path}_ns]}]
-        dict set fitted taulo [expr {[dict get $fitted lo_edge] / log(9.0)}]
+        dict set fitted taulo [expr {1e-9 * [dict get $quadrature lo_edge_${path}_ns] / log(9.0)}]
         dict set p $path $fitted
     }
     return $p
@@ -159,7 +158,7 @@ if {[catch {
     set values [card_values $p $errors]
     set fitted [run_model ribmix_iq_fit $values]
 
-    # A start ten times larger bounds the start's own phase effect
+    # A start ten times the model's own (1e-6) bounds its phase effect
     set start [dict get [run_model model_start [dict merge $values {start 1e-5}]] phase_error_deg]
 
     set offset_error [modelbench::offset_error model_dac "RIBMIX-IQ trim codes on the model" \
