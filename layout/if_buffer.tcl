@@ -18,6 +18,23 @@ namespace eval if_buffer {
     proc pin {name x1 y1 x2 y2} {layout::pin $name m3 $x1 $y1 $x2 $y2}
 }
 
+# Rails and pins of a placed IF buffer, above its lower edge y
+proc if_buffer::rails {y} {
+    set rails {}
+    foreach {name span} {
+        vss  {0.00 2.40}
+        vbn  {13.63 15.13}
+        outn {26.20 27.70}
+        outp {28.40 29.90}
+        inp  {44.50 46.00}
+        inn  {46.70 48.20}
+        vdd  {49.50 52.50}
+    } {
+        lappend rails $name [layout::above $y $span]
+    }
+    return $rails
+}
+
 proc if_buffer::draw {} {
     layout::begin if_buffer
 

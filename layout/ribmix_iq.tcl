@@ -139,13 +139,9 @@ proc ribmix_iq::half {path} {
     place gilbert_core core$path [x 211.00] $core_bottom
     place if_buffer    if$path   [x 229.00] $if_bottom
 
-    set if_vss    [above $if_y {0.00 2.40}]
-    set if_vbn    [above $if_y {13.63 15.13}]
-    set if_outn   [above $if_y {26.20 27.70}]
-    set if_outp   [above $if_y {28.40 29.90}]
-    set if_inp    [above $if_y {44.50 46.00}]
-    set if_inn    [above $if_y {46.70 48.20}]
-    set if_vdd    [above $if_y {49.50 52.50}]
+    foreach {name span} [if_buffer::rails $if_y] {
+        set if_$name $span
+    }
 
     # ====================================================================
     # Supplies
