@@ -38,7 +38,7 @@ sim: $(MODEL_OSDI)
 post: layout $(MODEL_OSDI)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(AT)
 
-# The pair's nominal benches at one corner on the drawn blocks' extractions
+# The pair's nominal benches at one corner on the extracted macro
 iq: layout
 	signoff sim $(CONFIG_IQ) $(BENCHES_IQ) --corner $(CORNER) $(AT) --samples 0
 

@@ -423,7 +423,7 @@ RIBMIX-IQ is the quadrature variant of the IP, for receivers that reject the ima
 
 The divider was chosen over an RC polyphase network because its 90 degrees hold over the 2.2 to 1 LO range and over the rppd and MIM corners. Its phase error is set by the duty cycle of the limited 2 f_LO: 1 percent of duty error is 1.8 degrees. The latches' rppd loads hang straight from VDD, because three devices and the cascoded tail must fit under them at 3.0 V and -20 C. The LO buffer's outputs drive the latches' clock pairs directly, with no level shift. Its high level of VDD - 0.7 V leaves the clock pairs at least 0.52 V of drain-source voltage at every corner and crossing (section 13.5), so the level shift that the plan allowed for was not needed.
 
-The variant is built from the blocks of the single mixer and the new blocks below. The gilbert_core, lo_buffer, if_buffer and bias blocks are the drawn ones, and every row of the variant simulates their extractions. The divider, the drivers and the variant's top level are not drawn yet, so they are simulated from their schematics.
+The variant is built from the blocks of the single mixer and the new blocks below. Every block is drawn, and the top cell ribmix_iq places them as one macro with its LEF abstract (section 13.9), so every row of the variant simulates the macro's extraction, top-level wiring included.
 
 ::
 
@@ -473,7 +473,7 @@ As in the single mixer, the common mode of 0.8 to 1.8 V at each IF output pair i
 13.2 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below is from ``signoff run signoff/ribmix_iq.toml`` in the CI run named in section 11, with the gilbert_core, lo_buffer, if_buffer and bias blocks extracted from their layouts and the divider, drivers and top level from their schematics. The RF is 19 MHz at 10 mV peak, 2 f_LO 59.4 MHz at 120 mV peak, and the image tone 41.47 MHz at 10 mV peak, unless a row names other conditions. Each output drives its own IF load of 1 kohm differential with 2 pF a side.
+Every figure below is from ``signoff run signoff/ribmix_iq.toml`` in the CI run named in section 11, on the whole macro as extracted from its layout, top-level wiring included. The RF is 19 MHz at 10 mV peak, 2 f_LO 59.4 MHz at 120 mV peak, and the image tone 41.47 MHz at 10 mV peak, unless a row names other conditions. Each output drives its own IF load of 1 kohm differential with 2 pF a side.
 
 The rows are listed below at each corner. Rows marked stretch gate nothing, and rows marked own are the project's own.
 
@@ -511,7 +511,7 @@ lo_edge_q, own (ns)             at most 2.5    1.282             1.076          
 model_agreement (dB)            at most 0.5    pending           pending           pending           pending
 ==============================  =============  ================  ================  ================  ================
 
-Blank cells are corners at which the row does not run. The trimmed and held offsets are the worst of 8 samples, and the untrimmed offsets the range of the same samples. supply_current is judged at tt alone, and the table gives the figures that the quadrature bench printed at the other corners; supply_current_mismatch judges every tt sample. The image-rejection ranges run over RF 8, 19 and 30 MHz with 2 f_LO at 120 and 400 mV peak, and the conversion-gain ranges over the same conditions. model_agreement stands in signoff/pending, since the variant has no model yet (section 14).
+Blank cells are corners at which the row does not run. The trimmed and held offsets are the worst of 8 samples, and the untrimmed offsets the range of the same samples. supply_current is judged at tt alone, and the table gives the figures that the quadrature bench printed at the other corners; supply_current_mismatch judges every tt sample. The image-rejection ranges run over RF 8, 19 and 30 MHz with 2 f_LO at 120 and 400 mV peak, and the conversion-gain ranges over the same conditions. model_agreement compares each output's conversion gain of the model with the transistors' at the same corner (section 13.10).
 
 13.3 Image rejection
 ~~~~~~~~~~~~~~~~~~~~
@@ -600,14 +600,14 @@ In the CI run of section 11 the pair draws 8.545 mA at tt against the specificat
 
 The divider bench (bench/divider.sp) starts from the operating point, with the clock pairs balanced and the ring in its symmetric state, and prints start_us, the later of the I and Q gate signals to reach 90 percent of their final swing in every half cycle from then on. A seeded trrandom current of 0.23 uA RMS, held for 1 ns, across each latch's outputs stands in for the device noise that starts a real divider: that is 10.2 pA/rtHz, against the latch's own noise current of 9.63 pA/rtHz at tt from .noise at the operating point, which the bench prints (8.12 to 12.69 pA/rtHz over the corners, in the CI run of commit d623b7c, and 8.21 to 12.29 pA/rtHz over the crossings in this version's ``make crossings``). The divider reaches full swing within 1.3 to 1.6 ns at 2 f_LO of 37.4 and 81.4 MHz at every corner and crossing, well inside the 0.2 us row and before any measurement window opens. With the source set to zero, one run at ss_cold_3v6 and 37.4 MHz also started, at 1.7 ns, so the start does not hang on the source's size in that run. The source repeats across runs, and within a session only after reset (design failure note "Seeded start-up source not repeating within a session").
 
-The smallest drain-source voltage of the master latch's clock pair once the ring runs is 0.524 V (ss), 0.573 V (tt), 0.611 V (ss_cold) and 0.624 V (ff) at 81.4 MHz, in the CI run of section 11, and 0.524 V at its least over the crossings (ff_hot_3v0, section 13.8), so the LO buffer's output drives the clock pairs with no level shift. The drivers, at 0.5 mA each, swing 1.128 to 1.361 V pp at the quad gates with edges of 1.08 to 1.61 ns at 40.7 MHz, against 1.134 to 1.353 V pp and 0.94 to 1.44 ns at 0.6 mA.
+The smallest drain-source voltage of the master latch's clock pair once the ring runs was 0.524 V (ss), 0.573 V (tt), 0.611 V (ss_cold) and 0.624 V (ff) at 81.4 MHz with the divider simulated from its schematic (clean-clone CI run of commit e31d0cd), and 0.524 V at its least over the crossings (ff_hot_3v0), so the LO buffer's output drives the clock pairs with no level shift. The divider bench no longer prints it, because the latch's inner nets are not nets of the macro's top cell, and the flat extraction names them otherwise than the schematic. The drivers, at 0.5 mA each, swing 1.128 to 1.361 V pp at the quad gates with edges of 1.08 to 1.61 ns at 40.7 MHz, against 1.134 to 1.353 V pp and 0.94 to 1.44 ns at 0.6 mA.
 
 Every bench of the variant but the divider's starts its operating point from a latched ring (bench/nodeset_iq.spice), solves it at trim code 0 with the trim pins stepping to their code at 1 ns (bench/sources_iq.spice), and runs with a 10 Gohm shunt on every node, since the operating point failed to converge at ff without these (design failure note "Operating point stalled at the divider's symmetric state"). The trim session also sets gmin to 0.1 nS after each reset, since the operating point of ff sample 8 failed without it (design failure note "Pair's trim operating point failing at ff"). In the CI run of section 11 the quadrature run of ff sample 1 and the trim sessions of ff samples 1 and 8 still needed ngspice's transient fallback for their operating points, which signoff notes.
 
 13.6 Noise figure estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The noise figures are estimates with the divider replaced. bench/noise_iq.tcl samples 64 I and 64 Q gate levels over one LO period of its own transient, and holds each pair of levels through a bench-only netlist (bench/ribmix_iq_held.spice) in which two copies of the LO path, each an LO buffer and a driver with its own held pins, stand in for the divider. Each level is mapped to a pin level through a DC sweep of its path, .noise runs at 10.7 MHz for each output in each state, and the densities are referred to the input by each output's conversion gain from the same transient. Each output's estimate is 6.415 dB at tt, about 0.18 dB above the single mixer's 6.239 dB, since the second core's 5 kohm bias resistors also load the shared RF pins. The held levels reproduce the sampled ones within 0.02 to 1.9 mV (hold_error), the sampled levels lie at most 0.33 percent beyond the DC transfer, and the source's share of the output noise is 1.222 to 1.236.
+The noise figures are estimates with the divider replaced. bench/noise_iq.tcl samples 64 I and 64 Q gate levels over one LO period of its own transient on the extracted macro, and holds each pair of levels through a bench-only netlist (bench/ribmix_iq_held.spice) in which two copies of the LO path, each an LO buffer and a driver with its own held pins, stand in for the divider. A flat extraction has no divider to replace, so this held session runs on the blocks' schematics (signoff/pending, item noise_iq_held_view). Each level is mapped to a pin level through a DC sweep of its path, .noise runs at 10.7 MHz for each output in each state, and the densities are referred to the input by each output's conversion gain from the same transient. Each output's estimate is 6.415 dB at tt, about 0.18 dB above the single mixer's 6.239 dB, since the second core's 5 kohm bias resistors also load the shared RF pins. The held levels reproduce the sampled ones within 0.02 to 1.9 mV (hold_error), the sampled levels lie at most 0.33 percent beyond the DC transfer, and the source's share of the output noise is 1.222 to 1.236.
 
 13.7 Trim
 ~~~~~~~~~
@@ -617,22 +617,111 @@ The trim of both outputs runs as the single mixer's does (section 8), in one ngs
 13.8 Corner crossings and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` runs the quadrature bench at RF 19 MHz and 2 f_LO 59.4 MHz at 120 mV peak, and the divider bench at 37.4 and 81.4 MHz, at the four crossings of section 6. The figures below are from ``signoff sim corners/crossings_iq.toml quadrature`` and ``divider`` (the commands of ``make crossings``), run on this version. Every row that these benches check is met at each crossing, so no crossing is kept as a row.
+``make crossings`` runs the quadrature bench at RF 19 MHz and 2 f_LO 59.4 MHz at 120 mV peak, and the divider bench at 37.4 and 81.4 MHz, at the four crossings of section 6. The figures below are from ``signoff sim corners/crossings_iq.toml quadrature`` and ``divider``, the commands of ``make crossings`` run with ``-j 4``, on the extracted macro of commit 9af82ae, whose extraction equals that of the CI run named in section 11. Every row that these benches check is met at each crossing, so no crossing is kept as a row.
 
 ========================  =============  =============  ==============  ===============
 Figure                    ss_cold_3v6    ff_hot_3v0     ss_hot_res_wcs  ff_cold_res_bcs
 ========================  =============  =============  ==============  ===============
-irr_db                    82.88          79.92          78.64           80.60
-cg_i_db, cg_q_db          15.07          12.20          13.10           14.18
+irr_db                    77.31          76.00          76.35           78.49
+phase_error_deg           0.0114         0.0148         0.0151          0.0096
+cg_i_db, cg_q_db          15.06          12.18          13.09           14.17
 idd_ma                    8.57           8.51           8.35            8.77
-Gate swing (V pp)         1.384          1.111          1.344           1.149
-Gate edge (ns)            1.32           1.31           1.58            1.08
-start_us, 37.4 MHz        0.0014         0.0016         0.0016          0.0014
-start_us, 81.4 MHz        0.0013         0.0016         0.0015          0.0014
-Clock pair Vds (V)        0.623          0.524          0.620           0.527
+Gate swing (V pp)         1.376          1.105          1.337           1.140
+Gate edge (ns)            1.45           1.45           1.77            1.18
+start_us, 37.4 MHz        0.0016         0.0018         0.0018          0.0016
+start_us, 81.4 MHz        0.0016         0.0018         0.0018          0.0016
 ========================  =============  =============  ==============  ===============
 
+Against the same benches with the divider, the drivers and the top level from their schematics (this section's table for commit e31d0cd, from the same commands), the drawn macro lowers the nominal image rejection by 2 to 6 dB, to a phase error of 0.010 to 0.015 degrees from the top-level wiring, and slows the gate edge by 0.1 to 0.2 ns. The latch noise current of the divider bench reads 8.15 to 12.03 pA/rtHz over the crossings.
+
 The variant's configuration took 1791 s of the CI run named in section 11, whose bench costs section 11 lists. A quadrature run costs about 110 core-seconds and a trim sample about 151, so the 52 quadrature runs and 24 trim samples are 71 percent of the variant's 13,212 core-seconds.
+
+13.9 Layout
+~~~~~~~~~~~
+
+RIBMIX-IQ is drawn as one macro, the top cell ribmix_iq of layout/ribmix_iq.tcl, which places every block from its own script and wires them with straps typed as coordinates. The macro is 730 by 566 um (413,180 um2, figure ribmix_iq.area_um2 of ``signoff run signoff/ribmix_iq_macro.toml``). The I mixer (core and IF buffer) stands above a horizontal LO axis at y = 283 um and the Q mixer below it as its mirror image, and the LO buffer, the divider and the bias stand on the axis at the left. The floorplan is given in the following table, in the macro's coordinates.
+
+=================  ======================  =================  ==============================================================
+Block              Lower left (um)         Size (um)          Place
+=================  ======================  =================  ==============================================================
+lo_buffer          9.0, 231.3              191.0 x 142.0      on the axis at the left edge, outputs level with the clock pins
+lo_divider         204.0, 238.9            81.0 x 88.2        on the axis, master above and slave below
+bias               372.0, 253.8            74.0 x 58.5        on the axis, outputs facing the channel
+lo_driver (I)      372.0, 377.4            83.0 x 55.3        above the axis, outputs level with the I quad's LO lines
+lo_driver (Q)      372.0, 133.3            83.0 x 55.3        mirror image of the I driver below the axis
+gilbert_core (I)   467.0, 315.0            252.3 x 183.1      above the axis, beside the channel
+gilbert_core (Q)   467.0, 67.9             252.3 x 183.1      mirror image of the I core
+if_buffer (I)      485.0, 502.0            150.0 x 52.5       above the I core
+if_buffer (Q)      485.0, 11.5             150.0 x 52.5       below the Q core
+=================  ======================  =================  ==============================================================
+
+The two new blocks are matched as listed below. The blocks of the single mixer keep the matching of section 9.
+
+=================  ==============================================================================================
+Block              Placement
+=================  ==============================================================================================
+lo_divider         the master latch above the cell's centre line and the slave below it as its mirror image; in
+                   each latch one row of three A B B A groups (clock, tracking and hold pairs) in two-finger
+                   halves with a dummy at each end, the tail and its cascode in one row with end dummies, the two
+                   loads side by side; Xrcas as seven 48.57 um segments between the two tail rows, Xmcastop and
+                   Xmcasbot in the slave's tail row and dummies in their place in the master's; the outputs cross
+                   to the other latch on four Metal3 lines, which cannot be an exact mirror, since the ring's
+                   inversion returns the slave's outputs to the master crossed
+lo_driver          tail row dummy, Xmcasbot, Xmtail (50 fingers), dummy; above it dummy, Xmcastop, Xmcas (50
+                   fingers), then the input pair dummy A B B A dummy in 5-finger halves next to the outputs; the
+                   loads above the pair as A B S B A, each load two 1 um halves; Xrcas a bank of 19 segments of
+                   17.9 um above the cascode
+=================  ==============================================================================================
+
+The I and Q halves are one procedure of the script, applied twice through a mirror transform about the axis, so every strap of the Q half is the mirror image of the I half's. Each driver's outputs reach its quad's gates on two Metal3 lines, 1.50 um wide and 63 um long, between grounded Metal3 shields 2.18 um away, as in the single mixer, and the divider's outputs reach each driver's inputs on routes of the same shape. The RF pins stand on the right edge on the axis, rfp on Metal4 and rfn on Metal5 over the Metal3 VSS strap of the axis, and rise on two Metal4 risers in the channel to both cores, equal by the mirror. Each core's trim codes leave on Metal4 to the right edge, each turning below the ones to its right, so none crosses another. VDD is a 6 um Metal5 strap along the top and the bottom edge, joined by a Metal5 strap along the left edge, and VSS a 6 um Metal3 strap along the axis with a Metal4 riser in the channel that also grounds the LO shields and the IF buffers. IREF reaches the bias on Metal5 over the LO path, and Metal2 trunks in the channel carry VBN, VCM, VBC and VBU across the axis to both halves. The nets that the benches probe (clkp, clkn, divip, divin, divqp, divqn, logip, login, logqp, logqn, loadip, loadin, loadqp, loadqn, taili, tailq, drainip, drainin, drainqp, drainqn, vcm, vbn, vbc and vbu) are labelled in the top cell with the schematic's names.
+
+The LEF abstract build/lef/ribmix_iq.lef is written in the drawing session by ``make layout``, with every port on its metal at the cell's edge and the rest of the metal as obstruction. The pins of the macro are listed below, in the macro's coordinates.
+
+==============  ======  ===========  ==================================================
+Pin             Layer   Edge         Place (um)
+==============  ======  ===========  ==================================================
+VDD             Metal5  top          strap y 560.0 to 566.0 (also along the bottom edge)
+VSS             Metal3  right        y 280.0 to 286.0
+IREF            Metal4  left         y 290.35 to 291.95
+RFP             Metal4  right        y 283.75 to 285.25
+RFN             Metal5  right        y 280.75 to 282.25
+LOP, LON        Metal3  left         y 275.15 to 276.65 and 273.15 to 274.65
+IFIP, IFIN      Metal3  right, left  y 530.40 to 531.90 and 528.20 to 529.70
+IFQP, IFQN      Metal3  right, left  y 34.10 to 35.60 and 36.30 to 37.80
+TRIMI0..TRIMI5  Metal4  right        1.5 um each, TRIMI0 at y 301.5, then 2.5 um lower each
+TRIMQ0..TRIMQ5  Metal4  right        1.5 um each, TRIMQ0 at y 263.0, then 2.5 um higher each
+==============  ======  ===========  ==================================================
+
+Each new block has a configuration that lists it alone with its layout and runs the quadrature bench with that block extracted and the others from their schematics, and the macro has one with its layout and its LEF. Their results, from the sign-off runs of the CI run named in section 11, are listed below. Each row is the configuration's locked image-rejection row (at least 30 dB) at 19 MHz RF and 2 f_LO at 120 mV peak.
+
+=====================================  ===========  =======  =======  =======  =======  ===================================
+Configuration                          Area (um2)   tt (dB)  ss (dB)  ss_cold  ff (dB)  Verdict
+=====================================  ===========  =======  =======  =======  =======  ===================================
+@@CONFIGS_IQ@@
+=====================================  ===========  =======  =======  =======  =======  ===================================
+
+Every configuration has zero DRC errors in the PDK's deck and an LVS match. The planted fault of the macro, the Q driver's LO lines crossed in the top cell's wiring with a Metal4 and a Metal2 jumper, fails the macro's LVS in the fault run of signoff/ribmix_iq_macro.toml. The own rule script runs on build/gds/ribmix_iq.gds as well: @@RULES_IQ@@
+
+.. image:: plots/layout_iq.png
+
+The layout picture is rendered from build/gds/ribmix_iq.gds by layout/render.py (``make png``).
+
+13.10 Model
+~~~~~~~~~~~
+
+model/ribmix_iq.va is a behavioural model of the pair, compiled by OpenVAF (``make model``) and run in ngspice through OSDI. Its module ribmix_iq_model has the pair's pins in the pair's order (vdd, vss, iref, rfp, rfn, lop, lon, ifip, ifin, ifqp, ifqn, trimi0..trimi5, trimq0..trimq5), so that it can stand in for RIBMIX-IQ in a chip-level simulation. Each output path is the single mixer's model (section 10) with its own fitted parameters, suffixed _i and _q, and the pair law and the trim code are shared Verilog-A functions of both models (model/ribmix_functions.vams).
+
+OpenVAF compiles continuous-time models only, so the divider is two behavioural latches. With clock k = tanh(V(lop, lon)/vwb), the master follows m + taul dm/dt = (1 + k)/2 tanh(-gl s) + (1 - k)/2 tanh(gl m) + start and the slave s + taul ds/dt = (1 - k)/2 tanh(gl m) + (1 + k)/2 tanh(gl s), which divides by two with no events. Q is taken from the slave and lags I by 90 degrees by this topology. The all-zero state solves the two latches exactly, and no bench source reaches an internal node, so the model carries its own start, a fixed offset of 1e-6 in the master's equation. Each driver is a first-order pole on the latch output, and each quad a tanh of the driver's output. The parameters phase_error (degrees of extra lag of Q) and gain_error (dB of Q over I) rotate and scale the Q quad's switching function, which moves the phase of its fundamental by exactly phase_error, so a user can give the model a die's image rejection.
+
+The model_iq bench (bench/model_iq.tcl) fits each output at its corner from runs of the whole extracted macro. The RF sweep and the AC runs hold the LO pins at DC, with 20 uA in the divider's start sources so that the ring holds a latched state (design failure note "Pair's divider in its symmetric state during the model fit"). Five transients at trim codes (0, 0), (+31, -16), (-31, +16), (+16, -31) and (-16, +31) fit each output's offset and LSBs, and a quadrature run gives the gate swing, the driver pole and the transistors' image rejection, phase and gain errors. The quad's switching width is not fitted, because a static divider cannot sweep the quad gates, and keeps 0.2 V (at tt a width of 0.1 or 0.3 V moves the gain by +0.04 or -0.25 dB). The LO buffer's limiting width keeps the single mixer's value at tt (7.4 mV), since it shapes only the clock edge that I and Q share. The bench then runs the model with the fitted phase and gain errors and prints the following, from the CI run named in section 11.
+
+==================================  =======  =======  =======  =======
+Figure                              tt       ss       ss_cold  ff
+==================================  =======  =======  =======  =======
+@@MODEL_IQ@@
+==================================  =======  =======  =======  =======
+
+cg_error_db is the larger of the I and Q conversion-gain errors, which the row model_agreement holds to 0.5 dB. The image rejection of the nominal macro lies near the bench's numerical floor (75 to 80 dB), where the model and the transistors agree to within a few dB only. With mismatch, at tt samples 1 and 2 on the schematics, the model read 44.92 and 50.63 dB against the transistors' 44.97 and 50.77 dB (``signoff sim signoff/ribmix_iq.toml model_iq --corner tt --samples 2 -j 2 --schematic``). start_phase_deg is the change of the model's I/Q phase when its start is made ten times larger, and q_lag_model_deg its lag of Q behind I. The Tcl tests (tests/test_model_iq.tcl, run by ``make test``) show that Q lags I, that the phase and gain error parameters read back with their signs, that two runs give the same phase, that a tenfold start moves the phase by less than 0.01 degrees, and that each output's trim code moves its own offset the way the transistors' does (tests/cases/trim_iq_offsets.csv, from the bench's trim runs on the schematic at tt) and leaves the other output's alone.
 
 14 Not met and not built
 ------------------------

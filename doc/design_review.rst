@@ -307,6 +307,11 @@ The plan to cut the phase error and the run time was read with the landed netlis
      - serious
      - No offset-cancelling loop.
      - Rows noise_figure of both variants.
+   * - P4
+     - The behavioural divider of the pair's model is odd in its state and clocked by a tanh of the 2 f_LO, which is zero at the operating point, so the all-zero state solves it and a transient stays there. No bench source reaches a Verilog-A internal node, so the bench cannot start it the way the transistors' bench starts the latches.
+     - serious
+     - The model carries its own start, a fixed offset of 1e-6 in the master latch's equation. The model bench prints start_phase_deg, the change of the model's I/Q phase when that offset is made ten times larger.
+     - model_iq bench at every corner (row model_agreement, and q_lag_model_deg and start_phase_deg printed). Tcl tests of the pair's model: Q lags I, two runs give the same phase, and a tenfold start moves the phase by less than 0.01 degrees.
    * - P5
      - The measured levers gave about 1.6 times, not the 2.15 times that 30 minutes of CI needs: KLU 1.37 times on a 0.6 us deck, the 10-period quadrature window 1.77 times and 0.25 ns steps in the single mixer 1.32 times.
      - minor

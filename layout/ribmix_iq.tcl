@@ -17,7 +17,9 @@ namespace eval ribmix_iq {
         ::layout::upper ::layout::stack
 
     # Floorplan
-    variable axis    283.00
+    # The heights follow the core's, as in the single macro, so the axis,
+    # the IF buffers and the edges are set once the core is drawn
+    variable axis    0.00
     variable gap      32.00
     variable shift   256.00
     variable width   730.00
@@ -27,9 +29,21 @@ namespace eval ribmix_iq {
     variable ports {vdd vss iref rfp rfn lop lon ifip ifin ifqp ifqn
         trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1 trimq2 trimq3 trimq4 trimq5}
 
-    # Single macro's y of the axis, and of the top edge
+    # Single macro's y of the axis, of the IF buffer and of the top edge
     variable axis_r  [expr {30.00 - 32.00}]
-    variable top_r   281.00
+    variable if_y    0.00
+    variable top_r   0.00
+}
+
+# Height of a drawn cell
+proc ribmix_iq::height {cell} {
+    box 0um 0um 0um 0um
+    getcell $cell
+    identify measure
+    lassign [box values] x1 y1 x2 y2
+    delete
+    select clear
+    return [expr {$y2 - $y1}]
 }
 
 # ------------------------------------------------------------------------
@@ -128,13 +142,13 @@ proc ribmix_iq::half {path} {
     variable side
     variable width
     variable axis_r
+    variable if_y
     variable top_r
     set side [expr {$path eq "i" ? 1 : -1}]
 
     # Core and IF buffer
     # A flipped cell is placed by its lower edge, which is then its top
-    set core_bottom [lindex [span 30.00 213.12] 0]
-    set if_y 217.00
+    set core_bottom [lindex [span 30.00 [expr {$if_y - 3.88}]] 0]
     set if_bottom [lindex [span $if_y [expr {$if_y + 52.50}]] 0]
     place gilbert_core core$path [x 211.00] $core_bottom
     place if_buffer    if$path   [x 229.00] $if_bottom
@@ -304,9 +318,17 @@ proc ribmix_iq::half {path} {
 proc ribmix_iq::draw {} {
     variable axis
     variable width
+    variable gap
+    variable if_y
+    variable top_r
     layout::begin ribmix_iq
 
-    set top [expr {2 * $axis}]
+    # The IF buffer stands 3.88 um above the core, and the edge 64 um above
+    # the IF buffer, so the Q half's edge is at y = 0
+    set if_y  [expr {30.00 + [height gilbert_core] + 3.88}]
+    set top_r [expr {$if_y + 64.00}]
+    set axis  [expr {$top_r - 30.00 + $gap}]
+    set top   [expr {2 * $axis}]
 
     # ====================================================================
     # LO path and bias on the axis

@@ -1,6 +1,6 @@
 # RIBMIX
 
-RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The whole IP is drawn as one macro, ribmix, with its LEF abstract, and every row of the specification runs on the macro's extracted netlist, top-level wiring included. The IP comes as RIBMIX, the single mixer, and RIBMIX-IQ, a quadrature pair of two such mixers for receivers that reject the image in their IF section (section 2). The datasheet is doc/datasheet.rst. The project's sign-off is the `signoff` command, and only its verdict SIGNOFF PASS is signed off.
+RIBMIX is a double-balanced Gilbert-cell downconversion mixer IP for the HF front end of a superheterodyne receiver. It converts 8 to 30 MHz RF to a 10.7 MHz IF with a high-side LO of 18.7 to 40.7 MHz, and drives a DC-coupled IF amplifier whose input is 1 kohm differential with 2 pF on each side. It is built on the sg13_hv MOS devices, rppd resistors and cap_cmim capacitors of IHP SG13G2, for a supply of 3.0 to 3.6 V and -20 to 85 C. A 6-bit sign-magnitude trim DAC, set by pins, cancels the IF output offset. The whole IP is drawn as one macro, ribmix, with its LEF abstract, and every row of the specification runs on the macro's extracted netlist, top-level wiring included. The IP comes as RIBMIX, the single mixer, and RIBMIX-IQ, a quadrature pair of two such mixers for receivers that reject the image in their IF section, drawn as its own macro, ribmix_iq, with its LEF abstract and its Verilog-A model (section 2). The datasheet is doc/datasheet.rst. The project's sign-off is the `signoff` command, and only its verdict SIGNOFF PASS is signed off.
 
 ```
  +------------------------------ ribmix (drawn, 470 x 281 um) --------------------------------+
@@ -48,43 +48,39 @@ The six configurations of the single mixer and its drawn blocks ended SIGNOFF PA
 
 ## 2 RIBMIX-IQ
 
-RIBMIX-IQ has two Gilbert cores (I and Q) on the same RF pins and one LO path. Its LO pins take twice the LO frequency, 37.4 to 81.4 MHz. The single mixer's LO buffer limits it, a CML static divider by two (spice/lo_divider.spice, two spice/lo_latch.spice latches) gives I and Q, and a level-shifting CML driver (spice/lo_driver.spice) drives each quad with its high level at VDD - 0.7 V. Q lags I by 90 degrees by the divider's topology, so the sideband that the receiver keeps does not depend on the divider's start. Each core keeps its own trim DAC, trim pins (TRIMI0..5, TRIMQ0..5) and IF buffer (IFIP/IFIN, IFQP/IFQN). The gilbert_core, lo_buffer, if_buffer and bias blocks are the drawn ones and run from their extractions. The divider, the drivers and the top level (spice/ribmix_iq.spice) are not drawn yet and run from their schematics.
+RIBMIX-IQ has two Gilbert cores (I and Q) on the same RF pins and one LO path. Its LO pins take twice the LO frequency, 37.4 to 81.4 MHz. The single mixer's LO buffer limits it, a CML static divider by two (spice/lo_divider.spice, two spice/lo_latch.spice latches) gives I and Q, and a level-shifting CML driver (spice/lo_driver.spice) drives each quad with its high level at VDD - 0.7 V. Q lags I by 90 degrees by the divider's topology, so the sideband that the receiver keeps does not depend on the divider's start. Each core keeps its own trim DAC, trim pins (TRIMI0..5, TRIMQ0..5) and IF buffer (IFIP/IFIN, IFQP/IFQN).
 
 ```
- RFP/RFN --+--> gilbert_core (I) --> if_buffer --> IFIP/IFIN
-           |          ^ TRIMI0..5
-           +--> gilbert_core (Q) --> if_buffer --> IFQP/IFQN
-                      ^ TRIMQ0..5
- LOP/LON (2 f_LO) --> lo_buffer --> lo_divider --> lo_driver (I) --> quad I
-                                               --> lo_driver (Q) --> quad Q
- IREF --> bias --> VBN, VBC, VCM, VBU to every block
+ +---------------------------- ribmix_iq (drawn, 730 x 566 um) ------------------------------+
+ |                                          lo_driver (I) --> gilbert_core (I) --> if_buffer |--> IFIP/IFIN
+ | LOP/LON (2 f_LO) --> lo_buffer --> lo_divider                 ^ TRIMI0..5                 |
+ |                                          lo_driver (Q) --> gilbert_core (Q) --> if_buffer |--> IFQP/IFQN
+ | RFP/RFN -------------------------------------------------> both cores   ^ TRIMQ0..5       |
+ | IREF -----> bias --> VBN, VBC, VCM, VBU to every block                                    |
+ +-------------------------------------------------------------------------------------------+
 ```
 
-Every figure below is from `signoff run signoff/ribmix_iq.toml` in the CI run named in section 1, with the four drawn blocks extracted. The RF is 19 MHz at 10 mV peak and 2 f_LO 59.4 MHz at 120 mV peak unless a row says otherwise. The image rejection is measured directly: a second tone at the image frequency plus 2.14 MHz, both IF outputs in one Hann window of 10 IF periods, and I and Q combined in quadrature in Tcl at each IF frequency. The datasheet, section 13, has the conditions and the reasons.
+Every block is drawn, and the top cell ribmix_iq (layout/ribmix_iq.tcl) places the I mixer above a horizontal LO axis and the Q mixer below it as its mirror image, with the LO buffer, the divider and the bias on the axis. The I and Q LO lines, the RF risers and the bias taps are mirror images of each other, and the LO lines run between grounded shields. The macro is 730 by 566 um (413,180 um2), and `make layout` writes its LEF abstract, build/lef/ribmix_iq.lef, with every pin on the cell's edge (datasheet, section 13.9, has the pins' layers and places). signoff/ribmix_iq.toml lists the macro alone, so every row of the pair, its trim, its planted fault and its model fit simulate the macro's extraction, top-level wiring included.
+
+![RIBMIX-IQ layout](doc/plots/layout_iq.png)
+
+model/ribmix_iq.va is the pair's Verilog-A model, with the pair's pins in the pair's order (VDD, VSS, IREF, RFP, RFN, LOP, LON, IFIP, IFIN, IFQP, IFQN, TRIMI0..5, TRIMQ0..5). Its divider is two continuous-time behavioural latches with a fixed start built in, each output keeps the single model's gain, cubic, offset and trim terms, and the parameters phase_error and gain_error set a die's image rejection. The model_iq bench fits each output at its corner from runs of the extracted macro and compares both conversion gains.
+
+Every figure below is from `signoff run signoff/ribmix_iq.toml` in the CI run named in section 1, on the whole extracted macro. The RF is 19 MHz at 10 mV peak and 2 f_LO 59.4 MHz at 120 mV peak unless a row says otherwise. The image rejection is measured directly: a second tone at the image frequency plus 2.14 MHz, both IF outputs in one Hann window of 10 IF periods, and I and Q combined in quadrature in Tcl at each IF frequency. The datasheet, section 13, has the conditions and the reasons.
 
 The rows of RIBMIX-IQ are listed below.
 
 | Row | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| function_iq, image rejection (dB) | at least 30, stretch 40 | 78.57 | 79.74 | 80.52 | 77.30 |
-| image_rejection, RF 8 to 30 MHz, 2 f_LO 120 and 400 mV (dB) | at least 30 | 78.57 to 96.42 | 79.74 to 96.15 | 80.52 to 104.07 | 77.30 to 93.33 |
-| image_rejection_mismatch, 8 samples (dB) | at least 30 | 42.21 to 54.71 | 41.97 to 53.20 | | 42.11 to 54.09 |
-| phase error over the 8 samples, RMS (degrees) | printed | 0.510 | 0.518 | | 0.517 |
-| conversion_gain_i and _q, RF 8 to 30 MHz (dB) | 10 to 18 | 13.83 to 13.89 | 11.49 to 11.54 | 14.80 to 14.86 | 15.77 to 15.86 |
-| iip3_i, iip3_q (mV peak) | at least 150, stretch 300 | 484.9, 484.5 | 541.4, 542.1 | 464.9, 465.0 | 442.5, 442.8 |
-| noise_figure_i and _q, estimate with the divider replaced (dB) | at most 16, stretch 12 | 6.371 | 7.455 | 5.754 | 5.514 |
-| offset_trimmed_i, _q, worst of 8 samples (mV) | at most 3 | 0.704, 0.730 | 0.499, 0.312 | | 0.517, 0.762 |
-| offset_held_i, _q at -20 and 85 C (mV) | at most 8 | 0.739, 0.872 | 0.517, 0.468 | | 0.566, 0.933 |
-| offset_untrimmed_i, _q (mV) | stretch, at most 3 | 7.53, 9.87 | 6.32, 8.22 | | 9.61, 11.38 |
-| trim_lsb_i and _q (mV) | at most 2 | 1.504 | 1.302 | 1.630 | 1.706 |
-| supply_current (mA) | at most 9 at tt | 8.545 | 8.413 | 8.359 | 8.693 |
-| supply_current_mismatch, 8 samples, own (mA) | at most 9 at tt | 8.407 to 8.633 | | | |
-| divider_startup at 2 f_LO 37.4 and 81.4 MHz (us) | at most 0.2 | 0.0015 | 0.0016 | 0.0014 | 0.0014 |
-| lo_swing_i and _q at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.249 | 1.128 | 1.361 | 1.356 |
-| lo_edge_i and _q at 40.7 MHz LO, own (ns) | at most 2.5 | 1.28 | 1.08 | 1.43 | 1.61 |
-| model_agreement (dB) | at most 0.5 | pending | pending | pending | pending |
+@@IQ_ROWS@@
 
-Every binding row is met at every corner, and the planted fault (the Q driver fed crossed, so the pair selects the image) fails function_iq_typical in the same run. The LO buffer's stage 1 runs at L = 0.9 um, which cut the I/Q phase error over the 8 mismatch samples to 0.510, 0.518 and 0.517 degrees RMS at tt, ss and ff (1.3 and 1.6 degrees at tt and ff before), so the worst sample of the mismatch row reads 41.97 dB or more against 30 dB; the aim of 0.5 degrees stays in signoff/pending after three recorded attempts, since stage 2 at 0.9 um misses the single mixer's LO edge. Over 32 samples (`make iq-mc`, outside CI) the phase error is 0.428 degrees RMS at tt and 0.462 at ff, and no sample falls below 40 dB. With 0.5 mA drivers and a reference diode of four times the gate area, the 8 tt samples draw 8.407 to 8.633 mA against 9 mA (own row supply_current_mismatch). The variant has no model and no layout of its own yet, and both stand in signoff/pending.
+The configurations of the new blocks and of the macro ran in the same CI run, each with its block (or the whole macro) extracted and judged on image rejection at 19 MHz.
+
+| Configuration | tt (dB) | ss (dB) | ss_cold (dB) | ff (dB) | Verdict |
+|---|---|---|---|---|---|
+@@IQ_CONFIGS@@
+
+@@IQ_SUMMARY@@
 
 ## 3 Use
 
@@ -94,13 +90,13 @@ The targets below cover the work.
 
 | Command | Action |
 |---|---|
-| `make layout` | draws every block and the macro, writes build/gds/*.gds and build/lef/ribmix.lef, and extracts each |
-| `make model` | compiles model/ribmix.va into build/model/ribmix.osdi |
-| `make check` | the Tcl tests, the own rule script on the macro, then `signoff run` on each configuration in signoff/, printing each one's time |
+| `make layout` | draws every block and both macros, writes build/gds/*.gds, build/lef/ribmix.lef and build/lef/ribmix_iq.lef, and extracts each |
+| `make model` | compiles model/ribmix.va and model/ribmix_iq.va into build/model/ |
+| `make check` | the Tcl tests, the own rule script on both macros, then `signoff run` on each configuration in signoff/, printing each one's time |
 | `make test` | the Tcl tests alone, ending with a line 'N passed, N failed' |
 | `make sim CORNER=tt TEMP=27` | every bench at one corner on the schematic (VDD= and TEMP= override the corner) |
 | `make post CORNER=ff` | every bench at one corner on the whole extracted IP |
-| `make iq CORNER=ss` | every nominal bench of RIBMIX-IQ at one corner, the drawn blocks extracted |
+| `make iq CORNER=ss` | every nominal bench of RIBMIX-IQ at one corner on the extracted macro |
 | `make mc SEED=1 CORNER=tt` | eight fixed-seed mismatch samples of the mixer bench |
 | `make trim SEED=4` | the production trim at 27 C at tt, ss and ff |
 | `make iq-mc` | RIBMIX-IQ's image rejection over 32 mismatch samples at tt and ff, into build/records/quadrature_mc.csv |
@@ -118,8 +114,8 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents gilbert_core, lo_divider, ribmix and ribmix_iq |
-| layout/ | Magic Tcl scripts of each drawn block and sub-block and of the macro, the finger merge of the extraction, the own rule script and the layout renderer |
-| model/ | Verilog-A model of the whole IP |
+| layout/ | Magic Tcl scripts of each drawn block and sub-block and of both macros, the finger merge of the extraction, the own rule script and the layout renderer |
+| model/ | Verilog-A models of both variants and their shared functions |
 | bench/ | ngspice decks of the benches, the fixtures and sources of both variants, and the noise, trim and model command benches |
 | tcl/ | raw-file reader, measurements, fits, trim search, the benches' post-processing, the record and plot scripts, and the window and bench-time scripts |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
