@@ -8,7 +8,7 @@ RIBMIX is a double-balanced Gilbert-cell downconversion mixer for 8 to 30 MHz RF
 
 The whole IP is drawn from the PDK's generators as one macro, ribmix, of 470 by 281 um, and is delivered with its GDS and LEF abstract. Every row in this datasheet is taken on the macro's extracted netlist, top-level wiring included, unless the row names another view.
 
-The IP also comes as RIBMIX-IQ, a quadrature pair of two such mixers on the same RF pins with one LO path, a divider by two and two LO drivers, for receivers that reject the image in their IF section. Section 13 describes it. Its rows run the drawn blocks' extractions and its new blocks from their schematics.
+The IP also comes as RIBMIX-IQ, a quadrature pair of two such mixers on the same RF pins with one LO path, a divider by two and two LO drivers, for receivers that reject the image in their IF section. It is drawn as its own macro, ribmix_iq, of 730 by 566 um, with its GDS, LEF abstract and Verilog-A model, and its rows run on that macro's extracted netlist. Section 13 describes it.
 
 2 Block diagram
 ---------------
@@ -82,7 +82,7 @@ ff         ff       3.6 V   -20 C  wcs (high)  bcs (low)
 5 Electrical characteristics
 ----------------------------
 
-Every figure in this section is from ``signoff run signoff/ribmix.toml`` in the clean-clone CI run of commit e31d0cd (section 11), on the whole IP as extracted from its layout, top-level wiring included, unless its row says otherwise. The RF source is 200 ohm differential, the LO source 100 ohm differential, and the IF output drives 1 kohm differential with 2 pF on each side. Unless a row names other conditions, the RF is 19 MHz at 10 mV peak differential and the LO 29.7 MHz at 120 mV peak differential. Rows marked stretch are the specification's stretch rows, printed by the sign-off run and gating nothing. Rows marked own are the project's own rows, added to the specification's.
+Every figure in this section is from ``signoff run signoff/ribmix.toml`` in the clean-clone CI run of commit e31d0cd, whose single-mixer figures the CI run of commit 21f38a5 (section 11) repeats exactly, on the whole IP as extracted from its layout, top-level wiring included, unless its row says otherwise. The RF source is 200 ohm differential, the LO source 100 ohm differential, and the IF output drives 1 kohm differential with 2 pF on each side. Unless a row names other conditions, the RF is 19 MHz at 10 mV peak differential and the LO 29.7 MHz at 120 mV peak differential. Rows marked stretch are the specification's stretch rows, printed by the sign-off run and gating nothing. Rows marked own are the project's own rows, added to the specification's.
 
 =============================  =============  ======================  ======================  ======================  ======================  ==============================
 Row                            Limit          tt                      ss                      ss_cold                 ff                      Conditions
@@ -182,7 +182,7 @@ The LO buffer's cross-coupled pairs run at gm R_L near 0.86 at ff, the closest c
 7 Typical curves
 ----------------
 
-Every curve below is drawn by ``make datasheet`` from the runs named in its title. Curves on transistors use the whole extracted IP, and curves from the model say so, with the corner at which its parameters were fitted. The sign-off run behind them is the one of the CI run named in section 11, and ``make datasheet`` was run in that clean clone after CI, so the records were made on the same commit's extraction.
+Every curve below is drawn by ``make datasheet`` from the runs named in its title. Curves on transistors use the whole extracted IP, and curves from the model say so, with the corner at which its parameters were fitted. The sign-off run behind them is the one of the clean-clone CI run of commit e31d0cd, and ``make datasheet`` was run in that clean clone after CI, so the records were made on the same commit's extraction.
 
 Conversion gain over the band at each corner, with the LO 10.7 MHz above the RF at 120 and 400 mV peak. From the whole extracted IP, gain bench of ``signoff run signoff/ribmix.toml``.
 
@@ -196,11 +196,11 @@ Trim transfer, the IF offset against the signed code with no mismatch, at each c
 
 .. image:: plots/trim.png
 
-IIP3 against LO level at tt and ss. From the whole extracted IP, ``make iip3-lo``, with the iip3 bench's 5 us window, on the build of the CI run named in section 11. The IIP3 moves by less than 0.7 percent from 120 to 400 mV peak of LO: tt 477.6, 477.1, 477.7 and 477.7 mV, ss 532.8, 535.1, 532.7 and 531.6 mV at 120, 200, 300 and 400 mV. The third-order products come from the RF pair and the IF followers, whose currents the quad does not set, so a harder LO does not change them. With the followers at 0.8 mA the IIP3 is about 11 percent below the first cut's at tt (537.9 mV).
+IIP3 against LO level at tt and ss. From the whole extracted IP, ``make iip3-lo``, with the iip3 bench's 5 us window, on the build of the clean-clone CI run of commit e31d0cd. The IIP3 moves by less than 0.7 percent from 120 to 400 mV peak of LO: tt 477.6, 477.1, 477.7 and 477.7 mV, ss 532.8, 535.1, 532.7 and 531.6 mV at 120, 200, 300 and 400 mV. The third-order products come from the RF pair and the IF followers, whose currents the quad does not set, so a harder LO does not change them. With the followers at 0.8 mA the IIP3 is about 11 percent below the first cut's at tt (537.9 mV).
 
 .. image:: plots/iip3_lo.png
 
-Conversion gain against RF level at ss_cold, the corner with the least headroom. From the whole extracted IP, ``make compression``, on the build of the CI run named in section 11. The gain falls from 14.957 dB at 10 mV peak to about 13.96 dB at 128 mV peak differential, the input 1 dB compression point, and to 6.931 dB at 400 mV peak. The first cut's 1.75 mA followers compressed at 162 mV. At 0.8 mA each follower's sink runs out first, since a large IF swing into the 500 ohm half of the IF load asks it for more than its bias current on the falling side.
+Conversion gain against RF level at ss_cold, the corner with the least headroom. From the whole extracted IP, ``make compression``, on the build of the clean-clone CI run of commit e31d0cd. The gain falls from 14.957 dB at 10 mV peak to about 13.96 dB at 128 mV peak differential, the input 1 dB compression point, and to 6.931 dB at 400 mV peak. The first cut's 1.75 mA followers compressed at 162 mV. At 0.8 mA each follower's sink runs out first, since a large IF swing into the 500 ohm half of the IF load asks it for more than its bias current on the falling side.
 
 .. image:: plots/compression.png
 
@@ -264,7 +264,7 @@ Bias               the reference diode, a stack of a 50/1 um upper and a 36/1 um
 
 The top cell routes the LO pair as two parallel Metal3 lines of equal length (63 um), each 1.50 um wide and 2.18 um from its shield, from the LO buffer to the quad gates, with a grounded Metal3 shield on each side. The shields keep the LO away from the RF lines, which arrive on Metal2 and Metal4 from the bottom edge, and from the load nodes above. The load nodes rise to the IF buffer on two Metal4 lines placed symmetrically about the core's axis. A Metal2 trunk in the channel between the left blocks and the core carries VBN to every block, and VBU runs under the core to the trim DAC. VDD is a 6 um Metal5 strap along the top edge, and VSS a 6 um Metal3 strap along the bottom edge with a Metal4 riser in the channel. The nets that the benches probe (tail, drainp, drainn, loadp, loadn, logp, logn, vcm, vbn, vbc and vbu) are labelled in the top cell. tail, drainp and drainn are ports of gilbert_core for that reason, so that the schematic and the extraction give them the same names.
 
-Each drawn block has a configuration of its own that lists it alone with its layout and runs the whole circuit with that block extracted and the others from their schematics, and the macro has one with its layout and its LEF. Their results, from the sign-off runs of the CI run named in section 11, are listed below.
+Each drawn block has a configuration of its own that lists it alone with its layout and runs the whole circuit with that block extracted and the others from their schematics, and the macro has one with its layout and its LEF. Their results, from the sign-off runs of the clean-clone CI run of commit e31d0cd, are listed below.
 
 =====================================  ===========  =======  =======  =======  =======  ===================================
 Configuration                          Area (um2)   tt (dB)  ss (dB)  ss_cold  ff (dB)  Verdict
@@ -319,7 +319,7 @@ voff is the IF offset at code 0 of the corner's nominal circuit, a few microvolt
 
 The bounded pair law gives an IIP3 that depends on the LO only through the quad, and it is about 3 dB less optimistic than a tanh LO multiplied by a plain cubic. The model bench (``model`` in signoff/ribmix.toml, bench/model.tcl) fits every parameter at the corner of its run from simulations of the whole extracted IP. a1 and a3 come from a DC sweep of the RF input with the LO held, rd and cd from the differential impedance of the load nodes with the followers and the DAC on them, the switching width from a DC sweep of the LO, and the followers' gain and a3 from the same RF sweep. voff and each sign's trim step come from the IF offset at codes 0, +31 and -31 with the RF off, measured as the trim bench measures it. The bench then runs the model and the transistors between the same sources and IF load, with RF 19 MHz at 10 mV peak and LO 29.7 MHz at 120 mV peak, and prints model.cg_error_db. It also runs both at codes 0, +16 and -16 with the RF off and prints the largest IF offset error as model.offset_error_mv. The fitting code has its own tests with known answers (tests/test_fit.tcl), and tests/test_model.tcl runs the compiled model at codes 0, +16, -16 and +31 and checks each offset and its sign.
 
-The fitted parameters and the agreement at each corner are listed below, as printed by the model bench and written in its fitted card (ribmix_fit.model in the bench's run folder) in ``signoff run signoff/ribmix.toml`` of the CI run named in section 11. The transistor figures are from the whole extracted IP.
+The fitted parameters and the agreement at each corner are listed below, as printed by the model bench and written in its fitted card (ribmix_fit.model in the bench's run folder) in ``signoff run signoff/ribmix.toml`` of the clean-clone CI run of commit e31d0cd. The transistor figures are from the whole extracted IP.
 
 =========================================  =======  =======  =======  =======
 Parameter or figure                        tt       ss       ss_cold  ff
@@ -354,7 +354,7 @@ The model's IIP3 depends on the LO level only through the quad's switching width
 11 Sign-off run time
 --------------------
 
-CI builds every drawn cell and the model, runs the Tcl tests and the own rule script, and then runs every configuration in signoff/ whole. ``make check`` runs the single mixer's configuration on 4 cores and the pair's on 8 beside it, and the five drawn blocks' configurations one after another on 2 more cores. After the pair's run it prints the phase error's RMS and the worst image rejection of the pair's mismatch samples at each corner (tcl/records.tcl).
+CI builds every drawn cell and the model, runs the Tcl tests and the own rule script, and then runs every configuration in signoff/ whole. ``make check`` runs the single mixer's configuration on 4 cores and the pair's on 8 beside it, and the configurations of the six drawn blocks and the two macros one after another on 2 more cores. After the pair's run it prints the phase error's RMS and the worst image rejection of the pair's mismatch samples at each corner (tcl/records.tcl).
 
 The benches' windows are as short as the same records read in both windows allow. The single mixer's gain, mixer, noise and model transients average over 10 IF periods after 0.3 us, and before the whole IP was drawn over 20 IF periods after 0.5 us: on 25 mixer records the gain differed by at most 0.0001 dB (tcl/windows.tcl). Both variants measure IIP3 over 5 us after 0.5 us, in place of 10 us: on the four 10 us records of the single mixer's sign-off run of commit d623b7c the IIP3 differed by at most 0.58 mV (ff, 435.300 against 434.720 mV), and on the pair's tt record by 0.64 and 1.17 mV on the I and Q outputs (486 mV). The pair's quadrature bench reads 10 IF periods with its image tone 2.14 MHz above the image, and its records end at 1.24 us in place of 2.18 us (section 13.3 gives the figures of both windows).
 
@@ -364,48 +364,57 @@ The single mixer's transients take 0.25 ns steps, in place of 0.1 ns, except the
 
 KLU was not adopted. The test that would keep it for a bench, every trim sample at every corner converging under it, was not run, so every bench keeps ngspice's sparse solver.
 
-The cost of each bench is listed in the following table, from tcl/bench_times.tcl on each run's spec folder, before (the clean-clone CI run of commit d623b7c) and after (the clean-clone CI run of commit e31d0cd). A run's time is the time between the first and the last file that it wrote, so the core-seconds are those of one thread, and they include the sharing of the 8 cores by up to 14 runs at once.
+The cost of each bench is listed in the following table, from tcl/bench_times.tcl on each run's spec folder, in the clean-clone CI run of commit e31d0cd, before the divider, the drivers and the pair's top level were drawn, and in that of commit 21f38a5. A run's time is the time between the first and the last file that it wrote, so the core-seconds are those of one thread, and they include the sharing of the 8 cores by up to 14 runs at once. The earlier columns of commit d623b7c (25,730 core-seconds in all) are in the same script's output of that run.
 
-=============================  ===========  ===================  ==========  ==================
-Bench                          Runs before  Core-seconds before  Runs after  Core-seconds after
-=============================  ===========  ===================  ==========  ==================
-mixer                          20           1173                 20          781
-gain                           24           1301                 24          1490
-iip3                           4            835                  4           543
-noise                          4            411                  4           329
-dac                            4            797                  4           465
-trim                           24           2361                 24          1064
-model                          4            518                  4           371
-quadrature (RIBMIX-IQ)         52           7543                 52          5716
-iip3_iq                        4            1549                 4           1629
-noise_iq                       4            1109                 4           1228
-dac_iq                         4            1290                 4           849
-trim_iq                        24           5772                 24          3634
-divider                        8            213                  8           156
-core (gilbert_core)            4            149                  4           107
-lo_buffer_gain                 4            164                  4           127
-if_buffer_gain                 4            174                  4           98
-bias_gain                      4            125                  4           93
-macro                          4            246                  4           175
-All benches                                 25730                            18855
-=============================  ===========  ===================  ==========  ==================
+=============================  ===========  ======================  ==========  ======================
+Bench                          Runs         Core-seconds, e31d0cd   Runs        Core-seconds, 21f38a5
+=============================  ===========  ======================  ==========  ======================
+mixer                          20           781                     20          692
+gain                           24           1490                    24          1582
+iip3                           4            543                     4           631
+noise                          4            329                     4           396
+dac                            4            465                     4           568
+trim                           24           1064                    24          1252
+model                          4            371                     4           380
+quadrature (RIBMIX-IQ)         52           5716                    52          6558
+iip3_iq                        4            1629                    4           1996
+noise_iq                       4            1228                    4           1116
+dac_iq                         4            849                     4           862
+trim_iq                        24           3634                    24          3322
+divider                        8            156                     8           124
+model_iq                                                            4           430
+core (gilbert_core)            4            107                     4           106
+lo_buffer_gain                 4            127                     4           133
+if_buffer_gain                 4            98                      4           97
+bias_gain                      4            93                      4           75
+macro                          4            175                     4           168
+lo_divider_iq                                                       4           395
+lo_driver_iq                                                        4           405
+macro_iq                                                            4           528
+All benches                                 18855                               21816
+=============================  ===========  ======================  ==========  ======================
 
-The configurations took the times below in the clean-clone CI run of commit e31d0cd, with ../shared beside it and an empty HOME, ``bash .ci/run`` with CI=true, on 8 cores, as .ci/run printed them. The whole run took 1844 s, against 3822 s for commit d623b7c and 3532 s for commit 754062e.
+The drawn pair added the model bench and the three configurations of the divider, the drivers and the macro, 1758 core-seconds, and its other benches on the extracted macro cost 13,978 core-seconds against 13,212 on the four drawn blocks' extractions. A quadrature run of the pair costs about 126 core-seconds on the macro against 110 before.
 
-==========================  ==========  ===============================================
-Configuration               Time (s)    Checks
-==========================  ==========  ===============================================
-make layout                 25          five cells drawn, extracted and merged
-signoff/ribmix.toml         1391        spec 1275 s, faults 116 s (4 cores)
-signoff/ribmix_iq.toml      1791        spec 1739 s, fault 51 s (8 cores)
-signoff/gilbert_core.toml   129         (2 cores)
-signoff/lo_buffer.toml      71          (2 cores)
-signoff/if_buffer.toml      59          (2 cores)
-signoff/bias.toml           53          (2 cores)
-signoff/ribmix_macro.toml   102         (2 cores)
-==========================  ==========  ===============================================
+The configurations took the times below in the clean-clone CI run of commit 21f38a5, with ../shared beside it and an empty HOME, ``bash .ci/run`` with CI=true, on 8 cores, as .ci/run printed them. The whole run took 2087 s, against 1844 s for commit e31d0cd.
 
-The benches of all configurations took 18,855 core-seconds, against 25,730 before. The run misses the 30 minutes that the specification aims at by 44 s. The pair's configuration ends last: its benches took 13,212 core-seconds while the single mixer's held 4 of the 8 cores for 1391 s. KLU, which the review measured at 1.37 times on a 0.6 us deck, would close the rest once every trim sample at every corner has been shown to converge under it. The item stands in signoff/pending with the measured time.
+============================  ==========  ===============================================
+Configuration                 Time (s)    Checks
+============================  ==========  ===============================================
+make layout                   53          eight cells drawn, extracted and merged
+signoff/ribmix.toml           1546        spec 1391 s, faults 154 s (4 cores)
+signoff/ribmix_iq.toml        1958        spec 1861 s, fault 97 s (8 cores)
+signoff/gilbert_core.toml     228         (2 cores)
+signoff/lo_buffer.toml        78          (2 cores)
+signoff/if_buffer.toml        58          (2 cores)
+signoff/bias.toml             45          (2 cores)
+signoff/ribmix_macro.toml     98          (2 cores)
+signoff/lo_divider.toml       209         (2 cores)
+signoff/lo_driver.toml        210         (2 cores)
+signoff/ribmix_iq_macro.toml  344         LVS fault 167 s (2 cores)
+============================  ==========  ===============================================
+
+The benches of all configurations took 21,816 core-seconds. The run misses the 30 minutes that the specification aims at by 287 s. The pair's configuration ends last, 1958 s, while the single mixer's holds 4 of the 8 cores for 1546 s and the eight block and macro configurations run one after another on 2 more for 1270 s. KLU, which the review measured at 1.37 times on a 0.6 us deck, would shorten the pair's and the single mixer's configurations once every trim sample at every corner has been shown to converge under it. The item stands in signoff/pending with the measured time.
 
 12 Stability, start-up and logic
 --------------------------------
@@ -480,35 +489,35 @@ The rows are listed below at each corner. Rows marked stretch gate nothing, and 
 ==============================  =============  ================  ================  ================  ================
 Row                             Limit          tt                ss                ss_cold           ff
 ==============================  =============  ================  ================  ================  ================
-function_iq_typical (dB)        at least 30    78.57
-function_iq (dB)                at least 30    78.57             79.74             80.52             77.30
-image_rejection (dB)            at least 30    78.57 to 96.42    79.74 to 96.15    80.52 to 104.07   77.30 to 93.33
-image_rejection_mismatch (dB)   at least 30    42.21 to 54.71    41.97 to 53.20                      42.11 to 54.09
-image_rejection_stretch (dB)    at least 40    78.57             79.74             80.52             77.30
-conversion_gain_i (dB)          10 to 18       13.83 to 13.89    11.49 to 11.54    14.80 to 14.86    15.77 to 15.86
-conversion_gain_q (dB)          10 to 18       13.83 to 13.89    11.49 to 11.54    14.80 to 14.86    15.77 to 15.86
-iip3_i (mV peak)                at least 150   484.9             541.4             464.9             442.5
-iip3_q (mV peak)                at least 150   484.5             542.1             465.0             442.8
-noise_figure_i (dB)             at most 16     6.371             7.455             5.754             5.514
-noise_figure_q (dB)             at most 16     6.371             7.455             5.754             5.514
-offset_untrimmed_i (mV)         stretch, 3     0.69 to 7.53      0.40 to 6.32                        1.53 to 9.61
-offset_untrimmed_q (mV)         stretch, 3     0.99 to 9.87      0.21 to 8.22                        2.46 to 11.38
-offset_trimmed_i (mV)           at most 3      0.704             0.499                               0.517
-offset_trimmed_q (mV)           at most 3      0.730             0.312                               0.762
-offset_held_i (mV)              at most 8      0.739             0.517                               0.566
-offset_held_q (mV)              at most 8      0.872             0.468                               0.933
-trim_lsb_i (mV)                 at most 2      1.504             1.302             1.630             1.706
-trim_lsb_q (mV)                 at most 2      1.504             1.302             1.631             1.707
-supply_current (mA)             at most 9      8.545             8.413             8.359             8.693
-supply_current_mismatch (mA)    at most 9      8.407 to 8.633
-divider_startup (us)            at most 0.2    0.0015            0.0016            0.0014            0.0014
-trim_bit_weight_i, own (LSB)    at most 0.5    0.0225            0.0225            0.0267            0.0232
-trim_bit_weight_q, own (LSB)    at most 0.5    0.0224            0.0225            0.0266            0.0231
-lo_swing_i, own (V pp)          at least 1.0   1.249             1.128             1.361             1.356
-lo_swing_q, own (V pp)          at least 1.0   1.249             1.128             1.361             1.356
-lo_edge_i, own (ns)             at most 2.5    1.280             1.077             1.432             1.610
-lo_edge_q, own (ns)             at most 2.5    1.282             1.076             1.432             1.611
-model_agreement (dB)            at most 0.5    pending           pending           pending           pending
+function_iq_typical (dB)        at least 30    76.90
+function_iq (dB)                at least 30    76.90             81.25             76.74             74.61
+image_rejection (dB)            at least 30    76.90 to 91.56    81.25 to 97.64    76.74 to 91.86    74.61 to 85.83
+image_rejection_mismatch (dB)   at least 30    45.76 to 57.09    45.42 to 60.16                      45.77 to 56.02
+image_rejection_stretch (dB)    at least 40    76.90             81.25             76.74             74.61
+conversion_gain_i (dB)          10 to 18       13.82 to 13.88    11.47 to 11.53    14.79 to 14.85    15.75 to 15.85
+conversion_gain_q (dB)          10 to 18       13.82 to 13.88    11.47 to 11.53    14.79 to 14.85    15.75 to 15.85
+iip3_i (mV peak)                at least 150   484.4             541.8             464.3             442.2
+iip3_q (mV peak)                at least 150   485.4             542.9             465.8             443.0
+noise_figure_i (dB)             at most 16     6.508             7.548             5.934             5.621
+noise_figure_q (dB)             at most 16     6.508             7.548             5.934             5.621
+offset_untrimmed_i (mV)         stretch, 3     0.53 to 11.51     0.07 to 9.69                        0.79 to 12.74
+offset_untrimmed_q (mV)         stretch, 3     1.03 to 11.19     0.73 to 9.12                        1.46 to 13.35
+offset_trimmed_i (mV)           at most 3      0.630             0.583                               0.795
+offset_trimmed_q (mV)           at most 3      0.844             0.564                               0.741
+offset_held_i (mV)              at most 8      0.753             0.678                               0.868
+offset_held_q (mV)              at most 8      0.897             0.630                               0.749
+trim_lsb_i (mV)                 at most 2      1.503             1.301             1.629             1.703
+trim_lsb_q (mV)                 at most 2      1.503             1.301             1.629             1.704
+supply_current (mA)             at most 9      8.545             8.412             8.359             8.693
+supply_current_mismatch (mA)    at most 9      8.331 to 8.706
+divider_startup (us)            at most 0.2    0.0017            0.0018            0.0016            0.0016
+trim_bit_weight_i, own (LSB)    at most 0.5    0.0234            0.0234            0.0271            0.0237
+trim_bit_weight_q, own (LSB)    at most 0.5    0.0233            0.0234            0.0271            0.0237
+lo_swing_i, own (V pp)          at least 1.0   1.236             1.119             1.349             1.348
+lo_swing_q, own (V pp)          at least 1.0   1.236             1.119             1.349             1.348
+lo_edge_i, own (ns)             at most 2.5    1.401             1.194             1.578             1.809
+lo_edge_q, own (ns)             at most 2.5    1.401             1.193             1.578             1.807
+model_agreement (dB)            at most 0.5    0.013             0.023             0.033             0.085
 ==============================  =============  ================  ================  ================  ================
 
 Blank cells are corners at which the row does not run. The trimmed and held offsets are the worst of 8 samples, and the untrimmed offsets the range of the same samples. supply_current is judged at tt alone, and the table gives the figures that the quadrature bench printed at the other corners; supply_current_mismatch judges every tt sample. The image-rejection ranges run over RF 8, 19 and 30 MHz with 2 f_LO at 120 and 400 mV peak, and the conversion-gain ranges over the same conditions. model_agreement compares each output's conversion gain of the model with the transistors' at the same corner (section 13.10).
@@ -533,31 +542,31 @@ gain_error_db        0.0328              0.0330              0.0324             
 
 The short window reads the image rejection 0.075 dB (tt) and 0.077 dB (ff) above the long window of the old tone, and within 0.038 dB of the long window of the same tone. The phase error moves by at most 0.003 degrees, and the gains and the supply current by at most 0.0007 dB and 0.0001 mA. The 10-period figures equal those that the sign-off run prints for the same samples.
 
-Without mismatch the rejection is 77 to 104 dB at every corner and LO level. The nominal rejection over the band is listed below, in dB, with 2 f_LO at 120 and 400 mV peak, from the CI run of section 11.
+Without mismatch the rejection is 74.6 to 97.6 dB at every corner and LO level on the extracted macro. The nominal rejection over the band is listed below, in dB, with 2 f_LO at 120 and 400 mV peak, from the CI run of section 11.
 
 ========  ============  ============  ============  ============  ============  ============  ============  ============
 RF (MHz)  tt, 120 mV    tt, 400 mV    ss, 120 mV    ss, 400 mV    ss_cold, 120  ss_cold, 400  ff, 120 mV    ff, 400 mV
 ========  ============  ============  ============  ============  ============  ============  ============  ============
-8         95.89         89.44         96.15         90.46         95.25         89.80         90.09         85.70
-19        78.57         83.23         79.74         83.61         80.52         81.38         77.30         79.71
-30        96.42         90.98         89.99         89.97         104.07        89.99         93.08         93.33
+8         91.42         84.40         94.56         90.06         88.79         84.06         85.13         82.64
+19        76.90         78.63         81.25         82.68         76.74         77.53         74.61         75.66
+30        87.03         91.56         97.64         93.93         82.34         91.86         83.71         85.83
 ========  ============  ============  ============  ============  ============  ============  ============  ============
 
-Near 80 dB the figure is set by the window rather than the circuit: the nominal tt record at RF 19 MHz, run for 2.18 us, reads 83.88 dB over 20 IF periods and 78.57 dB over 10, with a phase error of 0.008 and 0.010 degrees. Every such figure is more than 37 dB above the row's 30 dB and the stretch row's 40 dB.
+Near 80 dB the figure is set by the window and by the macro's own wiring rather than by mismatch: with the divider, drivers and top level from their schematics the nominal tt record at RF 19 MHz read 78.57 dB over 10 IF periods (83.88 dB over 20, in a 2.18 us run), and the extracted macro reads 76.90 dB with a phase error of 0.013 degrees (0.005 to 0.018 degrees over the corners). Every such figure is more than 34 dB above the row's 30 dB and the stretch row's 40 dB.
 
-With mismatch the phase error at the quad gates sets the rejection. The following table gives the 8 samples at each corner of the mismatch row, from the CI run of section 11, with the phase error's RMS and the worst sample as ``make check`` prints them (tcl/records.tcl).
+With mismatch the phase error at the quad gates sets the rejection. The following table gives the 8 samples at each corner of the mismatch row on the extracted macro, from the CI run of section 11, with the phase error's RMS and the worst sample as ``make check`` prints them (tcl/records.tcl).
 
 ======  ==================  ========================  ==================  ===================  ==================
 Corner  irr_db              phase_error_deg           gain_error_db       Phase error RMS      Worst sample
 ======  ==================  ========================  ==================  ===================  ==================
-tt      42.21 to 54.71      -0.750 to 0.684           -0.057 to 0.059     0.510 degrees        42.21 dB, sample 8
-ss      41.97 to 53.20      -0.788 to 0.765           -0.058 to 0.063     0.518 degrees        41.97 dB, sample 8
-ff      42.11 to 54.09      -0.766 to 0.685           -0.054 to 0.055     0.517 degrees        42.11 dB, sample 8
+tt      45.76 to 57.09      -0.678 to 0.673           -0.048 to 0.030     0.406 degrees        45.76 dB, sample 7
+ss      45.42 to 60.16      -0.704 to 0.694           -0.044 to 0.026     0.401 degrees        45.42 dB, sample 7
+ff      45.77 to 56.02      -0.608 to 0.674           -0.053 to 0.034     0.404 degrees        45.77 dB, sample 7
 ======  ==================  ========================  ==================  ===================  ==================
 
-Before the change below, the same row read 34.91 to 45.83, 37.65 to 53.66 and 32.96 to 44.77 dB at tt, ss and ff, with a phase error of -1.90 to 1.29, -1.33 to 1.00 and -2.47 to 1.60 degrees (clean-clone CI run of commit d623b7c), and the worst sample at ff left 2.96 dB on the 30 dB row.
+With the divider, the drivers and the top level from their schematics and the four other blocks extracted (clean-clone CI run of commit e31d0cd), the same row read 42.21 to 54.71, 41.97 to 53.20 and 42.11 to 54.09 dB, with a phase error of 0.510, 0.518 and 0.517 degrees RMS. The drawn macro's own error is 0.005 to 0.018 degrees without mismatch, far less than the 0.10 to 0.12 degrees by which the RMS fell. The fall is read as a different draw of mismatch, because ngspice draws each sample's device mismatch from one seeded sequence in the order of the netlist, and the flat extraction orders the devices otherwise than the block extractions did. No run has tested that reading, and the 8-sample RMS of either draw lies within the spread of an 8-sample estimate (a standard error near 0.11 degrees, sigma over the square root of 16, at 0.45 degrees RMS). Before the LO buffer change below, the same row read 34.91 to 45.83, 37.65 to 53.66 and 32.96 to 44.77 dB at tt, ss and ff, with a phase error of -1.90 to 1.29, -1.33 to 1.00 and -2.47 to 1.60 degrees (clean-clone CI run of commit d623b7c), and the worst sample at ff left 2.96 dB on the 30 dB row.
 
-The phase error comes almost wholly from the duty cycle of the limited 2 f_LO: 1 percent of duty error is 1.8 degrees, and the divider and drivers add about 0.1 degree. With both LO buffer stages at L = 0.45 um the buffer's input offset was 4.1 mV RMS over the 8 tt samples, because the kit draws each instance's L with a fixed 3 nm sigma, which at 0.45 um moves a device's Vgs by about 1.5 mV whatever its area. Stage 1 now runs at L = 0.9 um with W doubled (pair 600/0.9 um, cascodes 920/0.9 um, cross-coupled pair 40/0.9 um on an 8-unit tail) and 1.4 kohm loads, which give back the gain that the longer channel took. Stage 2 keeps 0.45 um: at 0.9 um it slowed the single mixer's LO edge at ss to 3.50 ns on the extracted macro, against the 2.5 ns of its row. No offset-cancelling loop is used (design review, section 9). The aim of 0.5 degrees RMS is missed by 0.010 to 0.018 degrees after three attempts, which the design failure note "LO buffer channel length against the LO edge" records with their figures, and the item stands in signoff/pending.
+The phase error comes almost wholly from the duty cycle of the limited 2 f_LO: 1 percent of duty error is 1.8 degrees, and the divider and drivers add about 0.1 degree. With both LO buffer stages at L = 0.45 um the buffer's input offset was 4.1 mV RMS over the 8 tt samples, because the kit draws each instance's L with a fixed 3 nm sigma, which at 0.45 um moves a device's Vgs by about 1.5 mV whatever its area. Stage 1 now runs at L = 0.9 um with W doubled (pair 600/0.9 um, cascodes 920/0.9 um, cross-coupled pair 40/0.9 um on an 8-unit tail) and 1.4 kohm loads, which give back the gain that the longer channel took. Stage 2 keeps 0.45 um: at 0.9 um it slowed the single mixer's LO edge at ss to 3.50 ns on the extracted macro, against the 2.5 ns of its row. No offset-cancelling loop is used (design review, section 9). The aim of 0.5 degrees RMS was missed by 0.010 to 0.018 degrees over the 8 samples of the earlier draw after three attempts, which the design failure note "LO buffer channel length against the LO edge" records with their figures. The 8 samples of the drawn macro (0.401 to 0.406 degrees) and the 32-sample records below (0.428 and 0.462 degrees) meet it.
 
 ``make contribution`` runs the LO path alone from its schematics (LO buffer, divider and both drivers, each driver loaded by its core's RF pair, quad and loads) with mismatch on one device group at a time and mm_ok=0 on every other device, 8 seeds, 2 f_LO 59.4 MHz at 120 mV peak, and reads the phase error of the LO fundamental between the I and Q quad gates. The RMS over the seeds, in degrees, is given below before the change (both stages at 0.45 um) and after it. The group "all" has mismatch on every device of the run, drawn apart from the single groups, so it does not equal their root sum of squares (0.432 at tt and 0.440 at ff after the change).
 
@@ -588,31 +597,31 @@ Samples below 40 dB                 16                   17                   0 
 Samples below 30 dB                 0                    4                    0                    0
 ==================================  ===================  ===================  ===================  ===================
 
-The before record was made by the command of ``make iq-mc`` with the design and the 20-period bench of commit 69400fd, and its CSV was not kept. Its tt sample 14 and ff sample 12 gave no figure: their operating point stopped with "timestep too small". The after record is from ``signoff sim signoff/ribmix_iq.toml quadrature --corner tt,ff --samples 32 --at rf_mhz=19 --at lo_amp=0.12 -j 7 --out build/records/quadrature_mc`` and ``tclsh tcl/records.tcl quadrature build/records/quadrature_mc build/records/quadrature_mc.csv``, the commands of ``make iq-mc`` with 7 cores. Every sample of the after record gave a figure. Over 32 samples the phase error is 0.428 and 0.462 degrees RMS at tt and ff, inside the aim of 0.5 degrees that the 8-sample rows miss by 0.010 to 0.018 degrees, so the 8-sample figures lie within the spread of an 8-sample estimate. The 32 tt samples draw 8.407 to 8.739 mA.
+The before record was made by the command of ``make iq-mc`` with the design and the 20-period bench of commit 69400fd, and its CSV was not kept. Its tt sample 14 and ff sample 12 gave no figure: their operating point stopped with "timestep too small". The after record is from ``signoff sim signoff/ribmix_iq.toml quadrature --corner tt,ff --samples 32 --at rf_mhz=19 --at lo_amp=0.12 -j 7 --out build/records/quadrature_mc`` and ``tclsh tcl/records.tcl quadrature build/records/quadrature_mc build/records/quadrature_mc.csv``, the commands of ``make iq-mc`` with 7 cores. Every sample of the after record gave a figure. Over 32 samples the phase error is 0.428 and 0.462 degrees RMS at tt and ff, inside the aim of 0.5 degrees. The 32 tt samples draw 8.407 to 8.739 mA. Both records were made before the divider, the drivers and the top level were drawn, and no 32-sample record has been run on the extracted macro.
 
 13.4 Supply current
 ~~~~~~~~~~~~~~~~~~~
 
-In the CI run of section 11 the pair draws 8.545 mA at tt against the specification's 9 mA, and 8.36 to 8.69 mA at the other corners. Each LO driver runs on a 0.5 mA tail (50 units), with its level shift and loads rescaled to keep the quad's high level at VDD - 0.7 V and its swing, and the divider at 0.57 mA. Under mismatch one reference diode sets every tail, so its threshold moves the whole supply current together. The diode is a stack of a 50/1 um and a 36/1 um device, four times its former 20/1 um gate area, and each copy two half stacks about it. The own row supply_current_mismatch judges the supply current of every tt sample of the quadrature bench against 9 mA. In the same run the 8 tt samples draw 8.407 to 8.633 mA, a sigma of 0.085 mA, against 8.61 to 9.06 mA (0.13 mA) with the former diode and 0.6 mA drivers (clean-clone CI run of commit d623b7c).
+In the CI run of section 11 the extracted macro draws 8.545 mA at tt against the specification's 9 mA, and 8.36 to 8.69 mA at the other corners. Each LO driver runs on a 0.5 mA tail (50 units), with its level shift and loads rescaled to keep the quad's high level at VDD - 0.7 V and its swing, and the divider at 0.57 mA. Under mismatch one reference diode sets every tail, so its threshold moves the whole supply current together. The diode is a stack of a 50/1 um and a 36/1 um device, four times its former 20/1 um gate area, and each copy two half stacks about it. The own row supply_current_mismatch judges the supply current of every tt sample of the quadrature bench against 9 mA. In the same run the 8 tt samples draw 8.331 to 8.706 mA, against 8.407 to 8.633 mA in the draw of the clean-clone CI run of commit e31d0cd, and 8.61 to 9.06 mA with the former diode and 0.6 mA drivers (clean-clone CI run of commit d623b7c).
 
 13.5 Divider and drivers
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The divider bench (bench/divider.sp) starts from the operating point, with the clock pairs balanced and the ring in its symmetric state, and prints start_us, the later of the I and Q gate signals to reach 90 percent of their final swing in every half cycle from then on. A seeded trrandom current of 0.23 uA RMS, held for 1 ns, across each latch's outputs stands in for the device noise that starts a real divider: that is 10.2 pA/rtHz, against the latch's own noise current of 9.63 pA/rtHz at tt from .noise at the operating point, which the bench prints (8.12 to 12.69 pA/rtHz over the corners, in the CI run of commit d623b7c, and 8.21 to 12.29 pA/rtHz over the crossings in this version's ``make crossings``). The divider reaches full swing within 1.3 to 1.6 ns at 2 f_LO of 37.4 and 81.4 MHz at every corner and crossing, well inside the 0.2 us row and before any measurement window opens. With the source set to zero, one run at ss_cold_3v6 and 37.4 MHz also started, at 1.7 ns, so the start does not hang on the source's size in that run. The source repeats across runs, and within a session only after reset (design failure note "Seeded start-up source not repeating within a session").
+The divider bench (bench/divider.sp) starts from the operating point, with the clock pairs balanced and the ring in its symmetric state, and prints start_us, the later of the I and Q gate signals to reach 90 percent of their final swing in every half cycle from then on. A seeded trrandom current of 0.23 uA RMS, held for 1 ns, across each latch's outputs stands in for the device noise that starts a real divider: that is 10.2 pA/rtHz, against the latch's own noise current of 9.63 pA/rtHz at tt from .noise at the operating point, which the bench prints (9.54 pA/rtHz at tt and 8.08 to 12.45 pA/rtHz over the corners on the extracted macro in the CI run of section 11, and 8.15 to 12.03 pA/rtHz over the crossings, section 13.8). The divider reaches full swing within 1.6 to 1.8 ns at 2 f_LO of 37.4 and 81.4 MHz at every corner and crossing, well inside the 0.2 us row and before any measurement window opens. With the source set to zero, one run at ss_cold_3v6 and 37.4 MHz also started, at 1.7 ns, so the start does not hang on the source's size in that run. The source repeats across runs, and within a session only after reset (design failure note "Seeded start-up source not repeating within a session").
 
-The smallest drain-source voltage of the master latch's clock pair once the ring runs was 0.524 V (ss), 0.573 V (tt), 0.611 V (ss_cold) and 0.624 V (ff) at 81.4 MHz with the divider simulated from its schematic (clean-clone CI run of commit e31d0cd), and 0.524 V at its least over the crossings (ff_hot_3v0), so the LO buffer's output drives the clock pairs with no level shift. The divider bench no longer prints it, because the latch's inner nets are not nets of the macro's top cell, and the flat extraction names them otherwise than the schematic. The drivers, at 0.5 mA each, swing 1.128 to 1.361 V pp at the quad gates with edges of 1.08 to 1.61 ns at 40.7 MHz, against 1.134 to 1.353 V pp and 0.94 to 1.44 ns at 0.6 mA.
+The smallest drain-source voltage of the master latch's clock pair once the ring runs was 0.524 V (ss), 0.573 V (tt), 0.611 V (ss_cold) and 0.624 V (ff) at 81.4 MHz with the divider simulated from its schematic (clean-clone CI run of commit e31d0cd), and 0.524 V at its least over the crossings (ff_hot_3v0), so the LO buffer's output drives the clock pairs with no level shift. The divider bench no longer prints it, because the latch's inner nets are not nets of the macro's top cell, and the flat extraction names them otherwise than the schematic. The drivers, at 0.5 mA each, swing 1.119 to 1.349 V pp at the quad gates of the extracted macro with edges of 1.19 to 1.81 ns at 40.7 MHz, against 1.128 to 1.361 V pp and 1.08 to 1.61 ns with the drivers and top level from their schematics (clean-clone CI run of commit e31d0cd).
 
-Every bench of the variant but the divider's starts its operating point from a latched ring (bench/nodeset_iq.spice), solves it at trim code 0 with the trim pins stepping to their code at 1 ns (bench/sources_iq.spice), and runs with a 10 Gohm shunt on every node, since the operating point failed to converge at ff without these (design failure note "Operating point stalled at the divider's symmetric state"). The trim session also sets gmin to 0.1 nS after each reset, since the operating point of ff sample 8 failed without it (design failure note "Pair's trim operating point failing at ff"). In the CI run of section 11 the quadrature run of ff sample 1 and the trim sessions of ff samples 1 and 8 still needed ngspice's transient fallback for their operating points, which signoff notes.
+Every bench of the variant but the divider's starts its operating point from a latched ring (bench/nodeset_iq.spice), solves it at trim code 0 with the trim pins stepping to their code at 1 ns (bench/sources_iq.spice), and runs with a 10 Gohm shunt on every node, since the operating point failed to converge at ff without these (design failure note "Operating point stalled at the divider's symmetric state"). The trim session also sets gmin to 0.1 nS after each reset, since the operating point of ff sample 8 failed without it (design failure note "Pair's trim operating point failing at ff"). In the CI run of section 11 signoff noted no operating point that needed ngspice's transient fallback, where the clean-clone CI run of commit e31d0cd noted three at ff.
 
 13.6 Noise figure estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The noise figures are estimates with the divider replaced. bench/noise_iq.tcl samples 64 I and 64 Q gate levels over one LO period of its own transient on the extracted macro, and holds each pair of levels through a bench-only netlist (bench/ribmix_iq_held.spice) in which two copies of the LO path, each an LO buffer and a driver with its own held pins, stand in for the divider. A flat extraction has no divider to replace, so this held session runs on the blocks' schematics (signoff/pending, item noise_iq_held_view). Each level is mapped to a pin level through a DC sweep of its path, .noise runs at 10.7 MHz for each output in each state, and the densities are referred to the input by each output's conversion gain from the same transient. Each output's estimate is 6.415 dB at tt, about 0.18 dB above the single mixer's 6.239 dB, since the second core's 5 kohm bias resistors also load the shared RF pins. The held levels reproduce the sampled ones within 0.02 to 1.9 mV (hold_error), the sampled levels lie at most 0.33 percent beyond the DC transfer, and the source's share of the output noise is 1.222 to 1.236.
+The noise figures are estimates with the divider replaced. bench/noise_iq.tcl samples 64 I and 64 Q gate levels over one LO period of its own transient on the extracted macro, and holds each pair of levels through a bench-only netlist (bench/ribmix_iq_held.spice) in which two copies of the LO path, each an LO buffer and a driver with its own held pins, stand in for the divider. A flat extraction has no divider to replace, so this held session runs on the blocks' schematics (signoff/pending, item noise_iq_held_view). Each level is mapped to a pin level through a DC sweep of its path, .noise runs at 10.7 MHz for each output in each state, and the densities are referred to the input by each output's conversion gain from the same transient. Each output's estimate is 6.508 dB at tt, about 0.3 dB above the single mixer's 6.213 dB, since the second core's 5 kohm bias resistors also load the shared RF pins. With the held session on the blocks' extractions and the transient on the four drawn blocks (clean-clone CI run of commit e31d0cd) it was 6.371, 7.455, 5.754 and 5.514 dB at tt, ss, ss_cold and ff, against 6.508, 7.548, 5.934 and 5.621 dB now. The held levels reproduce the sampled ones within 0.05 to 5.3 mV (hold_error, largest at ff, where the schematic paths' transfers differ most from the macro's), the sampled levels lie at most 0.25 percent beyond the DC transfer, and the source's share of the output noise is 1.236 to 1.271.
 
 13.7 Trim
 ~~~~~~~~~
 
-The trim of both outputs runs as the single mixer's does (section 8), in one ngspice session a sample, with both searches in lock step: every transient sets the I and the Q code and reads both offsets, since each output's offset depends on its own code alone. Each sample takes 10 transients, 8 for the search and 2 for the codes held at -20 and 85 C. The two code-0 reads of each output agree exactly (repeat_i_uv and repeat_q_uv 0 in all 24 samples), because each run starts from the parsed circuit with the same seed. The code's step 1 ns into each transient leaves about 21 uV (0.014 LSB) of settling in the dac bench's window after 0.2 us at tt, which shows in trim_bit_weight as 0.022 to 0.027 LSB against the single mixer's 0.010 to 0.014. The untrimmed offsets, a stretch row, reach 9.61 mV (I) and 11.38 mV (Q) at ff, and the trimmed ones at most 0.762 mV (CI run of section 11).
+The trim of both outputs runs as the single mixer's does (section 8), in one ngspice session a sample, with both searches in lock step: every transient sets the I and the Q code and reads both offsets, since each output's offset depends on its own code alone. Each sample takes 10 transients, 8 for the search and 2 for the codes held at -20 and 85 C. The two code-0 reads of each output agree exactly (repeat_i_uv and repeat_q_uv 0 in all 24 samples), because each run starts from the parsed circuit with the same seed. The code's step 1 ns into each transient leaves about 21 uV (0.014 LSB) of settling in the dac bench's window after 0.2 us at tt, which shows in trim_bit_weight as 0.023 to 0.027 LSB against the single mixer's 0.010 to 0.014. The untrimmed offsets, a stretch row, reach 12.74 mV (I) and 13.35 mV (Q) at ff, and the trimmed ones at most 0.844 mV (CI run of section 11).
 
 13.8 Corner crossings and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -634,7 +643,7 @@ start_us, 81.4 MHz        0.0016         0.0018         0.0018          0.0016
 
 Against the same benches with the divider, the drivers and the top level from their schematics (this section's table for commit e31d0cd, from the same commands), the drawn macro lowers the nominal image rejection by 2 to 6 dB, to a phase error of 0.010 to 0.015 degrees from the top-level wiring, and slows the gate edge by 0.1 to 0.2 ns. The latch noise current of the divider bench reads 8.15 to 12.03 pA/rtHz over the crossings.
 
-The variant's configuration took 1791 s of the CI run named in section 11, whose bench costs section 11 lists. A quadrature run costs about 110 core-seconds and a trim sample about 151, so the 52 quadrature runs and 24 trim samples are 71 percent of the variant's 13,212 core-seconds.
+The variant's configuration took 1958 s of the CI run named in section 11, whose bench costs section 11 lists. A quadrature run costs about 126 core-seconds and a trim sample about 138, so the 52 quadrature runs and 24 trim samples are 69 percent of the variant's 14,408 core-seconds.
 
 13.9 Layout
 ~~~~~~~~~~~
@@ -694,13 +703,15 @@ TRIMQ0..TRIMQ5  Metal4  right        1.5 um each, TRIMQ0 at y 263.0, then 2.5 um
 
 Each new block has a configuration that lists it alone with its layout and runs the quadrature bench with that block extracted and the others from their schematics, and the macro has one with its layout and its LEF. Their results, from the sign-off runs of the CI run named in section 11, are listed below. Each row is the configuration's locked image-rejection row (at least 30 dB) at 19 MHz RF and 2 f_LO at 120 mV peak.
 
-=====================================  ===========  =======  =======  =======  =======  ===================================
+=====================================  ===========  =======  =======  =======  =======  ===============================================
 Configuration                          Area (um2)   tt (dB)  ss (dB)  ss_cold  ff (dB)  Verdict
-=====================================  ===========  =======  =======  =======  =======  ===================================
-@@CONFIGS_IQ@@
-=====================================  ===========  =======  =======  =======  =======  ===================================
+=====================================  ===========  =======  =======  =======  =======  ===============================================
+signoff/lo_divider.toml                7,144        85.01    86.45    83.48    82.61    SIGNOFF PASS
+signoff/lo_driver.toml                 4,590        86.97    92.54    86.94    86.86    SIGNOFF PASS
+signoff/ribmix_iq_macro.toml           413,180      76.90    81.25    76.74    74.61    SIGNOFF PASS, LEF check passed, LVS fault caught
+=====================================  ===========  =======  =======  =======  =======  ===============================================
 
-Every configuration has zero DRC errors in the PDK's deck and an LVS match. The planted fault of the macro, the Q driver's LO lines crossed in the top cell's wiring with a Metal4 and a Metal2 jumper, fails the macro's LVS in the fault run of signoff/ribmix_iq_macro.toml. The own rule script runs on build/gds/ribmix_iq.gds as well: @@RULES_IQ@@
+Every configuration has zero DRC errors in the PDK's deck and an LVS match. The planted fault of the macro, the Q driver's LO lines crossed in the top cell's wiring with a Metal4 and a Metal2 jumper, fails the macro's LVS in the fault run of signoff/ribmix_iq_macro.toml. The own rule script runs on build/gds/ribmix_iq.gds as well: its worst LU.b distance is 10.444 um against 20 um, and the nearest spaces beside wide metal are 0.300, 0.290 and 0.290 um on Metal1, Metal2 and Metal3 against 0.22, 0.24 and 0.24 um, in the CI run of section 11.
 
 .. image:: plots/layout_iq.png
 
@@ -715,28 +726,35 @@ OpenVAF compiles continuous-time models only, so the divider is two behavioural 
 
 The model_iq bench (bench/model_iq.tcl) fits each output at its corner from runs of the whole extracted macro. The RF sweep and the AC runs hold the LO pins at DC, with 20 uA in the divider's start sources so that the ring holds a latched state (design failure note "Pair's divider in its symmetric state during the model fit"). Five transients at trim codes (0, 0), (+31, -16), (-31, +16), (+16, -31) and (-16, +31) fit each output's offset and LSBs, and a quadrature run gives the gate swing, the driver pole and the transistors' image rejection, phase and gain errors. The quad's switching width is not fitted, because a static divider cannot sweep the quad gates, and keeps 0.2 V (at tt a width of 0.1 or 0.3 V moves the gain by +0.04 or -0.25 dB). The LO buffer's limiting width keeps the single mixer's value at tt (7.4 mV), since it shapes only the clock edge that I and Q share. The bench then runs the model with the fitted phase and gain errors and prints the following, from the CI run named in section 11.
 
-==================================  =======  =======  =======  =======
-Figure                              tt       ss       ss_cold  ff
-==================================  =======  =======  =======  =======
-@@MODEL_IQ@@
-==================================  =======  =======  =======  =======
+==================================  ===============  ===============  ===============  ===============
+Figure                              tt               ss               ss_cold          ff
+==================================  ===============  ===============  ===============  ===============
+cg_i_db, model / transistors       13.864 / 13.852  11.481 / 11.503  14.850 / 14.817  15.882 / 15.800
+cg_q_db, model / transistors       13.865 / 13.852  11.481 / 11.503  14.850 / 14.817  15.884 / 15.799
+cg_error_db (model_agreement)      0.013            0.023            0.033            0.085
+irr_db, model / transistors        79.69 / 76.90    84.72 / 81.25    80.26 / 76.74    76.00 / 74.61
+phase_error_deg, fit / transistors 0.0028 / 0.0126  0.0141 / 0.0055  0.0119 / 0.0111  0.0270 / 0.0183
+q_lag_model_deg                    90.010           89.991           89.999           89.991
+start_phase_deg                    0.0000002        0.0000021        0.00048          0.00019
+==================================  ===============  ===============  ===============  ===============
 
 cg_error_db is the larger of the I and Q conversion-gain errors, which the row model_agreement holds to 0.5 dB. The image rejection of the nominal macro lies near the bench's numerical floor (75 to 80 dB), where the model and the transistors agree to within a few dB only. With mismatch, at tt samples 1 and 2 on the schematics, the model read 44.92 and 50.63 dB against the transistors' 44.97 and 50.77 dB (``signoff sim signoff/ribmix_iq.toml model_iq --corner tt --samples 2 -j 2 --schematic``). start_phase_deg is the change of the model's I/Q phase when its start is made ten times larger, and q_lag_model_deg its lag of Q behind I. The Tcl tests (tests/test_model_iq.tcl, run by ``make test``) show that Q lags I, that the phase and gain error parameters read back with their signs, that two runs give the same phase, that a tenfold start moves the phase by less than 0.01 degrees, and that each output's trim code moves its own offset the way the transistors' does (tests/cases/trim_iq_offsets.csv, from the bench's trim runs on the schematic at tt) and leaves the other output's alone.
 
 14 Not met and not built
 ------------------------
 
-signoff/pending, the list of figures not yet met and parts not yet built, holds four items. RIBMIX-IQ has no Verilog-A model yet, so its model_agreement row has no bench and signoff/ribmix_iq.toml ends SIGNOFF OPEN. The model is to come after the variant is drawn. The divider, the LO drivers and the variant's top level are not drawn, so its rows simulate them from their schematics beside the four drawn blocks' extractions, and the variant has no macro, GDS or LEF of its own. CI took 1844 s against the 30 minutes that the specification aims at (section 11). The pair's I/Q phase error is 0.510 to 0.518 degrees RMS over the 8 samples of each corner against the project's aim of 0.5 degrees, after three recorded attempts (section 13.3), while its image-rejection rows keep at least 11.97 dB of margin. Every other binding row of the specification and every own row of both variants is met at every corner, the single mixer on the whole extracted IP. In the CI run of section 11, signoff/ribmix.toml, signoff/gilbert_core.toml, signoff/lo_buffer.toml, signoff/if_buffer.toml, signoff/bias.toml and signoff/ribmix_macro.toml each end SIGNOFF PASS.
+signoff/pending, the list of figures not yet met and parts not yet built, holds four items. CI took 2087 s against the 30 minutes that the specification aims at (section 11). The pair's noise estimate takes its gains and gate levels from the extracted macro but holds its LO paths on the blocks' schematics, since a flat extraction has no divider to replace (section 13.6). The LO buffer's schematic lists its three long resistors as one device each and its loads at 2 um, where the layout draws series segments and 1 um halves, so the schematic view leaves out the extra contact heads (under 0.6 percent on each resistor), while every sign-off run simulates the extraction. Both Verilog-A models fit the core's gain with the quad held fully on and then multiply it by the quad's switching factor, which counts that factor twice (about 0.03 dB at tt), and the pair's model keeps a fixed quad switching width of 0.2 V (section 13.10). Every binding row of the specification and every own row of both variants is met at every corner, each variant on its whole extracted macro. In the CI run of section 11 all ten configurations in signoff/ end SIGNOFF PASS, and every planted fault fails.
 
 The following are not met or not done, and none of them gates the sign-off.
 
 - offset_untrimmed, a stretch row, is not met at tt, ss or ff: the worst of 8 mismatch samples is 8.52, 6.83 and 10.11 mV against 3 mV. The offset comes from the mismatch of the loads and the quad, and the trim DAC is there to cancel it. The trimmed and held offsets meet their rows.
 - The noise figure is an estimate from .noise over 64 quad-gate states sampled from one LO period, since ngspice has no periodic noise analysis and its devices are silent in transient. No periodic noise simulation has been run.
 - The noise estimate of the per-finger extraction is 0.66 dB lower than that of the merged netlist, which the sign-off uses, because the PDK's model gives one instance of ng fingers more gate resistance noise than ng single fingers (design failure note "Extracted core simulated finger by finger"). Which of the two the silicon has was not measured.
-- RIBMIX-IQ's untrimmed offsets, stretch rows, are not met at tt, ss or ff either (worst 7.53, 6.32 and 9.61 mV on I and 9.87, 8.22 and 11.38 mV on Q). Its noise figures are estimates with the divider replaced by two held LO paths (section 13.6).
-- RIBMIX-IQ's image rejection under mismatch is 41.97 dB in the worst of the 8 samples at tt, ss and ff, and 40.27 dB in the worst of 32 samples at ff (section 13.3). No larger count has been run, and no 32-sample record at ss.
+- RIBMIX-IQ's untrimmed offsets, stretch rows, are not met at tt, ss or ff either (worst 11.51, 9.69 and 12.74 mV on I and 11.19, 9.12 and 13.35 mV on Q). Its noise figures are estimates with the divider replaced by two held LO paths (section 13.6).
+- RIBMIX-IQ's image rejection under mismatch is 45.42 dB in the worst of the 8 samples at tt, ss and ff on the extracted macro, and 40.27 dB in the worst of 32 samples at ff on the earlier version with the divider, drivers and top level from their schematics (section 13.3). No 32-sample record has been run on the extracted macro, and none at ss.
+- The 8-sample phase error of the pair fell from 0.510 to 0.518 degrees RMS to 0.401 to 0.406 when the macro was drawn, more than the layout's own 0.005 to 0.018 degrees. The change is read as a different draw of mismatch from the flat extraction's device order, and no run has tested that reading (section 13.3).
+- The clock pairs' drain-source voltage of the divider is no longer printed, because the latch's inner nets are not nets of the macro (section 13.5).
 - KLU is not used. Its test, every trim sample of both variants at every corner converging under it, was not run (section 11).
-- The trim sessions of the pair's ff samples 1 and 8 and the quadrature run of ff sample 1 reach their operating points only through ngspice's transient fallback, which signoff notes (section 13.5).
 - No absolute maximum ratings beyond the operating conditions of section 4 have been simulated.
-- The LEF of each drawn block is written but is not checked, because the blocks are delivered only inside the macro, whose LEF is checked.
-- The model's gains and widths are fitted at a 20 uA reference and do not follow IREF.
+- The LEF of each drawn block is written but is not checked, because the blocks are delivered only inside the two macros, whose LEFs are checked.
+- The models' gains and widths are fitted at a 20 uA reference and do not follow IREF.

@@ -316,12 +316,12 @@ The plan to cut the phase error and the run time was read with the landed netlis
      - The measured levers gave about 1.6 times, not the 2.15 times that 30 minutes of CI needs: KLU 1.37 times on a 0.6 us deck, the 10-period quadrature window 1.77 times and 0.25 ns steps in the single mixer 1.32 times.
      - minor
      - Each lever kept only where the same records read in both forms give the same figures (tcl/windows.tcl, RIBMIX datasheet, section 11): the 10-period quadrature window with the image tone 2.14 MHz above the image, 0.25 ns steps in the single mixer's transients but its gain bench, and trim transients of 0.22 us. KLU was not adopted, because its test on every trim sample at every corner was not run. The CI time stays in signoff/pending with its measured figure.
-     - .ci/run prints each configuration's time and its whole time: 1844 s in the clean-clone CI run of commit e31d0cd.
+     - .ci/run prints each configuration's time and its whole time: 1844 s in the clean-clone CI run of commit e31d0cd, and 2087 s in that of commit 21f38a5 with the pair drawn.
 
 10 Planted faults
 -----------------
 
-Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, on the whole extracted IP for the single mixer and on the drawn blocks' extractions for RIBMIX-IQ. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11. The after figures were run on earlier versions, before the LO buffer's stage 1 went to 0.9 um, the drivers to 0.5 mA and the reference diode grew, and were not run again; the fault runs of that CI run saw every fault fail.
+Each planted fault is a patch in tests/faults/ that the sign-off run applies to a copy of the project, rebuilds, and must see fail. The following table gives each fault with the figures before and after, on the whole extracted IP for the single mixer and on the whole extracted macro for RIBMIX-IQ. The after figures of the two circuit faults are from ``signoff sim signoff/ribmix.toml mixer model --corner ss --samples 0`` (``mixer`` alone for the tail cascode) in a copy with the patch applied and ``make -B layout`` run, and the before figures from the sign-off run of the CI run named in the RIBMIX datasheet, section 11. The after figures were run on earlier versions, before the LO buffer's stage 1 went to 0.9 um, the drivers to 0.5 mA and the reference diode grew, and were not run again; the fault runs of that CI run saw every fault fail.
 
 .. list-table::
    :header-rows: 1
@@ -340,9 +340,13 @@ Each planted fault is a patch in tests/faults/ that the sign-off run applies to 
      - ss: conversion gain 11.616 dB, supply current 4.03 mA.
      - ss: conversion gain 8.760 dB and supply current 3.63 mA, so row function fails (at least 10 dB), also in the fault run of ``signoff run signoff/ribmix.toml``.
    * - q_driver_polarity
-     - The Q driver fed from the divider's Q outputs crossed (RIBMIX-IQ), so Q leads I and the pair selects the image sideband.
-     - tt: irr_db 78.57 dB, both gains 13.86 dB (CI run).
-     - tt: irr_db -93.02 dB with both gains at 13.88 dB and a phase error of 180 degrees, so rows function_iq_typical and function_iq fail (at least 30 dB), from ``signoff sim signoff/ribmix_iq.toml quadrature --corner tt --samples 0 --at rf_mhz=19 --at lo_amp=0.12`` in a copy with the patch applied, made before the trim pins of the fixture became step sources. The fault run of ``signoff run signoff/ribmix_iq.toml`` sees function_iq_typical fail.
+     - The Q driver fed from the divider's Q outputs crossed (RIBMIX-IQ), in the schematic and in the macro's wiring alike, so Q leads I and the pair selects the image sideband.
+     - tt: irr_db 76.90 dB, both gains 13.85 dB, phase error 0.013 degrees, on the extracted macro (CI run).
+     - tt: irr_db -74.58 dB with both gains at 13.85 dB and a phase error of -179.98 degrees, so row function_iq_typical fails (at least 30 dB), in the fault run of ``signoff run signoff/ribmix_iq.toml`` in the clean-clone CI run of commit 21f38a5, on the macro rebuilt and extracted with the patch.
+   * - q_driver_lo_lines
+     - The Q driver's two LO lines crossed in the macro's wiring alone, halfway along the channel, with a Metal4 and a Metal2 jumper (RIBMIX-IQ).
+     - The macro matches its schematic (LVS of signoff/ribmix_iq_macro.toml).
+     - LVS fails with "devices wired differently in the layout" in the fault run of ``signoff run signoff/ribmix_iq_macro.toml`` in the clean-clone CI run of commit 21f38a5.
    * - quad_substrate_tie
      - Substrate tie ring around the quad left out of the layout script.
      - Worst LU.b distance 10.444 um on build/gds/ribmix.gds.

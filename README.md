@@ -18,7 +18,7 @@ The trim is ratiometric. The DAC's unit current is mirrored from the same IREF t
 
 ## 1 Results
 
-Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit e31d0cd, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
+Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check`) in the clean-clone CI run of commit 21f38a5, on the whole IP as extracted from its layout, top-level wiring included, except where the source column names another run or view. The RF is 19 MHz at 10 mV peak and the LO 29.7 MHz at 120 mV peak unless a row says otherwise. The datasheet, section 5, has the conditions of each row.
 
 | Row | Limit | tt | ss | ss_cold | ff | Source |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below is from `signoff run signoff/ribmix.toml` (run by `make check
 | bias_conversion_gain (dB) | 10 to 18 | 14.10 | 11.72 | 15.09 | 16.08 | extracted bias, `signoff run signoff/bias.toml` |
 | macro_conversion_gain (dB) | 10 to 18 | 13.99 | 11.62 | 14.96 | 15.96 | whole extracted IP, `signoff run signoff/ribmix_macro.toml` |
 
-The six configurations of the single mixer and its drawn blocks ended SIGNOFF PASS in that run, and signoff/ribmix_iq.toml ended SIGNOFF OPEN, with only its pending model row failing (section 2). The run's .ci/run took 1844 s on 8 cores, 44 s beyond the 30 minutes that the specification aims at, against 3822 s and 3532 s for commits d623b7c and 754062e (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
+All ten configurations ended SIGNOFF PASS in that run: the single mixer's, its four drawn blocks', its macro's, the pair's, the pair's two new blocks' and the pair's macro's (section 2). The single mixer's figures are the same as in the clean-clone CI run of commit e31d0cd, which ran the same single-mixer design. The run's .ci/run took 2087 s on 8 cores, 287 s beyond the 30 minutes that the specification aims at (datasheet, section 11). The untrimmed offset misses its stretch limit, which gates nothing: the trim DAC is there to cancel it. signoff/pending lists what is not met or not built, and the datasheet, section 14, gives the reasons.
 
 ## 2 RIBMIX-IQ
 
@@ -60,7 +60,7 @@ RIBMIX-IQ has two Gilbert cores (I and Q) on the same RF pins and one LO path. I
  +-------------------------------------------------------------------------------------------+
 ```
 
-Every block is drawn, and the top cell ribmix_iq (layout/ribmix_iq.tcl) places the I mixer above a horizontal LO axis and the Q mixer below it as its mirror image, with the LO buffer, the divider and the bias on the axis. The I and Q LO lines, the RF risers and the bias taps are mirror images of each other, and the LO lines run between grounded shields. The macro is 730 by 566 um (413,180 um2), and `make layout` writes its LEF abstract, build/lef/ribmix_iq.lef, with every pin on the cell's edge (datasheet, section 13.9, has the pins' layers and places). signoff/ribmix_iq.toml lists the macro alone, so every row of the pair, its trim, its planted fault and its model fit simulate the macro's extraction, top-level wiring included.
+Every block is drawn, and the top cell ribmix_iq (layout/ribmix_iq.tcl) places the I mixer above a horizontal LO axis and the Q mixer below it as its mirror image, with the LO buffer, the divider and the bias on the axis. The I and Q LO lines, the RF risers and the bias taps are mirror images of each other, and the LO lines run between grounded shields. The macro is 730 by 566 um (413,180 um2), and `make layout` writes its LEF abstract, build/lef/ribmix_iq.lef, with every pin on the cell's edge (datasheet, section 13.9, has the pins' layers and places). signoff/ribmix_iq.toml lists the macro alone, so every row of the pair, its trim, its planted fault and its model fit simulate the macro's extraction, top-level wiring included. The one exception is the held session of the noise estimate, whose two held LO paths replace the divider and run on the blocks' schematics (datasheet, section 13.6).
 
 ![RIBMIX-IQ layout](doc/plots/layout_iq.png)
 
@@ -72,15 +72,33 @@ The rows of RIBMIX-IQ are listed below.
 
 | Row | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-@@IQ_ROWS@@
+| function_iq, image rejection (dB) | at least 30, stretch 40 | 76.90 | 81.25 | 76.74 | 74.61 |
+| image_rejection, RF 8 to 30 MHz, 2 f_LO 120 and 400 mV (dB) | at least 30 | 76.90 to 91.56 | 81.25 to 97.64 | 76.74 to 91.86 | 74.61 to 85.83 |
+| image_rejection_mismatch, 8 samples (dB) | at least 30 | 45.76 to 57.09 | 45.42 to 60.16 | | 45.77 to 56.02 |
+| phase error over the 8 samples, RMS (degrees) | printed | 0.406 | 0.401 | | 0.404 |
+| conversion_gain_i and _q, RF 8 to 30 MHz (dB) | 10 to 18 | 13.82 to 13.88 | 11.47 to 11.53 | 14.79 to 14.85 | 15.75 to 15.85 |
+| iip3_i, iip3_q (mV peak) | at least 150, stretch 300 | 484.4, 485.4 | 541.8, 542.9 | 464.3, 465.8 | 442.2, 443.0 |
+| noise_figure_i and _q, estimate with the divider replaced (dB) | at most 16, stretch 12 | 6.508 | 7.548 | 5.934 | 5.621 |
+| offset_trimmed_i, _q, worst of 8 samples (mV) | at most 3 | 0.630, 0.844 | 0.583, 0.564 | | 0.795, 0.741 |
+| offset_held_i, _q at -20 and 85 C (mV) | at most 8 | 0.753, 0.897 | 0.678, 0.630 | | 0.868, 0.749 |
+| offset_untrimmed_i, _q (mV) | stretch, at most 3 | 11.51, 11.19 | 9.69, 9.12 | | 12.74, 13.35 |
+| trim_lsb_i and _q (mV) | at most 2 | 1.503 | 1.301 | 1.629 | 1.703 |
+| supply_current (mA) | at most 9 at tt | 8.545 | 8.412 | 8.359 | 8.693 |
+| supply_current_mismatch, 8 samples, own (mA) | at most 9 at tt | 8.331 to 8.706 | | | |
+| divider_startup at 2 f_LO 37.4 and 81.4 MHz (us) | at most 0.2 | 0.0017 | 0.0018 | 0.0016 | 0.0016 |
+| lo_swing_i and _q at 40.7 MHz LO, own (V pp) | at least 1.0 | 1.236 | 1.119 | 1.349 | 1.348 |
+| lo_edge_i and _q at 40.7 MHz LO, own (ns) | at most 2.5 | 1.40 | 1.19 | 1.58 | 1.81 |
+| model_agreement, model against the extracted macro (dB) | at most 0.5 | 0.013 | 0.023 | 0.033 | 0.085 |
 
 The configurations of the new blocks and of the macro ran in the same CI run, each with its block (or the whole macro) extracted and judged on image rejection at 19 MHz.
 
 | Configuration | tt (dB) | ss (dB) | ss_cold (dB) | ff (dB) | Verdict |
 |---|---|---|---|---|---|
-@@IQ_CONFIGS@@
+| signoff/lo_divider.toml, divider extracted | 85.01 | 86.45 | 83.48 | 82.61 | SIGNOFF PASS |
+| signoff/lo_driver.toml, both drivers extracted | 86.97 | 92.54 | 86.94 | 86.86 | SIGNOFF PASS |
+| signoff/ribmix_iq_macro.toml, whole macro with its LEF | 76.90 | 81.25 | 76.74 | 74.61 | SIGNOFF PASS, LEF check passed, LVS fault caught |
 
-@@IQ_SUMMARY@@
+Every row is met at every corner on the extracted macro, signoff/ribmix_iq.toml ends SIGNOFF PASS, and its planted fault (the Q driver fed crossed in schematic and wiring alike, so the pair selects the image) fails function_iq_typical in the same run. The nominal macro's I/Q phase error from its own wiring is 0.005 to 0.018 degrees. Over the 8 mismatch samples the phase error reads 0.401 to 0.406 degrees RMS, against 0.510 to 0.518 with the divider, drivers and top level from their schematics (clean-clone CI run of commit e31d0cd). The 0.10 to 0.12 degree change is larger than the layout's own error. It is read as a different draw of mismatch, because ngspice draws each sample's device mismatch from one seeded sequence in the order of the netlist, and the flat extraction orders the devices otherwise than the four block extractions did; no run has tested that reading (datasheet, section 13.3). The 32-sample records of `make iq-mc` on that earlier version gave 0.428 degrees at tt and 0.462 at ff.
 
 ## 3 Use
 
