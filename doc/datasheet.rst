@@ -743,7 +743,7 @@ cg_error_db is the larger of the I and Q conversion-gain errors, which the row m
 14 Not met and not built
 ------------------------
 
-signoff/pending, the list of figures not yet met and parts not yet built, holds four items. CI took 2087 s against the 30 minutes that the specification aims at (section 11). The pair's noise estimate takes its gains and gate levels from the extracted macro but holds its LO paths on the blocks' schematics, since a flat extraction has no divider to replace (section 13.6). The LO buffer's schematic lists its three long resistors as one device each and its loads at 2 um, where the layout draws series segments and 1 um halves, so the schematic view leaves out the extra contact heads (under 0.6 percent on each resistor), while every sign-off run simulates the extraction. Both Verilog-A models fit the core's gain with the quad held fully on and then multiply it by the quad's switching factor, which counts that factor twice (about 0.03 dB at tt), and the pair's model keeps a fixed quad switching width of 0.2 V (section 13.10). Every binding row of the specification and every own row of both variants is met at every corner, each variant on its whole extracted macro. In the CI run of section 11 all ten configurations in signoff/ end SIGNOFF PASS, and every planted fault fails.
+signoff/pending, the list of figures not yet met and parts not yet built, holds four items. CI took 2087 s against the 30 minutes that the specification aims at (section 11). The pair's noise estimate takes its gains and gate levels from the extracted macro but holds its LO paths on the blocks' schematics, since a flat extraction has no divider to replace (section 13.6). The LO buffer's schematic lists its three long resistors as one device each and its loads at 2 um, where the layout draws series segments and 1 um halves, so the schematic view leaves out the extra contact heads (under 0.6 percent on each resistor), while every sign-off run simulates the extraction. Both Verilog-A models fit the core's gain with the quad held fully on and then multiply it by the quad's switching factor, which counts that factor twice (about 0.03 dB at tt), and the pair's model keeps a fixed quad switching width of 0.2 V (section 13.10). Every binding row of the specification and every own row of both variants is met at every corner, each variant on its whole extracted macro. In the CI run of section 11 all ten configurations in signoff/ end SIGNOFF PASS, and every planted fault fails. ``signoff run signoff/ribmix_iq.toml --release -j 8``, which allows nothing open, also ended SIGNOFF PASS on commit c1c564e, whose circuits and benches equal those of that run.
 
 The following are not met or not done, and none of them gates the sign-off.
 

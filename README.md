@@ -98,7 +98,7 @@ The configurations of the new blocks and of the macro ran in the same CI run, ea
 | signoff/lo_driver.toml, both drivers extracted | 86.97 | 92.54 | 86.94 | 86.86 | SIGNOFF PASS |
 | signoff/ribmix_iq_macro.toml, whole macro with its LEF | 76.90 | 81.25 | 76.74 | 74.61 | SIGNOFF PASS, LEF check passed, LVS fault caught |
 
-Every row is met at every corner on the extracted macro, signoff/ribmix_iq.toml ends SIGNOFF PASS, and its planted fault (the Q driver fed crossed in schematic and wiring alike, so the pair selects the image) fails function_iq_typical in the same run. The nominal macro's I/Q phase error from its own wiring is 0.005 to 0.018 degrees. Over the 8 mismatch samples the phase error reads 0.401 to 0.406 degrees RMS, against 0.510 to 0.518 with the divider, drivers and top level from their schematics (clean-clone CI run of commit e31d0cd). The 0.10 to 0.12 degree change is larger than the layout's own error. It is read as a different draw of mismatch, because ngspice draws each sample's device mismatch from one seeded sequence in the order of the netlist, and the flat extraction orders the devices otherwise than the four block extractions did; no run has tested that reading (datasheet, section 13.3). The 32-sample records of `make iq-mc` on that earlier version gave 0.428 degrees at tt and 0.462 at ff.
+Every row is met at every corner on the extracted macro, signoff/ribmix_iq.toml ends SIGNOFF PASS (and so does `signoff run signoff/ribmix_iq.toml --release`), and its planted fault (the Q driver fed crossed in schematic and wiring alike, so the pair selects the image) fails function_iq_typical in the same run. The nominal macro's I/Q phase error from its own wiring is 0.005 to 0.018 degrees. Over the 8 mismatch samples the phase error reads 0.401 to 0.406 degrees RMS, against 0.510 to 0.518 with the divider, drivers and top level from their schematics (clean-clone CI run of commit e31d0cd). The 0.10 to 0.12 degree change is larger than the layout's own error. It is read as a different draw of mismatch, because ngspice draws each sample's device mismatch from one seeded sequence in the order of the netlist, and the flat extraction orders the devices otherwise than the four block extractions did; no run has tested that reading (datasheet, section 13.3). The 32-sample records of `make iq-mc` on that earlier version gave 0.428 degrees at tt and 0.462 at ff.
 
 ## 3 Use
 
